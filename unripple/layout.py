@@ -1,0 +1,217 @@
+"""Cell layout"""
+
+import gdstk
+
+from . import cell as cells
+from . import devices
+from . import router
+from . import template as t
+from .geometry import Rect
+from .router import Shape
+
+LAYERS = {
+    "nwell": (64, 20), "nwell_label": (64, 5), "pwell_label": (64, 59),
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li1": (67, 20), "li1_label": (67, 5), "li1_pin": (67, 16), "mcon": (67, 44),
+    "met1": (68, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4),
+}
+HALF_LICON = t.nm(t.WIDTH["licon"]) // 2
+LI1_EXT = t.nm(t.ENCLOSURE["li1_licon_one"])
+
+
+class Drawing:
+    """A cell drawn as named rectangles, with its pins and labels."""
+
+    def __init__(self, name, width, ports):
+        self.name = name
+        self.width = width
+        self.ports = ports
+        self.shapes = []
+        self.labels = []
+
+    def add(self, layer, rect, net=None):
+        self.shapes.append(Shape(layer, rect, net))
+
+    def of(self, layer, net=None):
+        return [s.rect for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
+
+    def gds(self, path=None):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = library.new_cell(self.name)
+        for shape in self.shapes:
+            layer, datatype = LAYERS[shape.layer]
+            x0, y0, x1, y1 = shape.rect.um()
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        for text, layer, x, y in self.labels:
+            number, datatype = LAYERS[layer]
+            top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+        if path:
+            library.write_gds(str(path))
+        return library
+
+
+def frame(drawing, implants=True, npc=True):
+    """Rails, rail contacts, well, implants and boundary common to every row cell."""
+    width = drawing.width
+    height = t.nm(t.CELL_HEIGHT)
+
+    # draw the rails
+    for net, met1, li1, y in (("VGND", t.VGND_MET1, t.VGND_LI1, 0), ("VPWR", t.VPWR_MET1, t.VPWR_LI1, height)):
+        drawing.add("met1", Rect(0, t.nm(met1[0]), width, t.nm(met1[1])), net)
+        drawing.add("li1", Rect(0, t.nm(li1[0]), width, t.nm(li1[1])), net)
+        for x in t.rail_mcon_x(width / 1000):
+            x = t.nm(x)
+            half = t.nm(t.WIDTH["mcon"]) // 2
+            drawing.add("mcon", Rect(x - half, y - half, x + half, y + half), net)
+        drawing.labels.append((net, "met1_label", width // 2, y))
+
+    # draw the well and implants
+    drawing.add("nwell", Rect(0, t.nm(t.NWELL[0]), width, t.nm(t.NWELL[1])), "VPB")
+    if implants:
+        over = t.nm(t.IMPLANT_OVERHANG)
+        drawing.add("nsdm", Rect(0, -over, width, t.nm(t.NWELL[0])))
+        drawing.add("psdm", Rect(0, t.nm(t.NWELL[0]), width, height + over))
+    if npc:
+        low = router.ROW_Y[0] - HALF_LICON - t.nm(t.ENCLOSURE["npc_licon"])
+        high = router.ROW_Y[1] + HALF_LICON + t.nm(t.ENCLOSURE["npc_licon"])
+        drawing.add("npc", Rect(0, low, width, high))
+    drawing.add("boundary", Rect(0, 0, width, height))
+    drawing.labels.append(("VPB", "nwell_label", width // 2, t.nm(t.NWELL[0]) + 200))
+    drawing.labels.append(("VNB", "pwell_label", width // 2, t.nm(t.NWELL[0]) - 200))
+
+
+def needs_contact(cell, columns, column, kind):
+    """A diffusion column needs a contact unless it only joins two fingers of a stack."""
+    net = column.nets[kind]
+    if net in cells.RAILS.values() or net in cell.inputs or net in cell.outputs:
+        return True
+    uses = sum(1 for c in columns if c.j % 2 == 0 for k in ("nfet", "pfet") if c.nets.get(k) == net)
+    gates = sum(1 for d in cell.devices if d.g == net)
+    return uses > 1 or gates > 0 or column.ends[kind]
+
+
+def draw_devices(drawing, cell, columns):
+    """Diffusion, gates and diffusion contacts; returns the contact terminals and gate groups."""
+    terminals = {}
+    half_gate = t.nm(t.GATE_LENGTH) // 2
+    end = HALF_LICON + t.nm(t.ENCLOSURE["diff_licon"])
+    endcap = t.nm(t.POLY_ENDCAP)
+
+    for kind in ("nfet", "pfet"):
+        # draw the fingers
+        for column in columns:
+            if column.j % 2 == 0 or column.nets[kind] is None:
+                continue
+            left, right = columns[column.j - 1], columns[column.j + 1]
+            y0, y1 = devices.diff_span(kind, column.widths[kind])
+            x0 = left.x - (end if left.ends[kind] else 0)
+            x1 = right.x + (end if right.ends[kind] else 0)
+            drawing.add("diff", Rect(x0, y0, x1, y1), f"{kind}:{column.j}")
+
+        # draw the diffusion contacts
+        for column in columns:
+            net = column.nets.get(kind)
+            if column.j % 2 or net is None or not needs_contact(cell, columns, column, kind):
+                continue
+            widths = [columns[k].widths.get(kind) for k in (column.j - 1, column.j + 1) if 0 <= k < len(columns)]
+            w = min(x for x in widths if x)
+            y0, y1 = devices.diff_span(kind, w)
+            cuts = devices.contact_column(column.x, y0, y1)
+            for cut in cuts:
+                drawing.add("licon", cut, net)
+            strip = Rect(column.x - HALF_LICON, cuts[0].y0 - LI1_EXT, column.x + HALF_LICON, cuts[-1].y1 + LI1_EXT)
+            if net == cells.RAILS[kind]:
+                if kind == "nfet":
+                    strip = Rect(strip.x0, 0, strip.x1, strip.y1)
+                else:
+                    strip = Rect(strip.x0, strip.y0, strip.x1, t.nm(t.CELL_HEIGHT))
+            else:
+                terminals.setdefault(net, []).append(router.Terminal(net, strip, kind))
+            drawing.add("li1", strip, net)
+
+    # draw the gates
+    groups = []
+    for column in columns:
+        if column.j % 2 == 0:
+            continue
+        nets = {kind: column.nets.get(kind) for kind in ("nfet", "pfet")}
+        present = [k for k in nets if nets[k]]
+        if not present:
+            continue
+        if len(set(nets[k] for k in present)) > 1:
+            raise cells.CellError(f"{cell.name}: split gate columns are not drawn yet (column {column.j})")
+        net = nets[present[0]]
+        spans = [devices.diff_span(k, column.widths[k]) for k in present]
+        y0 = min(s[0] for s in spans) - endcap
+        y1 = max(s[1] for s in spans) + endcap
+        if "pfet" not in present:
+            y1 = router.ROW_Y[1] + router.POLY_PAD_HALF[1]
+        if "nfet" not in present:
+            y0 = router.ROW_Y[0] - router.POLY_PAD_HALF[1]
+        drawing.add("poly", Rect(column.x - half_gate, y0, column.x + half_gate, y1), net)
+        if groups and groups[-1].net == net and groups[-1].xs[-1] == columns[column.j - 2].x:
+            groups[-1].xs.append(column.x)
+        else:
+            groups.append(router.GateGroup(net, [column.x], y0, y1))
+    return terminals, groups
+
+
+def draw(cell):
+    """The whole layout of a described cell."""
+    if cell.role in ("tap", "fill"):
+        return draw_special(cell)
+    columns = cells.place(cell)
+    width = cells.sites_for(cell, columns) * t.nm(t.SITE_WIDTH)
+    drawing = Drawing(cell.name, width, cell.ports)
+    frame(drawing)
+    terminals, groups = draw_devices(drawing, cell, columns)
+
+    fixed = [s for s in drawing.shapes if s.layer in ("li1", "poly", "licon", "mcon", "met1")]
+    fixed += [Shape("diff_keep", s.rect, s.net) for s in drawing.shapes if s.layer == "diff"]
+    pins = [p for p in [*cell.inputs, *cell.outputs]]
+    shapes, pads = router.route(width, fixed, groups, terminals, pins)
+    for shape in shapes:
+        drawing.add(shape.layer, shape.rect, shape.net)
+
+    # label the pins
+    for port in pins:
+        points = router.covered(drawing.shapes, port, width)
+        x, y = points[0]
+        drawing.labels.append((port, "li1_label", x, y))
+    return drawing
+
+
+def draw_special(cell):
+    sites = cell.sites
+    width = sites * t.nm(t.SITE_WIDTH)
+    drawing = Drawing(cell.name, width, cell.ports)
+    frame(drawing, implants=False, npc=False)
+    if cell.role == "fill":
+        return drawing
+
+    # draw the substrate and well ties
+    inset = t.nm(t.TAP_INSET)
+    height = t.nm(t.CELL_HEIGHT)
+    size, space = t.nm(t.WIDTH["licon"]), t.nm(t.margin("licon"))
+    for net, kind, implant, other in (("VGND", "nfet", "psdm", "nsdm"), ("VPWR", "pfet", "nsdm", "psdm")):
+        y0, y1 = devices.diff_span(kind, t.TAP_HEIGHT)
+        tie = Rect(inset, y0, width - inset, y1)
+        drawing.add("tap", tie, net)
+        low, high = (t.nm(y) for y in t.TAP_IMPLANT[kind])
+        over, split = t.nm(t.IMPLANT_OVERHANG), t.nm(t.NWELL[0])
+        drawing.add(implant, Rect(0, low, width, high))
+        if kind == "nfet":
+            drawing.add(other, Rect(0, -over, width, low))
+            drawing.add(other, Rect(0, high, width, split))
+        else:
+            drawing.add(other, Rect(0, split, width, low))
+            drawing.add(other, Rect(0, high, width, height + over))
+        cuts = devices.contact_column(width // 2, y0, y1)
+        for cut in cuts:
+            drawing.add("licon", cut, net)
+        if net == "VGND":
+            drawing.add("li1", Rect(cuts[0].x0, 0, cuts[0].x1, cuts[-1].y1 + LI1_EXT), net)
+        else:
+            drawing.add("li1", Rect(cuts[0].x0, cuts[0].y0 - LI1_EXT, cuts[0].x1, height), net)
+    return drawing

@@ -1,0 +1,268 @@
+"""Channel router"""
+
+import dataclasses
+import itertools
+
+from . import template as t
+from .geometry import Rect
+
+ROW_Y = [t.nm(y) for y in t.CHANNEL_ROWS]
+CHANNEL_TRACKS = [t.nm(y) for y in t.met1_tracks() if t.CHANNEL[0] < y < t.CHANNEL[1]]
+HALF = {"li1": t.nm(t.WIDTH["li1"]) // 2, "licon": t.nm(t.WIDTH["licon"]) // 2, "mcon": t.nm(t.WIDTH["mcon"]) // 2}
+LI1_PAD_HALF_Y = HALF["licon"] + t.nm(t.ENCLOSURE["li1_licon_one"])
+POLY_PAD_HALF = (HALF["licon"] + t.nm(t.ENCLOSURE["poly_licon"]), HALF["licon"] + t.nm(t.ENCLOSURE["poly_licon_one"]))
+MET1_PAD_HALF = (HALF["mcon"] + t.nm(t.ENCLOSURE["met1_mcon_one"]), HALF["mcon"] + t.nm(t.ENCLOSURE["met1_mcon"]))
+MET1_HALF = t.nm(t.WIDTH["met1"]) // 2
+SPACING = {layer: t.nm(t.margin(layer)) for layer in ("li1", "met1", "poly", "licon", "mcon", "diff")}
+WIDTH = {layer: t.nm(t.WIDTH[layer]) for layer in ("li1", "met1", "poly")}
+SEARCH_LIMIT = 4000
+
+
+def neck(a, b):
+    """Narrowest width where two touching rectangles of one net join, or infinity where neither is staggered."""
+    def inside(lo0, hi0, lo1, hi1):
+        return (lo0 <= lo1 and hi1 <= hi0) or (lo1 <= lo0 and hi0 <= hi1)
+    if inside(a.x0, a.x1, b.x0, b.x1) or inside(a.y0, a.y1, b.y0, b.y1):
+        return float("inf")
+    w = min(a.x1, b.x1) - max(a.x0, b.x0)
+    h = min(a.y1, b.y1) - max(a.y0, b.y0)
+    return (max(w, 0) ** 2 + max(h, 0) ** 2) ** 0.5
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Shape:
+    layer: str
+    rect: Rect
+    net: str
+
+
+@dataclasses.dataclass
+class Terminal:
+    """A li1 piece that a net must reach: a diffusion contact strip or a gate pad."""
+    net: str
+    rect: Rect
+    side: str  # "nfet", "pfet" or "gate"
+
+
+@dataclasses.dataclass
+class GateGroup:
+    net: str
+    xs: list  # gate column centres in nm, left to right
+    y0: int  # lowest poly of the columns
+    y1: int
+
+
+class Board:
+    """Shapes placed so far, with the margin spacing between nets and the side keep-outs."""
+
+    def __init__(self, width, shapes=()):
+        self.width = width
+        self.shapes = list(shapes)
+
+    def conflicts(self, shape, rails_ok=False):
+        keep = t.KEEPOUT.get(shape.layer)
+        if keep is not None and not rails_ok and (shape.rect.x0 < t.nm(keep) or shape.rect.x1 > self.width - t.nm(keep)):
+            return f"{shape.layer} of {shape.net} inside the side keep-out"
+        space = SPACING.get(shape.layer)
+        if space is None:
+            return None
+        for other in self.shapes:
+            if other.layer != shape.layer:
+                continue
+            gap = shape.rect.gap(other.rect)
+            if other.net != shape.net and gap < space:
+                return f"{shape.layer} of {shape.net} too close to {other.net}"
+            if other.net == shape.net and 0 < gap < space:
+                return f"{shape.layer} of {shape.net} leaves a notch"
+            if other.net == shape.net and gap == 0 and neck(shape.rect, other.rect) < WIDTH.get(shape.layer, 0):
+                return f"{shape.layer} of {shape.net} leaves a neck"
+        return None
+
+    def fits(self, shapes):
+        trial = Board(self.width, self.shapes)
+        for shape in shapes:
+            if trial.conflicts(shape):
+                return False
+            trial.shapes.append(shape)
+        return True
+
+    def add(self, shapes):
+        self.shapes.extend(shapes)
+
+
+def li1_box(x0, y0, x1, y1):
+    return Rect(min(x0, x1) - HALF["li1"], min(y0, y1), max(x0, x1) + HALF["li1"], max(y0, y1))
+
+
+def pad_shapes(group, row, x):
+    """Poly pad, licon and li1 of a gate group's contact at (x, row)."""
+    y = ROW_Y[row]
+    hx, hy = POLY_PAD_HALF
+    left, right = min(x - hx, group.xs[0] - t.nm(t.GATE_LENGTH) // 2), max(x + hx, group.xs[-1] + t.nm(t.GATE_LENGTH) // 2)
+    poly = Shape("poly", Rect(left, y - hy, right, y + hy), group.net)
+    licon = Shape("licon", Rect(x - HALF["licon"], y - HALF["licon"], x + HALF["licon"], y + HALF["licon"]), group.net)
+    li1 = Shape("li1", Rect(x - HALF["li1"], y - LI1_PAD_HALF_Y, x + HALF["li1"], y + LI1_PAD_HALF_Y), group.net)
+    return [poly, licon, li1]
+
+
+def pad_options(group, step):
+    xs = [group.xs[0] - step, *group.xs, group.xs[-1] + step]
+    return [(row, x) for x in xs for row in (0, 1)]
+
+
+def _centre_x(rect):
+    return (rect.x0 + rect.x1) // 2
+
+
+def net_options(net, terminals):
+    """Candidate wiring of one net, li1 first and then met1 in the channel."""
+    xs = sorted({_centre_x(term.rect) for term in terminals})
+    options = []
+    for row, y in enumerate(ROW_Y):
+        shapes = [Shape("li1", Rect(xs[0] - HALF["li1"], y - HALF["li1"], xs[-1] + HALF["li1"], y + HALF["li1"]), net)]
+        shapes += [Shape("li1", _stub(term, y, y), net) for term in terminals]
+        options.append(("li1", row, [s for s in shapes if s.rect.height > 0]))
+    for y in CHANNEL_TRACKS:
+        shapes = []
+        for term in terminals:
+            x = _centre_x(term.rect)
+            shapes.append(Shape("li1", _stub(term, y - HALF["mcon"], y + HALF["mcon"]), net))
+            shapes.append(Shape("mcon", Rect(x - HALF["mcon"], y - HALF["mcon"], x + HALF["mcon"], y + HALF["mcon"]), net))
+            shapes.append(Shape("met1", Rect(x - MET1_PAD_HALF[0], y - MET1_PAD_HALF[1], x + MET1_PAD_HALF[0], y + MET1_PAD_HALF[1]), net))
+        if len(xs) > 1:
+            shapes.append(Shape("met1", Rect(xs[0], y - MET1_HALF, xs[-1], y + MET1_HALF), net))
+        options.append(("met1", y, [s for s in shapes if s.rect.height > 0]))
+    return options
+
+
+def _stub(term, low, high):
+    """li1 from a terminal to the band [low, high]."""
+    x = _centre_x(term.rect)
+    if term.side == "nfet":
+        return li1_box(x, term.rect.y0, x, max(term.rect.y1, high + HALF["li1"] * (low == high)))
+    if term.side == "pfet":
+        return li1_box(x, min(term.rect.y0, low - HALF["li1"] * (low == high)), x, term.rect.y1)
+    bottom = min(term.rect.y0, low - HALF["li1"] * (low == high))
+    top = max(term.rect.y1, high + HALF["li1"] * (low == high))
+    return li1_box(x, bottom, x, top)
+
+
+def route(width, fixed, groups, terminals, pins):
+    """Place gate pads and wire every net; returns (shapes, chosen pads).
+
+    fixed: shapes already drawn (diffusion, gates, contact strips, rails).
+    groups: gate groups needing a contact. terminals: {net: [Terminal]} of diffusion contacts.
+    pins: port nets that must cover two points of the pin grid.
+    """
+    step = t.nm(t.COLUMN_STEP)
+    options = [pad_options(group, step) for group in groups]
+    best = None
+    tried = 0
+    for choice in _pad_choices(Board(width, fixed), groups, options):
+        tried += 1
+        if tried > SEARCH_LIMIT:
+            break
+        board, pads = choice
+        failed, board = _route_nets(board, groups, pads, terminals)
+        if not failed:
+            failed = _cover_pins(board, pins)
+        if not failed:
+            return board.shapes[len(fixed):], pads
+        if best is None or len(failed) < len(best):
+            best = failed
+    nets = sorted(best) if best else sorted({g.net for g in groups})
+    raise RouteError(f"channel cannot be routed: no room for nets {', '.join(nets)} after {min(tried, SEARCH_LIMIT)} pad placements")
+
+
+def _pad_choices(board, groups, options, index=0, pads=()):
+    if index == len(groups):
+        yield board, list(pads)
+        return
+    for row, x in options[index]:
+        shapes = pad_shapes(groups[index], row, x)
+        if board.fits(shapes):
+            yield from _pad_choices(Board(board.width, board.shapes + shapes), groups, options, index + 1, pads + ((row, x),))
+
+
+def _route_nets(board, groups, pads, terminals):
+    board = Board(board.width, board.shapes)
+    by_net = {net: list(terms) for net, terms in terminals.items()}
+    for group, (row, x) in zip(groups, pads):
+        li1 = pad_shapes(group, row, x)[2]
+        by_net.setdefault(group.net, []).append(Terminal(group.net, li1.rect, "gate"))
+    failed = []
+    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+        terms = by_net[net]
+        if len(terms) < 2:
+            continue
+        for kind, where, shapes in net_options(net, terms):
+            if board.fits(shapes):
+                board.add(shapes)
+                break
+        else:
+            failed.append(net)
+    return failed, board
+
+
+def _cover_pins(board, pins):
+    failed = []
+    for net in pins:
+        if not _extend_pin(board, net):
+            failed.append(net)
+    return failed
+
+
+def grid_points(width):
+    xs = range(t.nm(t.PIN_GRID_X0), width, t.nm(t.SITE_WIDTH))
+    ys = range(t.nm(t.PIN_GRID_Y0), t.nm(t.CELL_HEIGHT), t.nm(t.TRACK_PITCH))
+    return [(x, y) for x in xs for y in ys]
+
+
+def covered(shapes, net, width):
+    rects = [s.rect for s in shapes if s.layer == "li1" and s.net == net]
+    return [p for p in grid_points(width) if any(r.contains(*p) for r in rects)]
+
+
+def _extend_pin(board, net):
+    """Add li1 so that a port's net covers two points of the pin grid."""
+    for _ in range(2):
+        points = covered(board.shapes, net, board.width)
+        if len(points) >= 2:
+            return True
+        rects = [s.rect for s in board.shapes if s.layer == "li1" and s.net == net]
+        candidates = []
+        for (x, y) in grid_points(board.width):
+            if (x, y) in points:
+                continue
+            for r in rects:
+                h = HALF["li1"]
+                if r.x0 <= x + h and r.x1 >= x - h:
+                    ry = min(max(y, r.y0), r.y1)
+                    if abs(ry - y) <= 2 * t.nm(t.TRACK_PITCH):
+                        x0, x1 = x - h, x + h
+                        if r.x1 < x1:
+                            x0 = min(x0, r.x1 - 2 * h)
+                        if r.x0 > x0:
+                            x1 = max(x1, r.x0 + 2 * h)
+                        candidates.append((abs(ry - y), x, y, Rect(x0, min(y - h, ry), x1, max(y + h, ry))))
+                if r.y0 <= y + h and r.y1 >= y - h:
+                    rx = min(max(x, r.x0), r.x1)
+                    if abs(rx - x) <= t.nm(t.SITE_WIDTH):
+                        y0, y1 = y - h, y + h
+                        if r.y1 < y1:
+                            y0 = min(y0, r.y1 - 2 * h)
+                        if r.y0 > y0:
+                            y1 = max(y1, r.y0 + 2 * h)
+                        candidates.append((abs(rx - x), x, y, Rect(min(x - h, rx), y0, max(x + h, rx), y1)))
+        for _, _, _, extension in sorted(candidates, key=lambda c: c[:3]):
+            shape = Shape("li1", extension, net)
+            if board.fits([shape]):
+                board.add([shape])
+                break
+        else:
+            return False
+    return len(covered(board.shapes, net, board.width)) >= 2
