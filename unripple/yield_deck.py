@@ -1,0 +1,198 @@
+"""Yield deck: margin spacings, side keep-outs and double contacts"""
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as t
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "boundary": (235, 4),
+}
+SPACED = ["difftap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
+MARGIN_RULE = {"difftap": "diff", "poly": "poly", "licon": "licon", "li1": "li1", "mcon": "mcon",
+               "met1": "met1", "via": "via", "met2": "met2"}
+KEEPOUT_LAYERS = {"difftap": "diff", "poly": "poly", "li1": "li1", "met1": "met1"}
+
+# cut, spacing rule, lower and upper landing layers, and each landing's enclosure (all round, one direction)
+CUTS = {
+    "licon_diff": ("licon", "licon", "difftap", "li1", (0.04, 0.06), (0.0, 0.08)),
+    "licon_poly": ("licon", "licon", "poly", "li1", (0.05, 0.08), (0.0, 0.08)),
+    "mcon": ("mcon", "mcon", "li1", "met1", (0.0, 0.0), (0.03, 0.06)),
+    "via": ("via", "via", "met1", "met2", (0.055, 0.085), (0.055, 0.085)),
+}
+CUT_SIZE = {"licon": 0.17, "mcon": 0.17, "via": 0.15}
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Finding:
+    rule: str
+    x: float
+    y: float
+    text: str
+
+    def __str__(self):
+        return f"{self.rule} at ({self.x:.3f}, {self.y:.3f}): {self.text}"
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DeckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise DeckError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def regions(layout, top):
+    found = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        found[name] = region.merged()
+    found["difftap"] = (found["diff"] + found["tap"]).merged()
+    return found
+
+
+def _um(layout, value):
+    return int(round(value / layout.dbu))
+
+
+def _where(layout, box):
+    centre = box.center()
+    return centre.x * layout.dbu, centre.y * layout.dbu
+
+
+def check_spacing(layout, layers):
+    findings = []
+    for name in SPACED:
+        space = _um(layout, t.margin(MARGIN_RULE[name]))
+        for pair in layers[name].space_check(space, False, db.Metrics.Euclidian).each():
+            findings.append(Finding(f"margin.{name}", *_where(layout, pair.bbox()), f"{name} spacing under {space * layout.dbu:.3f} um"))
+
+    # poly to diffusion, and diffusion licon to gate
+    gate = layers["poly"] & layers["diff"]
+    space = _um(layout, t.margin("poly_diff"))
+    field_poly = layers["poly"] - layers["difftap"]
+    # parallel edges only, as the kit states this rule
+    for pair in field_poly.separation_check(layers["difftap"] - layers["poly"], space, False, db.Metrics.Projection).each():
+        findings.append(Finding("margin.poly_diff", *_where(layout, pair.bbox()), f"poly to diffusion under {space * layout.dbu:.3f} um"))
+    space = _um(layout, t.margin("licon_gate"))
+    diff_licon = layers["licon"].interacting(layers["difftap"])
+    for pair in diff_licon.separation_check(gate, space, False, db.Metrics.Euclidian).each():
+        findings.append(Finding("margin.licon_gate", *_where(layout, pair.bbox()), f"licon to gate under {space * layout.dbu:.3f} um"))
+    return findings
+
+
+def rail_bands(layout, boundary):
+    box = boundary.bbox()
+    bands = db.Region()
+    for low, high in (t.VGND_MET1, t.VPWR_MET1):
+        bands.insert(db.Box(box.left, _um(layout, low), box.right, _um(layout, high)))
+    return bands
+
+
+def check_keepout(layout, layers):
+    boundary = layers["boundary"]
+    if boundary.is_empty():
+        raise DeckError("the cell has no boundary on 235/4, so its sides are unknown")
+    box = boundary.bbox()
+    findings = []
+    rails = rail_bands(layout, boundary)
+    for name, rule in KEEPOUT_LAYERS.items():
+        keep = _um(layout, t.keepout(rule))
+        zone = db.Region()
+        zone.insert(db.Box(box.left, box.bottom - 10000, box.left + keep, box.top + 10000))
+        zone.insert(db.Box(box.right - keep, box.bottom - 10000, box.right, box.top + 10000))
+        shapes = layers[name]
+        if name in ("li1", "met1"):
+            # rails run to the sides by design
+            shapes = shapes - rails
+        for inside in (shapes & zone).each():
+            findings.append(Finding(f"keepout.{name}", *_where(layout, inside.bbox()), f"{name} within {keep * layout.dbu:.3f} um of a side"))
+    return findings
+
+
+def could_hold_two(layout, landing, size, space, lower_enclosure, upper_enclosure, lower, upper):
+    """Whether two cuts at the margin spacing fit in one landing, in either direction."""
+    s, sp = _um(layout, size), _um(layout, space)
+    for along_x in (True, False):
+        room = db.Region()
+        for region, (least, one) in ((lower, lower_enclosure), (upper, upper_enclosure)):
+            ex, ey = _um(layout, one if along_x else least), _um(layout, least if along_x else one)
+            part = (region & landing.sized(2 * s, 2 * s)).sized(-ex, -ey, 2)
+            room = part if room.is_empty() else room & part
+        length, width = 2 * s + sp, s
+        hx, hy = (length, width) if along_x else (width, length)
+        # a box fits where the room survives erosion by half its size (less one unit, so an exact fit counts)
+        if not room.sized(-(hx // 2 - 1), -(hy // 2 - 1), 2).is_empty():
+            return True
+    return False
+
+
+def check_contacts(layout, layers):
+    findings = []
+    boundary = layers["boundary"]
+    rails = rail_bands(layout, boundary) if not boundary.is_empty() else db.Region()
+    for name, (cut, rule, lower, upper, lower_enclosure, upper_enclosure) in CUTS.items():
+        cuts = layers[cut]
+        if name == "licon_diff":
+            cuts = cuts.interacting(layers["difftap"])
+        elif name == "licon_poly":
+            cuts = cuts.interacting(layers["poly"]).not_interacting(layers["difftap"])
+        elif name == "mcon":
+            # rail contacts are a fixed array of one cut a site
+            cuts = cuts.not_inside(rails)
+        landings = (layers[lower] & layers[upper]).merged()
+        for landing in landings.each():
+            piece = db.Region(landing)
+            inside = cuts.interacting(piece)
+            if inside.count() != 1:
+                continue
+            if could_hold_two(layout, piece, CUT_SIZE[cut], t.margin(rule), lower_enclosure, upper_enclosure, layers[lower], layers[upper]):
+                findings.append(Finding(f"double.{name}", *_where(layout, landing.bbox()), f"one {cut} where two fit"))
+    return findings
+
+
+def check(path):
+    layout, top = read(path)
+    layers = regions(layout, top)
+    return check_spacing(layout, layers) + check_keepout(layout, layers) + check_contacts(layout, layers)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m unripple.yield_deck", description="Check cells against the margin and double-contact rules.")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args(argv)
+    failed = 0
+    for path in args.gds:
+        try:
+            findings = check(path)
+        except DeckError as error:
+            print(f"ERROR {error}", flush=True)
+            failed += 1
+            continue
+        for finding in findings:
+            print(f"{Path(path).stem}: {finding}", flush=True)
+        print(f"{'FAIL' if findings else 'PASS'} {Path(path).stem}: {len(findings)} findings", flush=True)
+        failed += bool(findings)
+    print(f"yield deck: {len(args.gds) - failed} of {len(args.gds)} cells clean", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
