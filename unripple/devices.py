@@ -78,9 +78,13 @@ def fold(kind, w, fingers=None):
     raise DeviceError(f"{kind} of W = {w} um cannot be folded into equal fingers of at most {limit} um on the 0.01 um grid")
 
 
-def contacts_across(w):
-    """Diffusion licons that fit across a finger of width w at the margin spacing."""
-    size, space, edge = t.WIDTH["licon"], t.margin("licon"), t.ENCLOSURE["diff_licon_one"]
+def contacts_across(w, end=True):
+    """Diffusion licons that fit across a finger of width w at the margin spacing.
+
+    At the end of a diffusion the licon has only 0.04 um beside it, so it needs 0.06 um above and below.
+    """
+    size, space = t.WIDTH["licon"], t.margin("licon")
+    edge = t.ENCLOSURE["diff_licon_one"] if end else t.ENCLOSURE["diff_licon"]
     return max(1, int(math.floor((t.nm(w) - 2 * t.nm(edge) + t.nm(space)) / (t.nm(size) + t.nm(space)) + 1e-9)))
 
 
@@ -92,9 +96,9 @@ def diff_span(kind, w):
     return t.nm(high) - t.nm(w), t.nm(high)
 
 
-def contact_column(x, y0, y1):
+def contact_column(x, y0, y1, end=True):
     """Licons centred on x across the diffusion from y0 to y1 (nm)."""
-    count = contacts_across((y1 - y0) / 1000)
+    count = contacts_across((y1 - y0) / 1000, end)
     size, space = t.nm(t.WIDTH["licon"]), t.nm(t.margin("licon"))
     span = count * size + (count - 1) * space
     bottom = (y0 + y1 - span) // 2

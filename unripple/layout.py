@@ -117,7 +117,7 @@ def draw_devices(drawing, cell, columns):
             widths = [columns[k].widths.get(kind) for k in (column.j - 1, column.j + 1) if 0 <= k < len(columns)]
             w = min(x for x in widths if x)
             y0, y1 = devices.diff_span(kind, w)
-            cuts = devices.contact_column(column.x, y0, y1)
+            cuts = devices.contact_column(column.x, y0, y1, column.ends[kind])
             for cut in cuts:
                 drawing.add("licon", cut, net)
             strip = Rect(column.x - HALF_LICON, cuts[0].y0 - LI1_EXT, column.x + HALF_LICON, cuts[-1].y1 + LI1_EXT)

@@ -8,6 +8,10 @@ from .geometry import Rect
 
 ROW_Y = [t.nm(y) for y in t.CHANNEL_ROWS]
 CHANNEL_TRACKS = [t.nm(y) for y in t.met1_tracks() if t.CHANNEL[0] < y < t.CHANNEL[1]]
+ZONE_TRACKS = {
+    "nfet": [t.nm(y) for y in t.met1_tracks() if t.NMOS_ZONE[0] < y < t.NMOS_ZONE[1]],
+    "pfet": [t.nm(y) for y in t.met1_tracks() if t.PMOS_ZONE[0] < y < t.PMOS_ZONE[1]],
+}
 HALF = {"li1": t.nm(t.WIDTH["li1"]) // 2, "licon": t.nm(t.WIDTH["licon"]) // 2, "mcon": t.nm(t.WIDTH["mcon"]) // 2}
 LI1_PAD_HALF_Y = HALF["licon"] + t.nm(t.ENCLOSURE["li1_licon_one"])
 POLY_PAD_HALF = (HALF["licon"] + t.nm(t.ENCLOSURE["poly_licon"]), HALF["licon"] + t.nm(t.ENCLOSURE["poly_licon_one"]))
@@ -126,17 +130,25 @@ def net_options(net, terminals):
         shapes = [Shape("li1", Rect(xs[0] - HALF["li1"], y - HALF["li1"], xs[-1] + HALF["li1"], y + HALF["li1"]), net)]
         shapes += [Shape("li1", _stub(term, y, y), net) for term in terminals]
         options.append(("li1", row, [s for s in shapes if s.rect.height > 0]))
-    for y in CHANNEL_TRACKS:
+    sides = {term.side for term in terminals}
+    zone_tracks = ZONE_TRACKS[sides.pop()] if len(sides) == 1 and sides <= {"nfet", "pfet"} else []
+    for y in zone_tracks + CHANNEL_TRACKS:
         shapes = []
         for term in terminals:
             x = _centre_x(term.rect)
-            shapes.append(Shape("li1", _stub(term, y - HALF["mcon"], y + HALF["mcon"]), net))
+            shapes.append(Shape("li1", _reach(term, y - HALF["mcon"], y + HALF["mcon"]), net))
             shapes.append(Shape("mcon", Rect(x - HALF["mcon"], y - HALF["mcon"], x + HALF["mcon"], y + HALF["mcon"]), net))
             shapes.append(Shape("met1", Rect(x - MET1_PAD_HALF[0], y - MET1_PAD_HALF[1], x + MET1_PAD_HALF[0], y + MET1_PAD_HALF[1]), net))
         if len(xs) > 1:
             shapes.append(Shape("met1", Rect(xs[0], y - MET1_HALF, xs[-1], y + MET1_HALF), net))
         options.append(("met1", y, [s for s in shapes if s.rect.height > 0]))
     return options
+
+
+def _reach(term, low, high):
+    """li1 from a terminal that covers the band [low, high], for a contact on it."""
+    x = _centre_x(term.rect)
+    return li1_box(x, min(term.rect.y0, low), x, max(term.rect.y1, high))
 
 
 def _stub(term, low, high):

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import itertools
 import sys
 from pathlib import Path
 
@@ -18,12 +19,15 @@ MARGIN_RULE = {"difftap": "diff", "poly": "poly", "licon": "licon", "li1": "li1"
                "met1": "met1", "via": "via", "met2": "met2"}
 KEEPOUT_LAYERS = {"difftap": "diff", "poly": "poly", "li1": "li1", "met1": "met1"}
 
-# cut, spacing rule, lower and upper landing layers, and each landing's enclosure (all round, one direction)
+# cut, spacing rule, and the landing layers that bound it with their enclosures (all round, one direction).
+# A diffusion contact is bounded by its source or drain region alone, because the li1 strip over a
+# contact column can always be lengthened along it. A poly contact, an mcon and a via are bounded by
+# both landings, because a track may have to pass beside them.
 CUTS = {
-    "licon_diff": ("licon", "licon", "difftap", "li1", (0.04, 0.06), (0.0, 0.08)),
-    "licon_poly": ("licon", "licon", "poly", "li1", (0.05, 0.08), (0.0, 0.08)),
-    "mcon": ("mcon", "mcon", "li1", "met1", (0.0, 0.0), (0.03, 0.06)),
-    "via": ("via", "via", "met1", "met2", (0.055, 0.085), (0.055, 0.085)),
+    "licon_diff": ("licon", "licon", [("difftap", (0.04, 0.06)), ("sd", (0.0, 0.0))]),
+    "licon_poly": ("licon", "licon", [("poly", (0.05, 0.08)), ("li1", (0.0, 0.08))]),
+    "mcon": ("mcon", "mcon", [("li1", (0.0, 0.0)), ("met1", (0.03, 0.06))]),
+    "via": ("via", "via", [("met1", (0.055, 0.085)), ("met2", (0.055, 0.085))]),
 }
 CUT_SIZE = {"licon": 0.17, "mcon": 0.17, "via": 0.15}
 
@@ -127,20 +131,23 @@ def check_keepout(layout, layers):
     return findings
 
 
-def could_hold_two(layout, landing, size, space, lower_enclosure, upper_enclosure, lower, upper):
-    """Whether two cuts at the margin spacing fit in one landing, in either direction."""
+def could_hold_two(layout, piece, size, space, landings):
+    """Whether two cuts at the margin spacing fit in one landing piece, in either direction.
+
+    Each landing needs its larger enclosure on one pair of opposite sides, either pair.
+    """
     s, sp = _um(layout, size), _um(layout, space)
+    length, width = 2 * s + sp, s
     for along_x in (True, False):
-        room = db.Region()
-        for region, (least, one) in ((lower, lower_enclosure), (upper, upper_enclosure)):
-            ex, ey = _um(layout, one if along_x else least), _um(layout, least if along_x else one)
-            part = (region & landing.sized(2 * s, 2 * s)).sized(-ex, -ey, 2)
-            room = part if room.is_empty() else room & part
-        length, width = 2 * s + sp, s
         hx, hy = (length, width) if along_x else (width, length)
-        # a box fits where the room survives erosion by half its size (less one unit, so an exact fit counts)
-        if not room.sized(-(hx // 2 - 1), -(hy // 2 - 1), 2).is_empty():
-            return True
+        for turns in itertools.product((False, True), repeat=len(landings)):
+            room = piece.dup()
+            for (region, (least, one)), turned in zip(landings, turns):
+                ex, ey = _um(layout, one if turned else least), _um(layout, least if turned else one)
+                room &= (region & piece.sized(3 * s, 3 * s)).sized(-ex, -ey, 2)
+            # a box fits where the room survives erosion by half its size (less one unit, so an exact fit counts)
+            if not room.sized(-(hx // 2 - 1), -(hy // 2 - 1), 2).is_empty():
+                return True
     return False
 
 
@@ -148,23 +155,29 @@ def check_contacts(layout, layers):
     findings = []
     boundary = layers["boundary"]
     rails = rail_bands(layout, boundary) if not boundary.is_empty() else db.Region()
-    for name, (cut, rule, lower, upper, lower_enclosure, upper_enclosure) in CUTS.items():
+    gate_clear = layers["poly"].sized(_um(layout, t.margin("licon_gate")))
+    regions = dict(layers)
+    regions["sd"] = layers["difftap"] - gate_clear
+    for name, (cut, rule, landings) in CUTS.items():
         cuts = layers[cut]
         if name == "licon_diff":
             cuts = cuts.interacting(layers["difftap"])
+            pieces = (layers["difftap"] - layers["poly"]).merged()
         elif name == "licon_poly":
             cuts = cuts.interacting(layers["poly"]).not_interacting(layers["difftap"])
-        elif name == "mcon":
+            pieces = (layers["poly"] & layers["li1"]).merged()
+        else:
+            pieces = (regions[landings[0][0]] & regions[landings[1][0]]).merged()
+        if name == "mcon":
             # rail contacts are a fixed array of one cut a site
             cuts = cuts.not_inside(rails)
-        landings = (layers[lower] & layers[upper]).merged()
-        for landing in landings.each():
-            piece = db.Region(landing)
-            inside = cuts.interacting(piece)
-            if inside.count() != 1:
+        bounds = [(regions[layer], enclosure) for layer, enclosure in landings]
+        for polygon in pieces.each():
+            piece = db.Region(polygon)
+            if cuts.interacting(piece).count() != 1:
                 continue
-            if could_hold_two(layout, piece, CUT_SIZE[cut], t.margin(rule), lower_enclosure, upper_enclosure, layers[lower], layers[upper]):
-                findings.append(Finding(f"double.{name}", *_where(layout, landing.bbox()), f"one {cut} where two fit"))
+            if could_hold_two(layout, piece, CUT_SIZE[cut], t.margin(rule), bounds):
+                findings.append(Finding(f"double.{name}", *_where(layout, polygon.bbox()), f"one {cut} where two fit"))
     return findings
 
 
