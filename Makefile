@@ -1,0 +1,36 @@
+# unripple library build
+
+PYTHON ?= python3
+VIEWS ?= build/views
+GDS ?= build/gds
+CELLS_GDS = $(wildcard $(GDS)/*.gds)
+
+.PHONY: library install draw views test yield signoff check clean
+
+# install the package and draw every cell with its views
+library: install draw
+
+install:
+	$(PYTHON) -m pip install --quiet .
+
+draw:
+	$(PYTHON) -m unripple.build --views $(VIEWS) --gds $(GDS)
+
+# write the committed views (cells/, lef/, verilog/) again after a change to a description
+views:
+	$(PYTHON) -m unripple.build --views . --gds $(GDS)
+
+test:
+	$(PYTHON) -m pytest -q
+
+yield:
+	$(PYTHON) -m unripple.yield_deck $(GDS)/*.gds
+
+signoff:
+	signoff run signoff/unripple.toml
+
+# the tests, the yield deck on every drawn cell and the whole sign-off
+check: test yield signoff
+
+clean:
+	rm -rf build

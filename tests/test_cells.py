@@ -1,0 +1,50 @@
+import pytest
+
+from unripple import cell as cells
+from unripple import layout
+from unripple import views
+from unripple import yield_deck
+
+DESCRIPTIONS = cells.all_cells()
+
+
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
+def test_cell_passes_the_yield_deck(tmp_path, description):
+    path = tmp_path / f"{description.name}.gds"
+    layout.draw(description).gds(path)
+    findings = yield_deck.check(path)
+    for finding in findings:
+        print(description.name, finding)
+    assert findings == []
+
+
+def test_schematic_never_reads_the_layout(monkeypatch):
+    def refuse(*args):
+        raise AssertionError("the schematic writer drew the layout")
+    monkeypatch.setattr(layout, "draw", refuse)
+    for description in DESCRIPTIONS:
+        text = views.spice(description)
+        assert f".subckt {description.name} " in text
+
+
+def test_schematic_lists_every_finger():
+    inv_4 = cells.load("unripple_inv_4")
+    lines = [l for l in views.spice(inv_4).splitlines() if l.startswith("X")]
+    assert len(lines) == 8
+    assert all("w=0.65u" in l for l in lines if "nfet" in l)
+
+
+def test_missing_description_fails():
+    with pytest.raises(cells.CellError, match="no description"):
+        cells.load("unripple_nokit_1")
+
+
+def test_description_order_must_list_every_device():
+    description = cells.load("unripple_nand2_1")
+    broken = cells.Cell(**{**description.__dict__, "nmos_order": ["MNA"]})
+    with pytest.raises(cells.CellError, match="order"):
+        broken.check()
+
+
+def test_ports_follow_the_kit_order():
+    assert cells.load("unripple_nand2_1").ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]

@@ -1,0 +1,60 @@
+import pytest
+
+from unripple import router
+from unripple import template as t
+from tests.cases import router_cases as cases
+
+
+def test_crossing_routes_on_met1():
+    fixed, terminals = cases.net_set(cases.CROSSING)
+    shapes, pads = router.route(7 * t.nm(t.SITE_WIDTH), fixed, [], terminals, [])
+    by_net = {}
+    for shape in shapes:
+        by_net.setdefault(shape.net, set()).add(shape.layer)
+        print(shape)
+    assert "met1" in by_net["Y"] and "mcon" in by_net["Y"]
+    assert by_net["X1"] == {"li1"} and by_net["X2"] == {"li1"}
+    board = router.Board(7 * t.nm(t.SITE_WIDTH), fixed)
+    assert board.fits(shapes)
+
+
+def test_more_nets_than_tracks_fails_naming_them():
+    fixed, terminals = cases.net_set(cases.CROWDED)
+    with pytest.raises(router.RouteError) as caught:
+        router.route(27 * t.nm(t.SITE_WIDTH), fixed, [], terminals, [])
+    message = str(caught.value)
+    print(message)
+    assert "cannot be routed" in message
+    named = [net for net in cases.CROWDED if net in message]
+    assert named and all(net in cases.CROWDED for net in named)
+
+
+def test_board_spacing_limits():
+    li1 = t.nm(t.margin("li1"))
+    board = router.Board(10000, [router.Shape("li1", router.Rect(1000, 1000, 1170, 2000), "A")])
+    assert board.fits([router.Shape("li1", router.Rect(1170 + li1, 1000, 1340 + li1, 2000), "B")])
+    assert not board.fits([router.Shape("li1", router.Rect(1165 + li1, 1000, 1335 + li1, 2000), "B")])
+
+
+def test_board_keepout_limits():
+    keep = t.nm(t.keepout("li1"))
+    board = router.Board(5000)
+    assert board.fits([router.Shape("li1", router.Rect(keep, 1000, keep + 170, 2000), "A")])
+    assert not board.fits([router.Shape("li1", router.Rect(keep - 5, 1000, keep + 165, 2000), "A")])
+    assert not board.fits([router.Shape("li1", router.Rect(5000 - keep - 165, 1000, 5000 - keep + 5, 2000), "A")])
+
+
+def test_board_finds_a_neck():
+    board = router.Board(5000, [router.Shape("li1", router.Rect(1000, 1000, 1170, 2000), "A")])
+    assert not board.fits([router.Shape("li1", router.Rect(1050, 1950, 1220, 2500), "A")])
+    assert board.fits([router.Shape("li1", router.Rect(1000, 1950, 1170, 2500), "A")])
+
+
+def test_every_port_covers_two_pin_grid_points():
+    from unripple import cell as cells, layout
+    for description in cells.all_cells():
+        drawing = layout.draw(description)
+        for port in [*description.inputs, *description.outputs]:
+            points = router.covered(drawing.shapes, port, drawing.width)
+            print(description.name, port, points)
+            assert len(points) >= 2
