@@ -20,14 +20,17 @@ draw:
 views:
 	$(PYTHON) -m unripple.build --views . --gds $(GDS)
 
+# each step prints its wall time
+TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;
+
 test:
-	$(PYTHON) -m pytest -q
+	@$(TIMED) $(PYTHON) -m pytest -q
 
 yield:
-	$(PYTHON) -m unripple.yield_deck $(GDS)/*.gds
+	@$(TIMED) $(PYTHON) -m unripple.yield_deck $(GDS)/*.gds
 
 signoff:
-	signoff run signoff/unripple.toml
+	@$(TIMED) signoff run signoff/unripple.toml
 
 # the tests, the yield deck on every drawn cell and the whole sign-off
 check: test yield signoff

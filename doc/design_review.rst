@@ -1,0 +1,142 @@
+Design review of the plan
+=========================
+
+The plan of the library was read against its requirements, with cases worked at limits, at mode
+changes and against the budgets. Each finding below names the failing case, the fix that the plan
+took, and the test or run that covers it. Where the part is not built yet, the row says so, and the
+part's row in ``signoff/pending`` stays open until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 16-bit adder alone does not instantiate ``buf_2``, ``tiehi_1``, ``inv_2`` and ``inv_4``,
+       so the routed check can never pass.
+     - high
+     - The routed block wraps the adder with ``buf_2`` on every input and ``inv_2`` into ``inv_4``
+       on every output, bit 0 gets a NAND2 select fed from ``tiehi_1``, and ``block.py`` stops when
+       a listed row cell is missing.
+     - Not built yet (``plan:block:adder16``). The wrapper test and the routed check come with the block.
+   * - 2
+     - Width 1 with all inputs low leaves the NAND2's inner stack node floating, so the model
+       rejects a correct netlist, and tie cells solved from unknown never resolve.
+     - high
+     - Floating and contention are judged only on cell outputs and nets between cells. Tie cells
+       start from a stated power-up value.
+     - Not built yet (``plan:model:equations``, ``plan:cell:unripple_tielo_1``, ``plan:cell:unripple_tiehi_1``).
+   * - 3
+     - Write-back of an accepted sizing changes the description's hash and stops the next run,
+       candidates of one round share a folder, and "the last" accepted depends on completion order.
+     - high
+     - Results are keyed by the hash of their sources, each candidate has its own folder, and each
+       round accepts only its least J.
+     - Not built yet (``plan:sizing:loop``).
+   * - 4
+     - With ideal ramps on the inputs, wider input devices cost nothing, so the search widens every
+       input device to the zone limit.
+     - high
+     - Every input of the sizing and comparison benches is driven through the extracted kit ``inv_2``.
+     - Not built yet (``plan:sizing:loop``, ``plan:study:kit_comparison``).
+   * - 5
+     - On the CI to X arc of ``addonel_1`` the load's CV\ :sup:`2` is larger than the supply energy,
+       so internal energy is negative and ln(e) is undefined.
+     - high
+     - CV\ :sup:`2` is taken off only where a supply charges the load, the sizing energy counts the
+       drivers' supplies, and e at or below zero stops the loop.
+     - Not built yet (``plan:cell:unripple_addonel_1``, ``unripple:arcs``).
+   * - 6
+     - The full adder's carry node spans the channel while its gates need contacts on both sides,
+       and two li1 rows cannot carry it.
+     - high
+     - The cell router's second layer is met1 on the ten interior tracks, every piece of it a LEF
+       PIN or OBS. Poly contacts are doubled only where no track must pass.
+     - ``tests/test_router.py::test_crossing_routes_on_met1`` (a net set that only routes with a
+       met1 crossing). The ``signoff run`` drc, lvs and lef items of ``fa_1`` and ``mux2i_1`` come
+       with those cells (``plan:cell:unripple_fa_1``, ``plan:cell:unripple_mux2i_1``).
+   * - 7
+     - Rail mcon pairs do not fit a 0.17 um li1 rail, and channel tracks on the 0.34 um grid are
+       closer than the 0.19 um li1 margin.
+     - medium
+     - One mcon a site on each rail, counted by the yield deck as a fixed array. The channel rows
+       are at least 0.36 um apart.
+     - ``tests/test_yield_deck.py::test_rail_contacts_are_a_fixed_array``,
+       ``tests/test_template.py::test_rail_contacts_one_a_site`` and
+       ``::test_channel_rows_clear_each_other``, and the ``signoff run`` drc and abutment checks
+       of every drawn cell.
+   * - 8
+     - A one-site tap next to a cell whose diffusion is 0.145 um from its side leaves 0.29 um,
+       under the 0.30 um margin, while the kit's DRC passes.
+     - medium
+     - Every cell keeps half the margin spacing from its sides, and the tap cell is two sites wide.
+     - ``tests/test_yield_deck.py::test_keepout_just_outside_passes_and_just_inside_fails`` (each
+       layer, both sides), ``tests/test_template.py::test_tap_cell_is_two_sites`` and the
+       ``signoff run`` abutment check.
+   * - 9
+     - One ngspice process an arc pays the 9 s model load about 100 times and puts CI over budget.
+     - high
+     - One ngspice process per cell and corner steps through the arcs, side states and points, and
+       one cell's characterisation is timed on 2 cores before the grid is fixed.
+     - Not built yet (``unripple:liberty``, ``unripple:arcs``).
+   * - 10
+     - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
+     - medium
+     - The count and its reason are reported beside the paper's.
+     - Not built yet (``plan:block:adder64``).
+   * - 11
+     - ``tapcell -distance 14`` puts taps 28 um apart in a row, not 14 um.
+     - low
+     - The plan states the real placement, which keeps every cell within 15 um of a tap.
+     - Not built yet (``plan:block:adder16``). The routed check's drc covers it.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts they concern is built yet, so no
+simulation could show them. Each rule below is binding on the part when it is built, and the
+part's existing pending row stays open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - With A high, the driver of a slice's CI charges everything on X through the transmission
+       gate, but Liberty gives it only CI's pin capacitance, and the CI to X table holds only the
+       gate's resistance. Y slows with X's load too. STA is optimistic.
+     - A slice's pass node carries no outside load: the NAND2 select that needs P after an
+       ``addonel`` takes it from an inverter on Y, or the characteriser proves the tables hold with
+       the block's load on X. A block-level ngspice run compares the path through CI to X.
+     - Not built yet (``plan:cell:unripple_addonel_1``, ``plan:cell:unripple_addoneh_1``).
+   * - 2
+     - In a 28-device mirror adder SN is the mirror stage's own node and S is an inverter on it, so
+       S's delay depends on the load on SN, which the S tables do not index.
+     - Every output's delay of ``fa_1`` depends only on its own load: SN is buffered apart from S,
+       or it is removed and !S0 comes from an ``inv_1`` on S in the block.
+     - Not built yet (``plan:cell:unripple_fa_1``).
+   * - 3
+     - Select arcs of ``mux2i_1`` and the slices are measured with ideal sources on the static
+       pass-gate data pins, so the data driver's resistance is missing from the S to Y arc.
+     - The characteriser holds each static pass-gate data pin through the weakest library output
+       that drives it in the block while it measures a select arc, and names that driver in the
+       Liberty header.
+     - Not built yet (``plan:cell:unripple_mux2i_1``, ``unripple:arcs``).
+   * - 4
+     - A sizing result's key leaves out the bench and measurement source, the reference point and
+       the driver netlist, so a corrected bench reuses old figures beside new ones.
+     - A result's key holds the hashes of the bench and measurement source, the reference slew and
+       load, the driver netlist and the extraction tool's version, and the kit's reference results
+       are keyed the same way.
+     - Not built yet (``plan:sizing:loop``).
