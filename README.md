@@ -1,0 +1,94 @@
+# unripple
+
+unripple is a Python package that sizes, draws and characterises SKY130 standard cells for the add-one carry-select adder of He, Chang and Gu ("An Area Efficient 64-bit Square Root Carry-select Adder for Low Power Applications", Section III). Every cell is drawn by the package itself with gdstk, from its own `nfet_01v8` and `pfet_01v8` primitives and its own channel router, and is signed off with Magic, Netgen and KLayout through `signoff`.
+
+## Cells
+
+| cell | function | devices | width (sites) | nearest kit cell |
+| --- | --- | --- | --- | --- |
+| `unripple_inv_1` | Y = !A | 2 | 3 | `sky130_fd_sc_hd__inv_1` |
+| `unripple_inv_2` | Y = !A | 4 (2 fingers each) | 4 | `sky130_fd_sc_hd__inv_2` |
+| `unripple_inv_4` | Y = !A | 8 (4 fingers each) | 6 | `sky130_fd_sc_hd__inv_4` |
+| `unripple_nand2_1` | Y = !(A & B) | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
+| `unripple_tap_1` | well and substrate ties | 0 | 2 | `sky130_fd_sc_hd__tapvpwrvgnd_1` |
+| `unripple_fill_1`, `_2`, `_4`, `_8` | rails and well | 0 | 1, 2, 4, 8 | `sky130_fd_sc_hd__fill_1` |
+
+Every cell has the ports of the kit's cells (`VGND`, `VNB`, `VPB`, `VPWR` beside its signals). The cells are tapless, so a row needs `unripple_tap_1` within 15 um of every cell. The transistors are standard-threshold `nfet_01v8` and `pfet_01v8` with L = 0.15 um.
+
+## Template
+
+The cells sit on the site `unripple12t` (CLASS CORE, SYMMETRY Y, 0.46 by 4.08 um), which is 12 metal-1 tracks of 0.34 um. `unripple/template.py` holds every number below, and the layout code reads them from there.
+
+| item | value (um) |
+| --- | --- |
+| VGND rail | met1 y = -0.24 to 0.24, li1 -0.085 to 0.085, one mcon a site at x = 0.23 + 0.46 i |
+| VPWR rail | met1 y = 3.84 to 4.32, li1 3.995 to 4.165, one mcon a site |
+| N-well | y = 2.04 to 4.27, over the full width |
+| implants | nsdm y = -0.19 to 2.04, psdm 2.04 to 4.27, so rows that share a rail merge them |
+| NMOS zone | diffusion within y = 0.40 to 1.40, aligned to the rail side |
+| PMOS zone | diffusion within y = 2.60 to 3.75, aligned to the rail side |
+| channel rows | poly contacts and horizontal li1 at y = 1.80 and 2.28 |
+| met1 tracks | y = 0.51 + 0.34 k, k = 0 to 9 |
+| columns | diffusion contacts and gates alternate every 0.23 from x = 0.275, so the gate pitch is 0.46 |
+| side keep-outs | diff and tap 0.15, poly 0.12, li1 0.095, met1 0.08 |
+| pin grid | x = 0.23 + 0.46 i, y = 0.17 + 0.34 j; every signal pin covers two points |
+
+The two channel rows are 0.48 um apart, more than the 0.36 um li1 pitch that the margin needs, because the poly pads of two adjacent gates are staggered between the rows and need that much to clear each other diagonally at the poly margin.
+
+## How a cell is drawn
+
+Each cell is described once in `unripple/cells/`, as ports, devices with their widths, the order of the devices in the NMOS and PMOS rows, and a logic function. From that description:
+
+1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
+2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
+3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows, then wires every net in li1 (a trunk on a row with stubs from the contacts) or, where li1 cannot pass, in met1 on an interior track with mcons. It stops with an error that names the nets when a channel cannot be routed.
+4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal under OBS) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
+
+The GDS goes to `build/gds/` and is never committed.
+
+## Drawing for yield
+
+Two rules are drawn on top of the kit's rules and checked by the project's own KLayout deck, `unripple/yield_deck.py`:
+
+| rule | value |
+| --- | --- |
+| spacing margin | diff, tap, poly, licon, li1, mcon, met1, via and met2 spacing, poly to diffusion and licon to gate, at least 10% over the kit's minimum, rounded up to 5 nm |
+| side keep-outs | no shape within the keep-out of a cell's left or right side, except the rails, well and implants |
+| double contacts | a diffusion licon, a poly contact, an mcon or a via stands alone only where its landing cannot hold two at the margin spacing |
+
+A diffusion contact's landing is its source or drain region, because the li1 over it can always be lengthened. A poly contact's, an mcon's and a via's landing is the overlap of the two layers that it joins, because a track may have to pass beside it. The rail contacts are a fixed array of one cut a site and are not counted. Run it on any GDS with `python -m unripple.yield_deck FILE...`. It prints each finding and exits non-zero on a finding, a missing file or a file that cannot be read.
+
+## Using it
+
+You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. Python 3.10 or later installs the rest (gdstk, numpy, klayout and pytest).
+
+To install the package and draw every cell with its views into `build/`:
+
+    make library
+
+To run the tests, the yield deck on every drawn cell and the whole sign-off:
+
+    make check
+
+The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed off. Until every part of the plan is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason. `make views` writes the committed views again after a change to a description, and the sign-off's `rebuilt` check compares them with the views that `make library` writes into `build/views`.
+
+## Verification
+
+| check | where |
+| --- | --- |
+| DRC (KLayout deck and Magic's full rules), abutment, LVS, extraction, LEF, originality, logic, rebuilt views | `signoff run` |
+| margin spacings, side keep-outs and double contacts | the yield deck, on every cell in `make check`, with its own tests |
+| template, primitives, router, views | `pytest` |
+
+## CI
+
+`.ci/run` installs what it uses, draws every cell, writes every view from source, runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
+
+| step | budget on 2 cores | measured |
+| --- | --- | --- |
+| install and draw every cell | 3 min | 5 s |
+| tests and yield deck | 6 min | 2 s |
+| `signoff run` (drawn checks and logic of 9 cells) | 25 min | 11 s |
+| whole run | 60 min | 18 s |
+
+The measured column is from `.ci/run` on a fresh clone, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19.
