@@ -31,7 +31,7 @@ def test_schematic_lists_every_finger():
     inv_4 = cells.load("unripple_inv_4")
     lines = [l for l in views.spice(inv_4).splitlines() if l.startswith("X")]
     assert len(lines) == 8
-    assert all("w=0.65u" in l for l in lines if "nfet" in l)
+    assert all("w=0.65 " in l for l in lines if "nfet" in l)
 
 
 def test_missing_description_fails():

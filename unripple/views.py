@@ -1,9 +1,8 @@
 """Schematic, LEF and Verilog views"""
 
-import re
-
 from . import cell as cells
 from . import devices
+from . import logic
 from . import template as t
 from .geometry import Rect
 
@@ -22,13 +21,9 @@ def spice(cell):
         body = cells.BODIES[device.kind]
         for finger in range(count):
             name = f"X{device.name}" + (f"_{finger}" if count > 1 else "")
-            lines.append(f"{name} {device.d} {device.g} {device.s} {body} {devices.MODELS[device.kind]} w={width:g}u l={t.GATE_LENGTH:g}u")
+            lines.append(f"{name} {device.d} {device.g} {device.s} {body} {devices.MODELS[device.kind]} w={width:g} l={t.GATE_LENGTH:g}")
     lines += [".ends", ""]
     return "\n".join(lines)
-
-
-def verilog_expression(function):
-    return re.sub(r"!", "~", function)
 
 
 def verilog(cell):
@@ -36,7 +31,7 @@ def verilog(cell):
     lines = [header(cell, "//"), "`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} ({', '.join(signals)});"]
     lines += [f"  output {port};" for port in cell.outputs] + [f"  input {port};" for port in cell.inputs]
     lines += ["`ifdef USE_POWER_PINS", "  supply1 VPWR;", "  supply0 VGND;", "  supply1 VPB;", "  supply0 VNB;", "`endif"]
-    lines += [f"  assign {port} = {verilog_expression(function)};" for port, function in cell.outputs.items()]
+    lines += [f"  assign {port} = {logic.verilog(function)};" for port, function in cell.outputs.items()]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
