@@ -5,10 +5,10 @@ VIEWS ?= build/views
 GDS ?= build/gds
 CELLS_GDS = $(wildcard $(GDS)/*.gds)
 
-.PHONY: library install draw views test yield signoff check clean
+.PHONY: library install draw extract characterise views test yield signoff check clean
 
-# install the package and draw every cell with its views
-library: install draw
+# install the package, draw every cell, extract it and characterise it, with every view
+library: install draw extract characterise
 
 install:
 	$(PYTHON) -m pip install --quiet .
@@ -16,9 +16,17 @@ install:
 draw:
 	$(PYTHON) -m unripple.build --views $(VIEWS) --gds $(GDS)
 
-# write the committed views (cells/, lef/, verilog/) again after a change to a description
+extract:
+	signoff extract signoff/unripple.toml
+
+characterise:
+	$(PYTHON) -m unripple.characterise --views $(VIEWS)
+
+# write the committed views (cells/, lef/, verilog/, lib/) again after a change to a description
 views:
 	$(PYTHON) -m unripple.build --views . --gds $(GDS)
+	signoff extract signoff/unripple.toml
+	$(PYTHON) -m unripple.characterise --views .
 
 # each step prints its wall time
 TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;

@@ -26,12 +26,15 @@ def spice(cell):
     return "\n".join(lines)
 
 
-def verilog(cell):
+def verilog(cell, delays=None):
+    """A functional model; delays [(pin, output, rise ns, fall ns)] give its specify block."""
     signals = [*cell.outputs, *cell.inputs]
     lines = [header(cell, "//"), "`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} ({', '.join(signals)});"]
     lines += [f"  output {port};" for port in cell.outputs] + [f"  input {port};" for port in cell.inputs]
     lines += ["`ifdef USE_POWER_PINS", "  supply1 VPWR;", "  supply0 VGND;", "  supply1 VPB;", "  supply0 VNB;", "`endif"]
     lines += [f"  assign {port} = {logic.verilog(function)};" for port, function in cell.outputs.items()]
+    if delays:
+        lines += ["  specify"] + [f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});" for pin, output, rise, fall in delays] + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -11,5 +11,8 @@ module unripple_inv_1 (Y, A);
   supply0 VNB;
 `endif
   assign Y = ~A;
+  specify
+    (A => Y) = (0.0866, 0.0597);
+  endspecify
 endmodule
 `endcelldefine

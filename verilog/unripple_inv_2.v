@@ -11,5 +11,8 @@ module unripple_inv_2 (Y, A);
   supply0 VNB;
 `endif
   assign Y = ~A;
+  specify
+    (A => Y) = (0.0670, 0.0481);
+  endspecify
 endmodule
 `endcelldefine

@@ -11,5 +11,8 @@ module unripple_inv_4 (Y, A);
   supply0 VNB;
 `endif
   assign Y = ~A;
+  specify
+    (A => Y) = (0.0545, 0.0405);
+  endspecify
 endmodule
 `endcelldefine

@@ -12,5 +12,9 @@ module unripple_nand2_1 (Y, A, B);
   supply0 VNB;
 `endif
   assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.0870, 0.0840);
+    (B => Y) = (0.0935, 0.0867);
+  endspecify
 endmodule
 `endcelldefine
