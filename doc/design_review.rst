@@ -52,7 +52,10 @@ First review
      - high
      - CV\ :sup:`2` is taken off only where a supply charges the load, the sizing energy counts the
        drivers' supplies, and e at or below zero stops the loop.
-     - Not built yet (``plan:cell:unripple_addonel_1``, ``unripple:arcs``).
+     - The characteriser takes CV\ :sup:`2` off only on an edge where the output rises, and the
+       ``signoff run`` arcs check of the inverters and the NAND2 compares each pin's energy with
+       ngspice. The slices and the sizing loop are not built yet (``plan:cell:unripple_addonel_1``,
+       ``plan:sizing:loop``).
    * - 6
      - The full adder's carry node spans the channel while its gates need contacts on both sides,
        and two li1 rows cannot carry it.
@@ -85,7 +88,8 @@ First review
      - high
      - One ngspice process per cell and corner steps through the arcs, side states and points, and
        one cell's characterisation is timed on 2 cores before the grid is fixed.
-     - Not built yet (``unripple:liberty``, ``unripple:arcs``).
+     - ``unripple/characterise.py`` runs one single-threaded ngspice process per cell and corner.
+       The timed run of ``unripple_nand2_1`` on 2 cores and the CI budget table are in the README.
    * - 10
      - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
      - medium

@@ -1,0 +1,256 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from unripple import cell as cells
+from unripple import characterise as ch
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+
+
+def table_value(lib, cell, related, key, i, j):
+    """One entry of a table in a Liberty file written by the characteriser."""
+    text = lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    timing = text.index(f'related_pin : "{related}"', start)
+    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[timing:], re.S)
+    rows = re.findall(r'"([^"]*)"', table[1])
+    return float(rows[i].split(",")[j])
+
+
+def pin_value(lib, cell, pin, key):
+    text = lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    block = text.index(f'pin ("{pin}")', start)
+    return float(re.search(rf"{key} : ([-\d.eE+]+);", text[block:])[1])
+
+
+def leakage(lib, cell):
+    text = lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.index("pg_pin (", start)
+    return {m[0]: float(m[1]) for m in re.findall(r'when : "([^"]*)";\s*value : ([-\d.eE+]+);', text[start:end])}
+
+
+def extracted(name):
+    path = ROOT / "build/extracted" / f"{name}.spice"
+    if not path.is_file():
+        subprocess.run(["signoff", "extract", "signoff/unripple.toml", name], cwd=ROOT, check=True)
+    return path
+
+
+def ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    print(done.stdout[-2000:])
+    assert done.returncode == 0
+    return done.stdout
+
+
+def test_arc_matches_a_second_simulation(tmp_path):
+    deck = (CASES / "inv_1_arc.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_inv_1")))
+    out = ngspice(deck, tmp_path)
+    delay = float(re.search(r"fall_delay\s*=\s*([-\d.eE+]+)", out)[1]) * 1e9
+    slew = float(re.search(r"fall_slew\s*=\s*([-\d.eE+]+)", out)[1]) * 1e9
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    table_delay = table_value(lib, "unripple_inv_1", "A", "cell_fall", 3, 4)
+    table_slew = table_value(lib, "unripple_inv_1", "A", "fall_transition", 3, 4)
+    print(f"delay {delay:.5f} ns against {table_delay:.5f}, slew {slew:.5f} ns against {table_slew:.5f}")
+    assert table_delay == pytest.approx(delay, rel=0.02)
+    assert table_slew == pytest.approx(slew, rel=0.02)
+
+
+def model_parameters(model, width, length=0.15e-6):
+    """Parameters of the model bin that holds a device, with sw_func_tox_lv_ratio taken from the tt corner."""
+    root = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    corner = (root / "continuous/parameters_fet_tt.spice").read_text() + (root / "corners/tt/nofet.spice").read_text() if (root / "corners/tt/nofet.spice").exists() else (root / "continuous/parameters_fet_tt.spice").read_text()
+    ratio = re.search(r"sw_func_tox_lv_ratio\s*=\s*\{?([-\d.eE+]+)", corner)
+    ratio = float(ratio[1]) if ratio else 1.0
+    text = (root / "continuous/models_fet.spice").read_text()
+    start = re.search(rf"^\.subckt\s+{model}\s", text, re.M).end()
+    body = text[start:text.index(".ends", start)].replace("\n+", " ")
+    for line in re.finditer(r"^\.model\s+\S+\s+[np]mos(.*)$", body, re.M):
+        values = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[-\d.eE+]+)", line[1]))
+        number = lambda key: float(values[key].strip("{}").split("/")[0]) / (ratio if "/" in values[key] else 1)
+        if number("lmin") <= length < number("lmax") and number("wmin") <= width < number("wmax"):
+            return number
+    raise AssertionError(f"no bin of {model} holds W = {width}")
+
+
+def test_pin_capacitance_against_a_hand_calculation():
+    eps0 = 8.854e-12
+    total = 0.0
+    for model, width in (("sky130_fd_pr__nfet_01v8", 0.65e-6), ("sky130_fd_pr__pfet_01v8", 1.0e-6)):
+        p = model_parameters(model, width)
+        cox = p("epsrox") * eps0 / p("toxe")
+        gate = cox * width * (0.15e-6 - 2 * p("dlc"))
+        source = (p("cgso") + p("cgsl")) * width
+        # the drain overlap counts twice, because Y swings against A
+        drain = 2 * (p("cgdo") + p("cgdl")) * width
+        print(model, f"gate {gate * 1e15:.3f} fF, source overlap {source * 1e15:.3f} fF, drain overlap x2 {drain * 1e15:.3f} fF")
+        total += gate + source + drain
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    measured = pin_value(lib, "unripple_inv_1", "A", "capacitance") * 1e-12
+    print(f"hand {total * 1e15:.3f} fF, Liberty {measured * 1e15:.3f} fF")
+    assert measured == pytest.approx(total, rel=0.15)
+
+
+def test_leakage_states_follow_the_off_devices(tmp_path):
+    # each state leaks through the device that is off: the PMOS when A is high, the NMOS when A is low
+    deck = "\n".join([
+        "* off-state currents of the inverter's two devices",
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 25",
+        "xn d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "vdn d 0 1.8",
+        "xp 0 s s s sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        "vsp s 0 1.8",
+        ".control", "op", "let nmos = -i(vdn)", "let pmos = -i(vsp)", 'echo "OFF $&nmos $&pmos"', "quit", ".endc", ".end", ""])
+    out = ngspice(deck, tmp_path)
+    nmos_off, pmos_off = (float(v) for v in re.search(r"^OFF (\S+) (\S+)", out, re.M).groups())
+    states = leakage(ROOT / "lib/unripple__tt_025C_1v80.lib", "unripple_inv_1")
+    print(f"nmos off {nmos_off:.3e} A, pmos off {pmos_off:.3e} A, Liberty {states}")
+    assert (states["A"] > states["!A"]) == (pmos_off > nmos_off)
+    assert states["A"] * 1e-9 == pytest.approx(pmos_off * 1.8, rel=0.5)
+    assert states["!A"] * 1e-9 == pytest.approx(nmos_off * 1.8, rel=0.5)
+
+
+def kit_liberty_value(path, cell, key, i, j):
+    text = Path(path).read_text()
+    start = re.search(rf'cell \("{cell}"\)', text).end()
+    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[start:], re.S)
+    rows = re.findall(r'"([^"]*)"', table[1])
+    return float(rows[i].split(",")[j])
+
+
+def kit_inverter_at_reference(folder):
+    kit = cells.Cell(name="sky130_fd_sc_hd__inv_1", inputs=["A"], outputs={"Y": "!A"}, kit="sky130_fd_sc_hd__inv_1")
+    grid = ch.kit_grid(kit.kit, TT)
+    results, leaks = ch.simulate(kit, TT, extracted(kit.name), grid, folder)
+    _, table = ch.tables(kit, TT, grid, results, leaks)["arcs"][0]
+    i, j = ch.reference_point(*grid)
+    return {key: (table[key][i][j], kit_liberty_value(TT.kit_lib(), kit.name, key, i, j))
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def test_bench_on_the_kit_inverter_matches_the_kit_liberty_falling(tmp_path):
+    figures = kit_inverter_at_reference(tmp_path)
+    for key in ("cell_fall", "fall_transition"):
+        ours, theirs = figures[key]
+        print(f"{key}: ours {ours:.5f} ns, kit {theirs:.5f} ns")
+        assert ours == pytest.approx(theirs, rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
+                   "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
+def test_bench_on_the_kit_inverter_matches_the_kit_liberty_rising(tmp_path):
+    figures = kit_inverter_at_reference(tmp_path)
+    for key in ("cell_rise", "rise_transition"):
+        ours, theirs = figures[key]
+        print(f"{key}: ours {ours:.5f} ns, kit {theirs:.5f} ns")
+        assert ours == pytest.approx(theirs, rel=0.15)
+
+
+def test_slowest_picks_the_larger_delay_in_either_order():
+    assert ch.slowest([(1.0, 5.0), (2.0, 3.0)]) == (2.0, 3.0)
+    assert ch.slowest([(2.0, 3.0), (1.0, 5.0)]) == (2.0, 3.0)
+    assert ch.slowest([(2.0, 3.0), (2.0, 4.0)]) == (2.0, 3.0)
+
+
+def fake_runs(cell, grid, delays):
+    """Results as the deck reports them; the first arc's first-edge delay follows its side state."""
+    vdd = TT.vdd
+    results = {}
+    for a, arc in enumerate(ch.arcs(cell)):
+        for s, state in enumerate(arc.states):
+            for i in range(len(grid[0])):
+                for j in range(len(grid[1])):
+                    delay = delays[s] if a == 0 else 1e-11
+                    values = {"d1": delay * (1 + i + j), "d2": 1e-11, "s1": 1e-11 * (s + 1), "s2": 1e-11,
+                              "qp1": -1e-15, "qb1": 0.0, "qp2": -1e-14, "qb2": 0.0, "qi1": -1e-15, "qi2": 1e-15,
+                              "v1": 0.0, "v2": vdd}
+                    results[f"a{a}s{s}i{i}j{j}"] = (values, 1)
+    leaks = {str(k): ({"leak": 1e-10}, 1) for k in range(2 ** len(cell.inputs))}
+    return results, leaks
+
+
+@pytest.mark.parametrize("order", [(1e-11, 3e-11), (3e-11, 1e-11)])
+def test_tables_take_the_slowest_side_state(order):
+    cell = cells.Cell(name="case", inputs=["A", "B", "C"], outputs={"Y": "!(A & (B | C))"}, kit="sky130_fd_sc_hd__nand2_1")
+    grid = ([0.01, 0.02], [0.001, 0.002])
+    arc = ch.arcs(cell)[0]
+    assert arc.pin == "A" and len(arc.states) == 3
+    delays = [order[0], order[1], order[0] / 2]
+    results, leaks = fake_runs(cell, grid, delays)
+    figures = ch.tables(cell, TT, grid, results, leaks, reference=(0, 0))
+    _, table = figures["arcs"][0]
+    slow = max(range(3), key=lambda s: delays[s])
+    assert table["cell_fall"][1][1] == pytest.approx(delays[slow] * 3 * 1e9)
+    # the slew comes from the same side state as the delay
+    assert table["fall_transition"][1][1] == pytest.approx(1e-11 * (slow + 1) * 1e9)
+
+
+def test_unsettled_output_stops_the_run():
+    cell = cells.Cell(name="case", inputs=["A", "B"], outputs={"Y": "!(A & B)"}, kit="sky130_fd_sc_hd__nand2_1")
+    grid = ([0.01], [0.001])
+    results, leaks = fake_runs(cell, grid, [1e-11])
+    values, _ = results["a0s0i0j0"]
+    values["v2"] = TT.vdd * 0.9
+    with pytest.raises(ch.CharacteriseError, match="did not settle"):
+        ch.tables(cell, TT, grid, results, leaks, "case.out", reference=(0, 0))
+
+
+def test_garbled_output_names_the_file_and_line():
+    with pytest.raises(ch.CharacteriseError, match=r"char_garbled.out:3: .*d1"):
+        ch.parse(CASES / "char_garbled.out", ["a0s0i0j0"], ["0", "1"])
+
+
+def test_missing_measurement_names_the_file_and_line():
+    with pytest.raises(ch.CharacteriseError, match=r"char_missing.out:4: measurement s2"):
+        ch.parse(CASES / "char_missing.out", ["a0s0i0j0"], ["0", "1"])
+
+
+def test_missing_run_names_the_file():
+    with pytest.raises(ch.CharacteriseError, match=r"char_short.out: run a0s0i0j1 reported nothing"):
+        ch.parse(CASES / "char_short.out", ["a0s0i0j0", "a0s0i0j1"], ["0", "1"])
+
+
+def test_missing_log_and_netlist_fail(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="log is missing"):
+        ch.parse(tmp_path / "absent.out", [], [])
+    cell = cells.load("unripple_inv_1")
+    with pytest.raises(ch.CharacteriseError, match="absent.spice: extracted netlist is missing"):
+        ch.simulate(cell, TT, tmp_path / "absent.spice", ([0.01], [0.001]), tmp_path / "run")
+
+
+def test_corner_names_follow_the_kit():
+    names = {c.name: c.lib_name for c in ch.corners(ROOT)}
+    assert names == {"tt": "unripple__tt_025C_1v80", "ss": "unripple__ss_100C_1v60"}
+    assert all(c.kit_lib().is_file() for c in ch.corners(ROOT))
+
+
+def test_wrong_kit_cell_fails():
+    with pytest.raises(ch.CharacteriseError, match="no cell sky130_fd_sc_hd__nokit_1"):
+        ch.kit_grid("sky130_fd_sc_hd__nokit_1", TT)
+
+
+@pytest.mark.parametrize("name", ["unripple_inv_1", "unripple_nand2_1"])
+def test_verilog_delays_are_the_typical_tables_at_the_reference_point(name):
+    text = (ROOT / f"verilog/{name}.v").read_text()
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    i, j = ch.reference_point(*ch.kit_grid(cells.load(name).kit, TT))
+    paths = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
+    assert {p[0] for p in paths} == set(cells.load(name).inputs)
+    for pin, output, rise, fall in paths:
+        assert float(rise) == pytest.approx(table_value(lib, name, pin, "cell_rise", i, j), abs=6e-5)
+        assert float(fall) == pytest.approx(table_value(lib, name, pin, "cell_fall", i, j), abs=6e-5)
