@@ -113,11 +113,11 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 3 min | MEASURE_DRAW |
-| extract every cell | 2 min | MEASURE_EXTRACT |
-| characterise at tt and ss | 15 min | MEASURE_CHAR |
-| tests and yield deck | 6 min | MEASURE_TEST |
-| `signoff run` | 25 min | MEASURE_SIGNOFF |
-| whole run | 60 min | MEASURE_TOTAL |
+| install and draw every cell | 3 min | 6 s |
+| extract every cell | 2 min | 3 s |
+| characterise at tt and ss | 15 min | 23 s |
+| tests and yield deck | 6 min | 18 s |
+| `signoff run` | 25 min | 14 s |
+| whole run | 60 min | 65 s |
 
 The measured column is from `.ci/run` on a fresh clone, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19. One cell was timed on its own first, as the budget asked: `unripple_nand2_1` (2 arcs, 49 points each) took 9.4 s for both corners with 2 workers on 2 cores, about 0.09 s a point at ss, against the 0.4 s a point that the 15-minute budget allows.
