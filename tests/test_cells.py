@@ -48,3 +48,23 @@ def test_description_order_must_list_every_device():
 
 def test_ports_follow_the_kit_order():
     assert cells.load("unripple_nand2_1").ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_tie_cells_state_their_power_up_value_in_the_signoff_configuration():
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff/unripple.toml").read_text())
+    starts = {entry["name"]: entry.get("start", {}) for entry in config.get("cell", [])}
+    for name in ("unripple_tielo_1", "unripple_tiehi_1"):
+        description = cells.load(name)
+        assert description.start and starts[name] == description.start
+
+
+@pytest.mark.parametrize("name", ["unripple_tielo_1", "unripple_tiehi_1"])
+def test_tie_output_comes_through_a_device(name):
+    description = cells.load(name)
+    output = next(iter(description.outputs))
+    drivers = [d for d in description.devices if output in (d.d, d.s)]
+    assert drivers and all(d.g not in ("VGND", "VPWR") for d in drivers)
+    held = description.start
+    assert all(any(d.g == node for d in drivers) for node in held)

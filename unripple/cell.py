@@ -41,6 +41,7 @@ class Cell:
     role: str = "logic"
     sites: int = None
     weights: dict = dataclasses.field(default_factory=lambda: {"delay": 1.0, "energy": 1.0, "area": 1.0})
+    start: dict = dataclasses.field(default_factory=dict)
 
     @property
     def ports(self):
@@ -88,11 +89,19 @@ def _chain(cell, kind, order, fingers):
     """The diffusion and gate sequence of one row: [net, gate, net, gate, ..., net], None for a break."""
     sequence, widths = [], []
     by_name = {d.name: d for d in cell.devices}
-    for name in order:
+    for position, name in enumerate(order):
         device = by_name[name]
         count, width = fingers[name]
         first, second = device.s, device.d
-        if sequence and sequence[-1] in (device.s, device.d):
+        following = by_name[order[position + 1]] if position + 1 < len(order) else None
+        if not sequence and following is not None:
+            # start the row so that it ends on a net that the next device shares
+            end = second if count % 2 else first
+            if end not in (following.s, following.d):
+                first, second = second, first
+        elif sequence and sequence[-1] in (device.s, device.d) and widths[-1] == width:
+            # fingers of unequal width never share a diffusion: at a 0.46 um gate pitch the step
+            # would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one
             first = sequence[-1]
             second = device.d if first == device.s else device.s
         elif sequence:

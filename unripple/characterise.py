@@ -387,8 +387,8 @@ def _cell(cell, area, grid, figures, vdd):
     lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.4f};",
              f"        cell_leakage_power : {sum(v for _, v in leak.values()) / len(leak) * 1e9:.7f};"]
     for state, value in leak.values():
-        lines += ["        leakage_power () {", f'            when : "{logic.when(state)}";', f"            value : {value * 1e9:.7f};",
-                  '            related_pg_pin : "VPWR";', "        }"]
+        lines += ["        leakage_power () {"] + ([f'            when : "{logic.when(state)}";'] if state else [])
+        lines += [f"            value : {value * 1e9:.7f};", '            related_pg_pin : "VPWR";', "        }"]
     for pin, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
         if kind in ("pwell", "nwell"):

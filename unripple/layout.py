@@ -17,6 +17,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4),
 }
 HALF_LICON = t.nm(t.WIDTH["licon"]) // 2
+EXTRA_SITES = 3
 LI1_EXT = t.nm(t.ENCLOSURE["li1_licon_one"])
 
 
@@ -158,17 +159,25 @@ def draw_devices(drawing, cell, columns):
 
 
 def draw(cell):
-    """The whole layout of a described cell."""
+    """The whole layout of a described cell, widened a site at a time where its channel cannot be routed."""
     if cell.role in ("tap", "fill"):
         return draw_special(cell)
     columns = cells.place(cell)
-    width = cells.sites_for(cell, columns) * t.nm(t.SITE_WIDTH)
+    least = cells.sites_for(cell, columns)
+    for sites in range(least, least + EXTRA_SITES + 1):
+        try:
+            return _draw_at(cell, columns, sites * t.nm(t.SITE_WIDTH))
+        except router.RouteError as error:
+            failure = error
+    raise router.RouteError(f"{cell.name}: {failure} (tried {least} to {least + EXTRA_SITES} sites)")
+
+
+def _draw_at(cell, columns, width):
     drawing = Drawing(cell.name, width, cell.ports)
     frame(drawing)
     terminals, groups = draw_devices(drawing, cell, columns)
 
     fixed = [s for s in drawing.shapes if s.layer in ("li1", "poly", "licon", "mcon", "met1")]
-    fixed += [Shape("diff_keep", s.rect, s.net) for s in drawing.shapes if s.layer == "diff"]
     pins = [p for p in [*cell.inputs, *cell.outputs]]
     shapes, pads = router.route(width, fixed, groups, terminals, pins)
     for shape in shapes:

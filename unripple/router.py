@@ -3,6 +3,9 @@
 import dataclasses
 import itertools
 
+import klayout.db as db
+
+from . import maze
 from . import template as t
 from .geometry import Rect
 
@@ -18,7 +21,7 @@ POLY_PAD_HALF = (HALF["licon"] + t.nm(t.ENCLOSURE["poly_licon"]), HALF["licon"] 
 MET1_PAD_HALF = (HALF["mcon"] + t.nm(t.ENCLOSURE["met1_mcon_one"]), HALF["mcon"] + t.nm(t.ENCLOSURE["met1_mcon"]))
 MET1_HALF = t.nm(t.WIDTH["met1"]) // 2
 SPACING = {layer: t.nm(t.margin(layer)) for layer in ("li1", "met1", "poly", "licon", "mcon", "diff")}
-WIDTH = {layer: t.nm(t.WIDTH[layer]) for layer in ("li1", "met1", "poly")}
+WIDTH = {layer: t.nm(t.WIDTH[layer]) for layer in ("li1", "met1", "poly", "licon", "mcon")}
 SEARCH_LIMIT = 4000
 
 
@@ -67,32 +70,54 @@ class Board:
         self.width = width
         self.shapes = list(shapes)
 
-    def conflicts(self, shape, rails_ok=False):
+    def crowds(self, shape):
+        """A keep-out or another net's shape that this shape comes too close to."""
         keep = t.KEEPOUT.get(shape.layer)
-        if keep is not None and not rails_ok and (shape.rect.x0 < t.nm(keep) or shape.rect.x1 > self.width - t.nm(keep)):
+        if keep is not None and (shape.rect.x0 < t.nm(keep) or shape.rect.x1 > self.width - t.nm(keep)):
             return f"{shape.layer} of {shape.net} inside the side keep-out"
         space = SPACING.get(shape.layer)
         if space is None:
             return None
         for other in self.shapes:
-            if other.layer != shape.layer:
-                continue
-            gap = shape.rect.gap(other.rect)
-            if other.net != shape.net and gap < space:
+            if other.layer == shape.layer and other.net != shape.net and shape.rect.gap(other.rect) < space:
                 return f"{shape.layer} of {shape.net} too close to {other.net}"
-            if other.net == shape.net and 0 < gap < space:
-                return f"{shape.layer} of {shape.net} leaves a notch"
-            if other.net == shape.net and gap == 0 and neck(shape.rect, other.rect) < WIDTH.get(shape.layer, 0):
-                return f"{shape.layer} of {shape.net} leaves a neck"
         return None
 
-    def fits(self, shapes):
-        trial = Board(self.width, self.shapes)
+    def own_net_problem(self, shapes):
+        """A notch or a neck that new shapes make with their own nets, judged on the merged pieces."""
+        groups = {}
         for shape in shapes:
-            if trial.conflicts(shape):
-                return False
-            trial.shapes.append(shape)
-        return True
+            if shape.layer in SPACING:
+                groups.setdefault((shape.layer, shape.net), []).append(shape.rect)
+        for (layer, net), rects in groups.items():
+            space = SPACING[layer]
+            window = db.Box()
+            for rect in rects:
+                window += db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
+            window = window.enlarged(space, space)
+            region = db.Region()
+            for rect in rects:
+                region.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+            reach = window.enlarged(space, space)
+            for other in self.shapes:
+                if other.layer == layer and other.net == net and reach.overlaps(db.Box(other.rect.x0, other.rect.y0, other.rect.x1, other.rect.y1)):
+                    region.insert(db.Box(other.rect.x0, other.rect.y0, other.rect.x1, other.rect.y1))
+            region.merge()
+            near = [db.Box(r.x0, r.y0, r.x1, r.y1).enlarged(space, space) for r in rects]
+            for pair in region.space_check(space, False, db.Metrics.Euclidian).each():
+                if any(pair.bbox().overlaps(box) for box in near):
+                    return f"{layer} of {net} leaves a notch"
+            width = WIDTH.get(layer)
+            for pair in (region.width_check(width, False, db.Metrics.Euclidian).each() if width else []):
+                if any(pair.bbox().overlaps(box) for box in near):
+                    return f"{layer} of {net} leaves a neck"
+        return None
+
+    def conflicts(self, shape):
+        return self.crowds(shape) or self.own_net_problem([shape])
+
+    def fits(self, shapes):
+        return all(self.crowds(shape) is None for shape in shapes) and self.own_net_problem(shapes) is None
 
     def add(self, shapes):
         self.shapes.extend(shapes)
@@ -179,9 +204,14 @@ def route(width, fixed, groups, terminals, pins):
         if tried > SEARCH_LIMIT:
             break
         board, pads = choice
-        failed, board = _route_nets(board, groups, pads, terminals)
+        # inputs take their pin shapes first, so that the wiring goes round them
+        board = Board(board.width, board.shapes)
+        gated = {group.net for group in groups}
+        failed = _cover_pins(board, [pin for pin in pins if pin in gated])
         if not failed:
-            failed = _cover_pins(board, pins)
+            failed, board = _route_nets(board, groups, pads, terminals)
+        if not failed:
+            failed = _cover_pins(board, [pin for pin in pins if pin not in gated])
         if not failed:
             return board.shapes[len(fixed):], pads
         if best is None or len(failed) < len(best):
@@ -216,7 +246,11 @@ def _route_nets(board, groups, pads, terminals):
                 board.add(shapes)
                 break
         else:
-            failed.append(net)
+            shapes = maze.route_net(board, net, terms, board.width)
+            if shapes is None:
+                failed.append(net)
+            else:
+                board.add(shapes)
     return failed, board
 
 
@@ -270,7 +304,9 @@ def _extend_pin(board, net):
                         if r.y0 > y0:
                             y1 = max(y1, r.y0 + 2 * h)
                         candidates.append((abs(rx - x), x, y, Rect(min(x - h, rx), y0, max(x + h, rx), y1)))
-        for _, _, _, extension in sorted(candidates, key=lambda c: c[:3]):
+        # prefer an extension near the middle of the channel, then the shortest
+        middle = (ROW_Y[0] + ROW_Y[1]) // 2
+        for _, _, _, extension in sorted(candidates, key=lambda c: (abs(c[2] - middle), c[0], c[1], c[2])):
             shape = Shape("li1", extension, net)
             if board.fits([shape]):
                 board.add([shape])

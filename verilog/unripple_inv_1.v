@@ -12,7 +12,7 @@ module unripple_inv_1 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0866, 0.0597);
+    (A => Y) = (0.0867, 0.0597);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module unripple_inv_2 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0670, 0.0481);
+    (A => Y) = (0.0671, 0.0482);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module unripple_nand2_1 (Y, A, B);
 `endif
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.0870, 0.0840);
+    (A => Y) = (0.0871, 0.0841);
     (B => Y) = (0.0935, 0.0867);
   endspecify
 endmodule
