@@ -141,7 +141,13 @@ def draw_devices(drawing, cell, columns):
         if not present:
             continue
         if len(set(nets[k] for k in present)) > 1:
-            raise cells.CellError(f"{cell.name}: split gate columns are not drawn yet (column {column.j})")
+            # split column: each half runs from its diffusion to its own pad row
+            for kind, pad_y in (("nfet", t.nm(t.SPLIT_ROWS[0])), ("pfet", t.nm(t.SPLIT_ROWS[1]))):
+                low, high = devices.diff_span(kind, column.widths[kind])
+                y0, y1 = (low - endcap, pad_y) if kind == "nfet" else (pad_y, high + endcap)
+                drawing.add("poly", Rect(column.x - half_gate, y0, column.x + half_gate, y1), nets[kind])
+                groups.append(router.GateGroup(nets[kind], [column.x], y0, y1, (pad_y,)))
+            continue
         net = nets[present[0]]
         spans = [devices.diff_span(k, column.widths[k]) for k in present]
         y0 = min(s[0] for s in spans) - endcap
@@ -151,8 +157,9 @@ def draw_devices(drawing, cell, columns):
         if "nfet" not in present:
             y0 = router.ROW_Y[0] - router.POLY_PAD_HALF[1]
         drawing.add("poly", Rect(column.x - half_gate, y0, column.x + half_gate, y1), net)
-        if groups and groups[-1].net == net and groups[-1].xs[-1] == columns[column.j - 2].x:
-            groups[-1].xs.append(column.x)
+        last = groups[-1] if groups else None
+        if last and last.net == net and len(last.rows) > 1 and last.xs[-1] == columns[column.j - 2].x:
+            last.xs.append(column.x)
         else:
             groups.append(router.GateGroup(net, [column.x], y0, y1))
     return terminals, groups

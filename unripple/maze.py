@@ -15,7 +15,7 @@ RETRIES = 24
 
 def levels():
     """li1 levels: every half track, with the two channel rows in place of the levels beside them."""
-    rows = [t.nm(y) for y in t.CHANNEL_ROWS]
+    rows = sorted({t.nm(y) for y in (*t.CHANNEL_ROWS, *t.SPLIT_ROWS)})
     found = set(rows)
     for k in range(20):
         y = t.nm(t.MET1_TRACK_Y0) + k * t.nm(t.TRACK_PITCH) // 2

@@ -22,7 +22,8 @@ MET1_PAD_HALF = (HALF["mcon"] + t.nm(t.ENCLOSURE["met1_mcon_one"]), HALF["mcon"]
 MET1_HALF = t.nm(t.WIDTH["met1"]) // 2
 SPACING = {layer: t.nm(t.margin(layer)) for layer in ("li1", "met1", "poly", "licon", "mcon", "diff")}
 WIDTH = {layer: t.nm(t.WIDTH[layer]) for layer in ("li1", "met1", "poly", "licon", "mcon")}
-SEARCH_LIMIT = 4000
+SEARCH_LIMIT = 400
+ORDER_PASSES = 4
 
 
 def neck(a, b):
@@ -61,6 +62,7 @@ class GateGroup:
     xs: list  # gate column centres in nm, left to right
     y0: int  # lowest poly of the columns
     y1: int
+    rows: tuple = tuple(ROW_Y)  # pad centres that the group may use
 
 
 class Board:
@@ -127,9 +129,8 @@ def li1_box(x0, y0, x1, y1):
     return Rect(min(x0, x1) - HALF["li1"], min(y0, y1), max(x0, x1) + HALF["li1"], max(y0, y1))
 
 
-def pad_shapes(group, row, x):
-    """Poly pad, licon and li1 of a gate group's contact at (x, row)."""
-    y = ROW_Y[row]
+def pad_shapes(group, y, x):
+    """Poly pad, licon and li1 of a gate group's contact centred at (x, y)."""
     hx, hy = POLY_PAD_HALF
     left, right = min(x - hx, group.xs[0] - t.nm(t.GATE_LENGTH) // 2), max(x + hx, group.xs[-1] + t.nm(t.GATE_LENGTH) // 2)
     poly = Shape("poly", Rect(left, y - hy, right, y + hy), group.net)
@@ -140,7 +141,7 @@ def pad_shapes(group, row, x):
 
 def pad_options(group, step):
     xs = [group.xs[0] - step, *group.xs, group.xs[-1] + step]
-    return [(row, x) for x in xs for row in (0, 1)]
+    return [(y, x) for x in xs for y in group.rows]
 
 
 def _centre_x(rect):
@@ -224,23 +225,35 @@ def _pad_choices(board, groups, options, index=0, pads=()):
     if index == len(groups):
         yield board, list(pads)
         return
-    for row, x in options[index]:
-        shapes = pad_shapes(groups[index], row, x)
+    for y, x in options[index]:
+        shapes = pad_shapes(groups[index], y, x)
         if board.fits(shapes):
-            yield from _pad_choices(Board(board.width, board.shapes + shapes), groups, options, index + 1, pads + ((row, x),))
+            yield from _pad_choices(Board(board.width, board.shapes + shapes), groups, options, index + 1, pads + ((y, x),))
 
 
 def _route_nets(board, groups, pads, terminals):
-    board = Board(board.width, board.shapes)
+    """Wire every net; where some fail, route again with the failed nets first, a fixed number of times."""
     by_net = {net: list(terms) for net, terms in terminals.items()}
-    for group, (row, x) in zip(groups, pads):
-        li1 = pad_shapes(group, row, x)[2]
+    for group, (y, x) in zip(groups, pads):
+        li1 = pad_shapes(group, y, x)[2]
         by_net.setdefault(group.net, []).append(Terminal(group.net, li1.rect, "gate"))
+    order = sorted((n for n in by_net if len(by_net[n]) > 1), key=lambda n: (-len(by_net[n]), n))
+    best = None
+    for _ in range(ORDER_PASSES):
+        failed, routed = _route_in_order(board, by_net, order)
+        if not failed:
+            return [], routed
+        if best is None or len(failed) < len(best[0]):
+            best = (failed, routed)
+        order = failed + [n for n in order if n not in failed]
+    return best
+
+
+def _route_in_order(board, by_net, order):
+    board = Board(board.width, board.shapes)
     failed = []
-    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+    for net in order:
         terms = by_net[net]
-        if len(terms) < 2:
-            continue
         for kind, where, shapes in net_options(net, terms):
             if board.fits(shapes):
                 board.add(shapes)

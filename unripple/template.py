@@ -31,6 +31,10 @@ CHANNEL = (1.40, 2.60)
 CHANNEL_ROWS = (1.80, 2.28)
 CHANNEL_LI1_PITCH_MIN = 0.36
 
+# A split gate column contacts its NMOS half below and its PMOS half above, far enough apart
+# that the two poly pads keep the poly margin between them at the column.
+SPLIT_ROWS = (1.715, 2.28)
+
 # met1 routing tracks inside the cell
 MET1_TRACK_Y0 = 0.51
 MET1_TRACKS = 10
