@@ -58,3 +58,29 @@ def test_every_port_covers_two_pin_grid_points():
             points = router.covered(drawing.shapes, port, drawing.width)
             print(description.name, port, points)
             assert len(points) >= 2
+
+
+def test_split_gate_column_routes(tmp_path):
+    from unripple import layout, yield_deck
+    description = cases.split_cell()
+    columns = __import__("unripple.cell", fromlist=["place"]).place(description)
+    split = [c for c in columns if c.j % 2 and c.nets["nfet"] and c.nets["pfet"] and c.nets["nfet"] != c.nets["pfet"]]
+    assert split, "the case has no split column"
+    drawing = layout.draw(description)
+    x = split[0].x
+    halves = [s.rect for s in drawing.shapes if s.layer == "poly" and s.rect.x0 <= x <= s.rect.x1]
+    nets = {s.net for s in drawing.shapes if s.layer == "poly" and s.rect.x0 <= x <= s.rect.x1}
+    assert nets == {split[0].nets["nfet"], split[0].nets["pfet"]}
+    # the two halves keep the poly margin at the column
+    low = max(r.y1 for r in halves if r.y0 < 1000 and r.x0 <= x - 75)
+    high = min(r.y0 for r in halves if r.y1 > 3000 and r.x0 <= x - 75)
+    assert high - low >= t.nm(t.margin("poly"))
+    path = tmp_path / "split.gds"
+    drawing.gds(path)
+    assert yield_deck.check(path) == []
+
+
+def test_split_column_that_cannot_be_contacted_fails_clearly():
+    fixed, groups = cases.boxed_split_column()
+    with pytest.raises(router.RouteError, match=r"gates cannot be contacted: no pad fits for A at x = 0\.505 um, B at x = 0\.505 um"):
+        router.route(4 * t.nm(t.SITE_WIDTH), fixed, groups, {}, [])

@@ -217,8 +217,18 @@ def route(width, fixed, groups, terminals, pins):
             return board.shapes[len(fixed):], pads
         if best is None or len(failed) < len(best):
             best = failed
+    if not tried:
+        stuck = _uncontactable(Board(width, fixed), groups, options)
+        raise RouteError(f"gates cannot be contacted: no pad fits for {', '.join(stuck)}")
     nets = sorted(best) if best else sorted({g.net for g in groups})
     raise RouteError(f"channel cannot be routed: no room for nets {', '.join(nets)} after {min(tried, SEARCH_LIMIT)} pad placements")
+
+
+def _uncontactable(board, groups, options):
+    """The gate groups with no pad that fits even on its own, or else all of them."""
+    alone = [f"{g.net} at x = {g.xs[0] / 1000:.3f} um" for g, opts in zip(groups, options)
+             if not any(board.fits(pad_shapes(g, y, x)) for y, x in opts)]
+    return alone or [f"{g.net} at x = {g.xs[0] / 1000:.3f} um" for g in groups]
 
 
 def _pad_choices(board, groups, options, index=0, pads=()):
