@@ -104,17 +104,16 @@ def arcs(cell):
         tree = logic.parse(function)
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
-            states, senses = [], set()
+            by_sense = {}
             for state in logic.vectors(others):
                 low = logic.evaluate(tree, {**state, pin: 0})
                 high = logic.evaluate(tree, {**state, pin: 1})
                 if low != high:
-                    states.append(state)
-                    senses.add("positive_unate" if high > low else "negative_unate")
-            if states:
-                if len(senses) > 1:
-                    raise CharacteriseError(f"{cell.name}: {pin} to {output} is not unate, which the characteriser does not handle yet")
-                found.append(Arc(pin, output, states, senses.pop()))
+                    by_sense.setdefault("positive_unate" if high > low else "negative_unate", []).append(state)
+            # a pin that is not unate gets one arc for each sense, as the kit's Liberty has
+            for sense in ("negative_unate", "positive_unate"):
+                if sense in by_sense:
+                    found.append(Arc(pin, output, by_sense[sense], sense))
     return found
 
 
@@ -411,9 +410,14 @@ def _cell(cell, area, grid, figures, vdd):
                       '                timing_type : "combinational";']
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(key, "delay_7x7", grid, table[key], 16)
-            lines += ["            }", "            internal_power () {", f'                related_pin : "{arc.pin}";']
+            lines.append("            }")
+        # one internal power group for each related pin, the larger energy of its arcs
+        for pin in dict.fromkeys(arc.pin for arc, _ in figures["arcs"] if arc.output == output):
+            tables_of_pin = [table for arc, table in figures["arcs"] if arc.output == output and arc.pin == pin]
+            lines += ["            internal_power () {", f'                related_pin : "{pin}";']
             for key in ("rise_power", "fall_power"):
-                lines += _table(key, "energy_7x7", grid, table[key], 16)
+                merged = [[max(table[key][i][j] for table in tables_of_pin) for j in range(len(grid[1]))] for i in range(len(grid[0]))]
+                lines += _table(key, "energy_7x7", grid, merged, 16)
             lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -425,7 +429,12 @@ def specify(entries):
     delays = {}
     for cell, _, grid, figures in entries:
         i, j = reference_point(*grid)
-        delays[cell.name] = [(arc.pin, arc.output, table["cell_rise"][i][j], table["cell_fall"][i][j]) for arc, table in figures["arcs"]]
+        paths = {}
+        for arc, table in figures["arcs"]:
+            rise, fall = paths.get((arc.pin, arc.output), (0.0, 0.0))
+            # a pin that is not unate has two arcs; its path takes the slower of each edge
+            paths[arc.pin, arc.output] = (max(rise, table["cell_rise"][i][j]), max(fall, table["cell_fall"][i][j]))
+        delays[cell.name] = [(pin, output, rise, fall) for (pin, output), (rise, fall) in paths.items()]
     return delays
 
 

@@ -1,5 +1,7 @@
 """Cell layout"""
 
+import datetime
+
 import gdstk
 
 from . import cell as cells
@@ -48,7 +50,8 @@ class Drawing:
             number, datatype = LAYERS[layer]
             top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
         if path:
-            library.write_gds(str(path))
+            # a fixed timestamp keeps the file the same from run to run
+            library.write_gds(str(path), timestamp=datetime.datetime(2026, 1, 1))
         return library
 
 
