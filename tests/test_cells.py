@@ -9,9 +9,9 @@ DESCRIPTIONS = cells.all_cells()
 
 
 @pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
-def test_cell_passes_the_yield_deck(tmp_path, description):
+def test_cell_passes_the_yield_deck(tmp_path, description, drawn):
     path = tmp_path / f"{description.name}.gds"
-    layout.draw(description).gds(path)
+    drawn(description).gds(path)
     findings = yield_deck.check(path)
     for finding in findings:
         print(description.name, finding)

@@ -254,3 +254,37 @@ def test_verilog_delays_are_the_typical_tables_at_the_reference_point(name):
     for pin, output, rise, fall in paths:
         assert float(rise) == pytest.approx(table_value(lib, name, pin, "cell_rise", i, j), abs=6e-5)
         assert float(fall) == pytest.approx(table_value(lib, name, pin, "cell_fall", i, j), abs=6e-5)
+
+
+@pytest.fixture(scope="module")
+def mux_deck(tmp_path_factory):
+    deck = (CASES / "mux2i_1_arcs.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_mux2i_1")))
+    return ngspice(deck, tmp_path_factory.mktemp("mux"))
+
+
+def test_mux_data_arcs_match_a_second_simulation(mux_deck):
+    out = mux_deck
+    found = {}
+    for pin, other, fall, rise in re.findall(r"^ARC (\w+) (\S+) (\S+) (\S+)$", out, re.M):
+        found.setdefault(pin, []).append((float(fall) * 1e9, float(rise) * 1e9))
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    for pin in ("A0", "A1"):
+        assert len(found[pin]) == 2
+        fall = max(f for f, _ in found[pin])
+        rise = max(r for _, r in found[pin])
+        table_fall = table_value(lib, "unripple_mux2i_1", pin, "cell_fall", 3, 4)
+        table_rise = table_value(lib, "unripple_mux2i_1", pin, "cell_rise", 3, 4)
+        print(pin, f"fall {fall:.5f} against {table_fall:.5f}, rise {rise:.5f} against {table_rise:.5f}")
+        assert table_fall == pytest.approx(fall, rel=0.02)
+        assert table_rise == pytest.approx(rise, rel=0.02)
+
+
+def test_mux_data_capacitance_is_the_largest_over_the_select_levels(mux_deck):
+    out = mux_deck
+    charge = {float(level): abs(float(q)) / 1.8 * 1e12 for level, q in re.findall(r"^CHARGE (\S+) (\S+)$", out, re.M)}
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    rise = pin_value(lib, "unripple_mux2i_1", "A0", "rise_capacitance")
+    print(f"A0 rising: {charge} pF by select level, Liberty {rise:.6f} pF")
+    assert charge[0.0] > 2 * charge[1.8]
+    assert rise == pytest.approx(max(charge.values()), rel=0.02)

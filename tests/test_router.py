@@ -50,10 +50,10 @@ def test_board_finds_a_neck():
     assert board.fits([router.Shape("li1", router.Rect(1000, 1950, 1170, 2500), "A")])
 
 
-def test_every_port_covers_two_pin_grid_points():
-    from unripple import cell as cells, layout
+def test_every_port_covers_two_pin_grid_points(drawn):
+    from unripple import cell as cells
     for description in cells.all_cells():
-        drawing = layout.draw(description)
+        drawing = drawn(description)
         for port in [*description.inputs, *description.outputs]:
             points = router.covered(drawing.shapes, port, drawing.width)
             print(description.name, port, points)

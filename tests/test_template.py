@@ -17,8 +17,8 @@ def test_site_is_twelve_tracks():
 
 
 @pytest.mark.parametrize("description", cells.all_cells(), ids=lambda c: c.name)
-def test_cell_width_is_whole_sites(description):
-    drawing = layout.draw(description)
+def test_cell_width_is_whole_sites(description, drawn):
+    drawing = drawn(description)
     sites = drawing.width / t.nm(t.SITE_WIDTH)
     print(description.name, drawing.width, sites)
     assert drawing.width % t.nm(t.SITE_WIDTH) == 0 and sites >= 1
@@ -70,8 +70,8 @@ def test_met1_tracks_inside_the_rails():
     assert t.VPWR_MET1[0] - tracks[-1] - t.WIDTH["met1"] / 2 >= t.margin("met1")
 
 
-def test_tap_cell_is_two_sites():
+def test_tap_cell_is_two_sites(drawn):
     tap = cells.load("unripple_tap_1")
     needed = t.WIDTH["licon"] + 2 * t.keepout("tap")
     assert needed > t.SITE_WIDTH
-    assert layout.draw(tap).width == 2 * t.nm(t.SITE_WIDTH)
+    assert drawn(tap).width == 2 * t.nm(t.SITE_WIDTH)
