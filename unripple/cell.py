@@ -42,6 +42,7 @@ class Cell:
     sites: int = None
     weights: dict = dataclasses.field(default_factory=lambda: {"delay": 1.0, "energy": 1.0, "area": 1.0})
     start: dict = dataclasses.field(default_factory=dict)
+    legal: str = ""
 
     @property
     def ports(self):

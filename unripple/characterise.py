@@ -56,6 +56,31 @@ class Arc:
     output: str
     states: list  # side states that let the pin steer the output
     sense: str
+    partner: str = None  # the pin of a legal pair that switches against this one
+
+
+def partners(cell):
+    """{pin: its complement} for the pairs that the cell's legal condition ties together."""
+    if not cell.legal:
+        return {}
+    pairs = {}
+
+    def walk(node):
+        if node[0] == "xor" and node[1][0] == "pin" and node[2][0] == "pin":
+            pairs[node[1][1]], pairs[node[2][1]] = node[2][1], node[1][1]
+        elif node[0] == "and":
+            walk(node[1])
+            walk(node[2])
+        else:
+            raise CharacteriseError(f"{cell.name}: legal condition {cell.legal!r} is not a conjunction of pin pairs")
+    walk(logic.parse(cell.legal))
+    return pairs
+
+
+def states(cell):
+    """The input vectors that the cell's legal condition allows, in counting order."""
+    legal = logic.parse(cell.legal) if cell.legal else None
+    return [v for v in logic.vectors(cell.inputs) if legal is None or logic.evaluate(legal, v)]
 
 
 def pdk_root():
@@ -100,20 +125,25 @@ def reference_point(index_1, index_2):
 
 def arcs(cell):
     found = []
+    pairs = partners(cell)
+    legal = logic.parse(cell.legal) if cell.legal else None
     for output, function in cell.outputs.items():
         tree = logic.parse(function)
         for pin in cell.inputs:
-            others = [p for p in cell.inputs if p != pin]
+            partner = pairs.get(pin)
+            others = [p for p in cell.inputs if p not in (pin, partner)]
             by_sense = {}
             for state in logic.vectors(others):
-                low = logic.evaluate(tree, {**state, pin: 0})
-                high = logic.evaluate(tree, {**state, pin: 1})
+                flip = lambda value: {**state, pin: value, **({partner: 1 - value} if partner else {})}
+                if legal and not (logic.evaluate(legal, flip(0)) and logic.evaluate(legal, flip(1))):
+                    continue
+                low, high = logic.evaluate(tree, flip(0)), logic.evaluate(tree, flip(1))
                 if low != high:
                     by_sense.setdefault("positive_unate" if high > low else "negative_unate", []).append(state)
             # a pin that is not unate gets one arc for each sense, as the kit's Liberty has
             for sense in ("negative_unate", "positive_unate"):
                 if sense in by_sense:
-                    found.append(Arc(pin, output, by_sense[sense], sense))
+                    found.append(Arc(pin, output, by_sense[sense], sense, partner))
     return found
 
 
@@ -168,7 +198,7 @@ def deck(cell, corner, netlist, grid):
     lines += [".control", "set wr_singlescale"]
 
     # step through the leakage states
-    for k, state in enumerate(logic.vectors(cell.inputs)):
+    for k, state in enumerate(states(cell)):
         for pin, value in state.items():
             lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl([(0, value * vdd), (1, value * vdd)])}")
         # leakage is the power that every source delivers, inputs included
@@ -185,6 +215,8 @@ def deck(cell, corner, netlist, grid):
         for other, value in state.items():
             lines.append(f"alter @v{other.lower()}[pwl] = {_pwl([(0, value * vdd), (1, value * vdd)])}")
         lines.append(f"alter @v{pin}[pwl] = {_pwl([(0, 0), (t0, 0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0)])}")
+        if arc.partner:
+            lines.append(f"alter @v{arc.partner.lower()}[pwl] = {_pwl([(0, vdd), (t0, vdd), (t0 + ramp, 0), (t1, 0), (t1 + ramp, vdd)])}")
         lines.append(f"alter cload_{out} = {index_2[j] * 1e-12:.6e}")
         lines.append(f"tran {ramp / 50:.4e} {end + 10e-12:.6e} 0 {max(min(ramp / 10, span / 400), 0.5e-12):.4e}")
         up = arc.sense == "positive_unate"
@@ -268,8 +300,8 @@ def simulate(cell, corner, netlist, grid, folder):
     if done.returncode != 0:
         raise CharacteriseError(f"{deck_path}: ngspice exited with {done.returncode}; see {log}")
     expected = [r[0] for r in runs(cell, corner, grid)]
-    states = [str(k) for k, _ in enumerate(logic.vectors(cell.inputs))]
-    return parse(log, expected, states)
+    leakage_states = [str(k) for k, _ in enumerate(states(cell))]
+    return parse(log, expected, leakage_states)
 
 
 # turn runs into tables
@@ -290,7 +322,7 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
     reference = reference or reference_point(index_1, index_2)
     found = arcs(cell)
     leakage = {}
-    for k, state in enumerate(logic.vectors(cell.inputs)):
+    for k, state in enumerate(states(cell)):
         leakage[k] = (state, leaks[str(k)][0]["leak"])
     figures = {"arcs": [], "leakage": leakage, "capacitance": {}}
     charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
@@ -304,7 +336,8 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
                     key = f"a{a}s{s}i{i}j{j}"
                     values, number = results[key]
                     ramp, span = window(index_1[i], index_2[j])
-                    out_high = logic.evaluate(logic.parse(cell.outputs[arc.output]), {**state, arc.pin: 1})
+                    with_pin = lambda value: {**state, arc.pin: value, **({arc.partner: 1 - value} if arc.partner else {})}
+                    out_high = logic.evaluate(logic.parse(cell.outputs[arc.output]), with_pin(1))
                     for name, target in (("v1", out_high), ("v2", 1 - out_high)):
                         if abs(values[name] - target * vdd) > SETTLE * vdd:
                             raise CharacteriseError(f"{log}:{number}: {arc.output} did not settle within {span * 1e9:.1f} ns in run {key}")
@@ -312,7 +345,7 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
                     second = (values["d2"], values["s2"])
                     (rises if up else falls).append(first)
                     (falls if up else rises).append(second)
-                    end_state = lambda pin_value: next(k for k, (st, _) in leakage.items() if st == {**state, arc.pin: pin_value})
+                    end_state = lambda pin_value: next(k for k, (st, _) in leakage.items() if st == with_pin(pin_value))
                     load_energy = index_2[j] * 1e-12 * vdd * vdd
                     for edge, charge, pin_value in (("1", values["qp1"] + values["qb1"], 1), ("2", values["qp2"] + values["qb2"], 0)):
                         supplied = -charge * vdd - leakage[end_state(pin_value)][1] * span

@@ -1,0 +1,24 @@
+"""Add-one slice passing CI or 1"""
+
+from unripple.cell import Cell, Device
+
+# X = A ? CI : 1 through a transmission gate, with a PMOS that pulls X high while A is low, and one
+# inverter restores X onto Y. X stays inside the cell, so no outside load hangs on the pass node.
+# A and AN are a legal pair: AN is always the complement of A.
+CELL = Cell(
+    name="unripple_addoneh_1",
+    inputs=["A", "AN", "CI"],
+    outputs={"Y": "A & !CI"},
+    sizes={"wn": 0.65, "wp": 1.00},
+    devices=[
+        Device("MNT", "nfet", d="X", g="A", s="CI", w="wn"),
+        Device("MPT", "pfet", d="X", g="AN", s="CI", w="wp"),
+        Device("MPP", "pfet", d="X", g="A", s="VPWR", w="wp"),
+        Device("MNY", "nfet", d="Y", g="X", s="VGND", w="wn"),
+        Device("MPY", "pfet", d="Y", g="X", s="VPWR", w="wp"),
+    ],
+    nmos_order=["MNT", "MNY"],
+    pmos_order=["MPT", "MPP", "MPY"],
+    kit="sky130_fd_sc_hd__and2b_1",
+    legal="A ^ AN",
+)
