@@ -288,3 +288,46 @@ def test_mux_data_capacitance_is_the_largest_over_the_select_levels(mux_deck):
     print(f"A0 rising: {charge} pF by select level, Liberty {rise:.6f} pF")
     assert charge[0.0] > 2 * charge[1.8]
     assert rise == pytest.approx(max(charge.values()), rel=0.02)
+
+
+def energy_value(lib, cell, related, key, i, j):
+    text = lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    block = text.index("internal_power () {", start)
+    while f'related_pin : "{related}"' not in text[block:block + 200]:
+        block = text.index("internal_power () {", block + 1)
+    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[block:], re.S)
+    rows = re.findall(r'"([^"]*)"', table[1])
+    return float(rows[i].split(",")[j])
+
+
+def test_slice_pass_gate_energy_matches_a_second_simulation(tmp_path):
+    deck = (CASES / "addonel_1_energy.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_addonel_1")))
+    out = ngspice(deck, tmp_path)
+    rise, fall, source = (float(v) * 1e12 for v in re.search(r"^ENERGY (\S+) (\S+) (\S+)$", out, re.M).groups())
+    lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
+    table = energy_value(lib, "unripple_addonel_1", "CI", "rise_power", 2, 3) + energy_value(lib, "unripple_addonel_1", "CI", "fall_power", 2, 3)
+    print(f"supplies give {rise + fall:.5f} pJ beyond leakage and CV2, the CI source gives {source:.5f} pJ on its rise, Liberty {table:.5f} pJ")
+    assert rise + fall > 0 and table > 0
+    assert table == pytest.approx(rise + fall, rel=0.03)
+
+
+def test_slice_pass_node_reaches_the_rails_at_ss(tmp_path):
+    ss = next(c for c in ch.corners(ROOT) if c.name == "ss")
+    for name, idle in (("unripple_addonel_1", 0), ("unripple_addoneh_1", 1)):
+        description = cells.load(name)
+        lines = ch.header(ss, f"pass node of {name} at ss") + [f'.include "{extracted(name)}"']
+        lines += [f"xdut {' '.join(p.lower() for p in description.ports)} {name}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+                  f"vvpb vpb 0 {ss.vdd}", f"vvpwr vpwr 0 {ss.vdd}"]
+        lines += [f"v{p.lower()} {p.lower()} 0 0" for p in description.inputs] + [".control"]
+        for k, state in enumerate(ch.states(description)):
+            lines += [f"alter v{p.lower()} dc = {v * ss.vdd}" for p, v in state.items()]
+            lines += ["op", f'echo "NODE {k} $&v(xdut.x)"', "destroy all"]
+        lines += ["quit", ".endc", ".end", ""]
+        out = ngspice("\n".join(lines), tmp_path / name)
+        found = {int(k): float(v) for k, v in re.findall(r"^NODE (\d+) (\S+)$", out, re.M)}
+        for k, state in enumerate(ch.states(description)):
+            wanted = (state["CI"] if state["A"] else idle) * ss.vdd
+            print(name, state, f"X = {found[k]:.4f} V, wanted {wanted} V")
+            assert abs(found[k] - wanted) <= 0.1 * ss.vdd
