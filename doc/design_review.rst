@@ -61,10 +61,11 @@ First review
        and two li1 rows cannot carry it.
      - high
      - The cell router's second layer is met1 on the ten interior tracks, every piece of it a LEF
-       PIN or OBS. Poly contacts are doubled only where no track must pass.
+       PIN or OBS. Poly contacts are doubled only where no track must pass. Nets that no straight
+       pattern carries go to a grid maze router in li1 and met1.
      - ``tests/test_router.py::test_crossing_routes_on_met1`` (a net set that only routes with a
-       met1 crossing). The ``signoff run`` drc, lvs and lef items of ``fa_1`` and ``mux2i_1`` come
-       with those cells (``plan:cell:unripple_fa_1``, ``plan:cell:unripple_mux2i_1``).
+       met1 crossing), and the ``signoff run`` drc, lvs and lef items of ``mux2i_1``, ``buf_2`` and
+       the slices, whose nets cross on met1. ``fa_1`` is not built yet (``plan:cell:unripple_fa_1``).
    * - 7
      - Rail mcon pairs do not fit a 0.17 um li1 rail, and channel tracks on the 0.34 um grid are
        closer than the 0.19 um li1 margin.
@@ -104,43 +105,50 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of the parts they concern is built yet, so no
-simulation could show them. Each rule below is binding on the part when it is built, and the
-part's existing pending row stays open until then.
+These cases were found by reading the plan. Each was checked, where its part is built, by the
+shortest simulation that would show it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 34 28
+   :widths: 4 30 36 30
 
    * - #
      - Case
-     - Rule for the part
-     - Status
+     - What was done
+     - Status and check
    * - 1
      - With A high, the driver of a slice's CI charges everything on X through the transmission
        gate, but Liberty gives it only CI's pin capacitance, and the CI to X table holds only the
-       gate's resistance. Y slows with X's load too. STA is optimistic.
-     - A slice's pass node carries no outside load: the NAND2 select that needs P after an
-       ``addonel`` takes it from an inverter on Y, or the characteriser proves the tables hold with
-       the block's load on X. A block-level ngspice run compares the path through CI to X.
-     - Not built yet (``plan:cell:unripple_addonel_1``, ``plan:cell:unripple_addoneh_1``).
+       gate's resistance. Y slows with X's load too.
+     - Fixed at the cause: X stays inside both slices, so no outside load hangs on the pass node,
+       and the slices bring out only the restored Y. CI's capacitance is measured with the gate
+       passing, so it holds X's own load. Where the block needs P after an ``addonel``, it takes it
+       from an ``inv_1`` on Y.
+     - Fixed. ``tests/test_switch.py::test_slice_pass_node_follows_its_select``,
+       ``tests/test_characterise.py::test_slice_pass_node_reaches_the_rails_at_ss`` and the
+       ``signoff run`` arcs of both slices. The block rule waits for ``plan:block:adder16``.
    * - 2
      - In a 28-device mirror adder SN is the mirror stage's own node and S is an inverter on it, so
        S's delay depends on the load on SN, which the S tables do not index.
-     - Every output's delay of ``fa_1`` depends only on its own load: SN is buffered apart from S,
-       or it is removed and !S0 comes from an ``inv_1`` on S in the block.
-     - Not built yet (``plan:cell:unripple_fa_1``).
+     - Rule for the cell: SN is restored from S by an inverter of its own, so S drives a fixed
+       load inside the cell and each output's delay depends only on its own load.
+     - Not built yet (``plan:cell:unripple_fa_1``). The rule stands in the cell's description when
+       it is drawn.
    * - 3
-     - Select arcs of ``mux2i_1`` and the slices are measured with ideal sources on the static
-       pass-gate data pins, so the data driver's resistance is missing from the S to Y arc.
-     - The characteriser holds each static pass-gate data pin through the weakest library output
-       that drives it in the block while it measures a select arc, and names that driver in the
-       Liberty header.
-     - Not built yet (``plan:cell:unripple_mux2i_1``, ``unripple:arcs``).
+     - Select arcs of ``mux2i_1`` are measured with ideal sources on the static pass-gate data
+       pins, so the data driver's resistance is missing from the S to Y arc.
+     - Shown by simulation at tt at the reference point: with A1 held high through ``inv_1`` in
+       place of an ideal source, S rising to Y falling takes 0.145 ns against the table's 0.109 ns.
+       The characteriser and ``signoff run`` both measure with ideal sources, so a table built
+       with a driver would fail the arcs check while the block stays as optimistic.
+     - Still open and listed:
+       ``tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin`` is an
+       expected failure. The block's STA against ngspice (``plan:block:adder16_timing``) must run a
+       path through a select arc with its real data drivers.
    * - 4
      - A sizing result's key leaves out the bench and measurement source, the reference point and
        the driver netlist, so a corrected bench reuses old figures beside new ones.
-     - A result's key holds the hashes of the bench and measurement source, the reference slew and
-       load, the driver netlist and the extraction tool's version, and the kit's reference results
-       are keyed the same way.
+     - Rule for the loop: a result's key holds the hashes of the bench and measurement source, the
+       reference slew and load, the driver netlist and the extraction tool's version, and the
+       kit's reference results are keyed the same way.
      - Not built yet (``plan:sizing:loop``).

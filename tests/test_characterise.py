@@ -8,6 +8,7 @@ import pytest
 
 from unripple import cell as cells
 from unripple import characterise as ch
+from unripple import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -176,9 +177,10 @@ def fake_runs(cell, grid, delays):
             for i in range(len(grid[0])):
                 for j in range(len(grid[1])):
                     delay = delays[s] if a == 0 else 1e-11
+                    high = logic.evaluate(logic.parse(cell.outputs[arc.output]), {**state, arc.pin: 1})
                     values = {"d1": delay * (1 + i + j), "d2": 1e-11, "s1": 1e-11 * (s + 1), "s2": 1e-11,
                               "qp1": -1e-15, "qb1": 0.0, "qp2": -1e-14, "qb2": 0.0, "qi1": -1e-15, "qi2": 1e-15,
-                              "v1": 0.0, "v2": vdd}
+                              "v1": high * vdd, "v2": (1 - high) * vdd}
                     results[f"a{a}s{s}i{i}j{j}"] = (values, 1)
     leaks = {str(k): ({"leak": 1e-10}, 1) for k in range(2 ** len(cell.inputs))}
     return results, leaks
@@ -331,3 +333,35 @@ def test_slice_pass_node_reaches_the_rails_at_ss(tmp_path):
             wanted = (state["CI"] if state["A"] else idle) * ss.vdd
             print(name, state, f"X = {found[k]:.4f} V, wanted {wanted} V")
             assert abs(found[k] - wanted) <= 0.1 * ss.vdd
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the select arcs are measured with the static data pins on ideal sources, "
+                   "so a weak driver on A1 slows S to Y beyond the table (second review, case 3)")
+def test_mux_select_arc_holds_with_a_driven_data_pin(tmp_path):
+    deck = (CASES / "mux2i_1_driven_select.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_mux2i_1")))
+    deck = deck.replace("{DRIVER}", str(extracted("unripple_inv_1")))
+    out = ngspice(deck, tmp_path)
+    ideal = float(re.search(r"^IDEAL (\S+) ", out, re.M)[1]) * 1e9
+    driven = float(re.search(r"^DRIVEN (\S+) ", out, re.M)[1]) * 1e9
+    table = table_value(ROOT / "lib/unripple__tt_025C_1v80.lib", "unripple_mux2i_1", "S", "cell_fall", 2, 3)
+    print(f"S to Y fall: table {table:.5f} ns, ideal A1 {ideal:.5f} ns, A1 from unripple_inv_1 {driven:.5f} ns")
+    assert table == pytest.approx(ideal, rel=0.02)
+    assert table == pytest.approx(driven, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [(1e-11, 4e-11), (4e-11, 1e-11)])
+def test_full_adder_worst_side_state_in_either_order(order):
+    fa = cells.load("unripple_fa_1")
+    found = ch.arcs(fa)
+    first = found[0]
+    assert (first.pin, first.output, first.sense) == ("A", "CO", "positive_unate")
+    assert first.states == [{"B": 0, "CI": 1}, {"B": 1, "CI": 0}]
+    senses = {(a.pin, a.output): set() for a in found}
+    for arc in found:
+        senses[arc.pin, arc.output].add(arc.sense)
+    assert senses["A", "S"] == {"positive_unate", "negative_unate"}
+    grid = ([0.01, 0.02], [0.001, 0.002])
+    results, leaks = fake_runs(fa, grid, list(order))
+    table = ch.tables(fa, TT, grid, results, leaks, reference=(0, 0))["arcs"][0][1]
+    assert table["cell_rise"][1][0] == pytest.approx(max(order) * 2 * 1e9)

@@ -43,6 +43,7 @@ class Cell:
     weights: dict = dataclasses.field(default_factory=lambda: {"delay": 1.0, "energy": 1.0, "area": 1.0})
     start: dict = dataclasses.field(default_factory=dict)
     legal: str = ""
+    drawn: bool = True  # False for a description whose layout the router cannot make yet
 
     @property
     def ports(self):
@@ -86,26 +87,44 @@ class Column:
         return t.nm(t.column_x(self.j))
 
 
-def _chain(cell, kind, order, fingers):
-    """The diffusion and gate sequence of one row: [net, gate, net, gate, ..., net], None for a break."""
-    sequence, widths = [], []
+def _orientations(cell, order, fingers):
+    """The first net of each device that gives the row the fewest diffusion breaks.
+
+    Among equal rows the one that keeps each device source first, earliest devices first, wins.
+    """
     by_name = {d.name: d for d in cell.devices}
-    for position, name in enumerate(order):
+    best = {(None, None): (0, ())}  # (last net, last width) -> (breaks, flips)
+    for name in order:
         device = by_name[name]
         count, width = fingers[name]
-        first, second = device.s, device.d
-        following = by_name[order[position + 1]] if position + 1 < len(order) else None
-        if not sequence and following is not None:
-            # start the row so that it ends on a net that the next device shares
-            end = second if count % 2 else first
-            if end not in (following.s, following.d):
-                first, second = second, first
-        elif sequence and sequence[-1] in (device.s, device.d) and widths[-1] == width:
-            # fingers of unequal width never share a diffusion: at a 0.46 um gate pitch the step
-            # would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one
-            first = sequence[-1]
+        following = {}
+        for flip, first in enumerate((device.s, device.d)):
             second = device.d if first == device.s else device.s
-        elif sequence:
+            last = second if count % 2 else first
+            for (previous, previous_width), (breaks, flips) in best.items():
+                joined = previous is None or (previous == first and previous_width == width)
+                option = (breaks + (not joined), flips + (flip,))
+                key = (last, width)
+                if key not in following or option < following[key]:
+                    following[key] = option
+        best = following
+    _, flips = min(best.values())
+    return [by_name[name].d if flip else by_name[name].s for name, flip in zip(order, flips)]
+
+
+def _chain(cell, kind, order, fingers):
+    """The diffusion and gate sequence of one row: [net, gate, net, gate, ..., net], None for a break.
+
+    Fingers of unequal width never share a diffusion: at a 0.46 um gate pitch the step would sit
+    closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
+    """
+    sequence, widths = [], []
+    by_name = {d.name: d for d in cell.devices}
+    for name, first in zip(order, _orientations(cell, order, fingers)):
+        device = by_name[name]
+        count, width = fingers[name]
+        second = device.d if first == device.s else device.s
+        if sequence and (sequence[-1] != first or widths[-1] != width):
             sequence += [None, None, None]
             widths += [None, None]
         if not sequence or sequence[-1] != first:
@@ -158,7 +177,9 @@ def load(name):
     return cell
 
 
-def all_cells():
+def all_cells(undrawn=False):
+    """Every described cell; a description that is not drawn yet only where undrawn is set."""
     import unripple.cells as package
     names = sorted(m.name for m in pkgutil.iter_modules(package.__path__))
-    return [load(f"unripple_{n}") for n in names]
+    found = [load(f"unripple_{n}") for n in names]
+    return [c for c in found if c.drawn or undrawn]

@@ -14,9 +14,9 @@ module unripple_addoneh_1 (Y, A, AN, CI);
 `endif
   assign Y = (A & ~CI);
   specify
-    (A => Y) = (0.1139, 0.1137);
-    (AN => Y) = (0.1139, 0.1138);
-    (CI => Y) = (0.1070, 0.0928);
+    (A => Y) = (0.1136, 0.1132);
+    (AN => Y) = (0.1136, 0.1132);
+    (CI => Y) = (0.1068, 0.0926);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,9 @@ module unripple_addonel_1 (Y, A, AN, CI);
 `endif
   assign Y = ~(A & CI);
   specify
-    (A => Y) = (0.1148, 0.1051);
-    (AN => Y) = (0.1147, 0.1051);
-    (CI => Y) = (0.1056, 0.0921);
+    (A => Y) = (0.1142, 0.1044);
+    (AN => Y) = (0.1142, 0.1044);
+    (CI => Y) = (0.1054, 0.0917);
   endspecify
 endmodule
 `endcelldefine

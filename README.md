@@ -9,9 +9,21 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_inv_1` | Y = !A | 2 | 3 | `sky130_fd_sc_hd__inv_1` |
 | `unripple_inv_2` | Y = !A | 4 (2 fingers each) | 4 | `sky130_fd_sc_hd__inv_2` |
 | `unripple_inv_4` | Y = !A | 8 (4 fingers each) | 6 | `sky130_fd_sc_hd__inv_4` |
-| `unripple_nand2_1` | Y = !(A & B) | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
+| `unripple_buf_2` | X = A | 6 (second stage in 2 fingers) | 6 | `sky130_fd_sc_hd__buf_2` |
+| `unripple_nand2_1` | Y = !(A & B), the select buffer | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
+| `unripple_mux2i_1` | Y = !(S ? A1 : A0), transmission gates, select inverter, output inverter | 8 | 9 | `sky130_fd_sc_hd__mux2i_1` |
+| `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2_1` |
+| `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1` |
+| `unripple_tielo_1` | LO = 0 through an NMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
+| `unripple_tiehi_1` | HI = 1 through a PMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
 | `unripple_tap_1` | well and substrate ties | 0 | 2 | `sky130_fd_sc_hd__tapvpwrvgnd_1` |
 | `unripple_fill_1`, `_2`, `_4`, `_8` | rails and well | 0 | 1, 2, 4, 8 | `sky130_fd_sc_hd__fill_1` |
+
+The add-one slices take the sum bit on A and its complement on AN, which the sign-off configuration declares as a legal pair (`legal = "A ^ AN"`). Their pass node X stays inside the cell, so no outside load hangs on it, and the cells bring out only the restored Y. Where the block needs P after an `addonel`, it takes it from an `unripple_inv_1` on Y.
+
+The mux's two transmission gates are drawn crossed: the NMOS of one gate and the PMOS of the other share a gate column on the same select phase, so no gate column is split, and A0 and A1 change sides between the NMOS and PMOS rows. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
+
+The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
 Every cell has the ports of the kit's cells (`VGND`, `VNB`, `VPB`, `VPWR` beside its signals). The cells are tapless, so a row needs `unripple_tap_1` within 15 um of every cell. The transistors are standard-threshold `nfet_01v8` and `pfet_01v8` with L = 0.15 um.
 
@@ -41,7 +53,7 @@ Each cell is described once in `unripple/cells/`, as ports, devices with their w
 
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
-3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows, then wires every net in li1 (a trunk on a row with stubs from the contacts) or, where li1 cannot pass, in met1 on an interior track with mcons. It stops with an error that names the nets when a channel cannot be routed.
+3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. Where a channel cannot be routed, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too.
 4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal under OBS) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
 The GDS goes to `build/gds/` and is never committed.
@@ -98,6 +110,9 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1` |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
+| mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
+| slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
+| every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input |
 
 ### Listed misses
 
@@ -106,6 +121,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | test | what it shows |
 | --- | --- |
 | `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty_rising` | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
+| `tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin` | The select arcs of `unripple_mux2i_1` are measured with A0 and A1 on ideal sources, as `signoff run` measures them too. With A1 held high through `unripple_inv_1` instead, S rising to Y falling takes 0.145 ns against the table's 0.109 ns at the reference point (tt), because A1's driver must charge the inner node through the transmission gate. STA of a block therefore reads the select arcs optimistically where a weak output drives a data pin. |
 
 ## CI
 
