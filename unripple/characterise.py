@@ -494,7 +494,7 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
             grid = kit_grid(cell.kit, corner)
             jobs.append((name, corner, grid, root / extracted / f"{name}.spice", root / runs_folder / corner.name / name))
     done = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         for name, corner_name, results, leaks, seconds in pool.map(_job, jobs):
             print(f"characterised {name} at {corner_name} in {seconds:.1f} s", flush=True)
             done[name, corner_name] = (results, leaks)
