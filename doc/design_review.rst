@@ -32,7 +32,12 @@ First review
      - high
      - Floating and contention are judged only on cell outputs and nets between cells. Tie cells
        start from a stated power-up value.
-     - Not built yet (``plan:model:equations``, ``plan:cell:unripple_tielo_1``, ``plan:cell:unripple_tiehi_1``).
+     - The tie cells state their held node's power-up value in the sign-off configuration, and
+       ``signoff run`` logic passes on them. ``unripple/switch.py`` leaves an undriven inner node
+       floating without failing (``tests/test_switch.py::test_nand2_inner_node_may_float``) and
+       starts a tie cell's held node from its stated value
+       (``::test_tie_cells_need_their_power_up_value``). The block model is not built yet
+       (``plan:model:equations``).
    * - 3
      - Write-back of an accepted sizing changes the description's hash and stops the next run,
        candidates of one round share a folder, and "the last" accepted depends on completion order.
@@ -64,8 +69,8 @@ First review
        PIN or OBS. Poly contacts are doubled only where no track must pass. Nets that no straight
        pattern carries go to a grid maze router in li1 and met1.
      - ``tests/test_router.py::test_crossing_routes_on_met1`` (a net set that only routes with a
-       met1 crossing), and the ``signoff run`` drc, lvs and lef items of ``mux2i_1``, ``buf_2`` and
-       the slices, whose nets cross on met1. ``fa_1`` is not built yet (``plan:cell:unripple_fa_1``).
+       met1 crossing), and the ``signoff run`` drc, lvs and lef items of ``fa_1``, ``mux2i_1``,
+       ``buf_2`` and the slices, whose nets cross on met1.
    * - 7
      - Rail mcon pairs do not fit a 0.17 um li1 rail, and channel tracks on the 0.34 um grid are
        closer than the 0.19 um li1 margin.
@@ -130,10 +135,11 @@ shortest simulation that would show it.
    * - 2
      - In a 28-device mirror adder SN is the mirror stage's own node and S is an inverter on it, so
        S's delay depends on the load on SN, which the S tables do not index.
-     - Rule for the cell: SN is restored from S by an inverter of its own, so S drives a fixed
-       load inside the cell and each output's delay depends only on its own load.
-     - Not built yet (``plan:cell:unripple_fa_1``). The rule stands in the cell's description when
-       it is drawn.
+     - Fixed at the cause: SN is restored from S by an inverter of its own, so S drives a fixed
+       load inside the cell and each output's delay depends only on its own load. At tt, A rising
+       to S rising takes 0.1928 ns with 0.5 fF on SN and 0.1929 ns with 20 fF.
+     - Fixed. ``tests/test_characterise.py::test_full_adder_sum_delay_ignores_the_load_on_sn`` and
+       the ``signoff run`` arcs of ``fa_1``.
    * - 3
      - Select arcs of ``mux2i_1`` are measured with ideal sources on the static pass-gate data
        pins, so the data driver's resistance is missing from the S to Y arc.

@@ -68,3 +68,24 @@ def test_tie_output_comes_through_a_device(name):
     assert drivers and all(d.g not in ("VGND", "VPWR") for d in drivers)
     held = description.start
     assert all(any(d.g == node for d in drivers) for node in held)
+
+
+def test_widened_diffusion_opens_a_gate_slot_in_both_rows():
+    fa = cells.load("unripple_fa_1")
+    columns = cells.place(fa)
+    for net in fa.wide:
+        slots = [c for c in columns if c.j % 2 and c.nets["nfet"] == cells.BRIDGE]
+        assert slots
+        for slot in slots:
+            assert slot.nets["pfet"] == cells.BRIDGE
+            left, right = columns[slot.j - 1], columns[slot.j + 1]
+            assert left.nets == right.nets and left.nets["nfet"] in fa.wide
+
+
+def test_widened_diffusion_keeps_the_devices():
+    import dataclasses
+    fa = cells.load("unripple_fa_1")
+    plain = dataclasses.replace(fa, wide=[])
+    gates = lambda columns: [(c.nets["nfet"], c.nets["pfet"]) for c in columns if c.j % 2 and c.nets["nfet"] not in (None, cells.BRIDGE)]
+    assert gates(cells.place(fa)) == gates(cells.place(plain))
+    assert len(cells.place(fa)) == len(cells.place(plain)) + 2 * len(fa.wide)

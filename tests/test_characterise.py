@@ -365,3 +365,30 @@ def test_full_adder_worst_side_state_in_either_order(order):
     results, leaks = fake_runs(fa, grid, list(order))
     table = ch.tables(fa, TT, grid, results, leaks, reference=(0, 0))["arcs"][0][1]
     assert table["cell_rise"][1][0] == pytest.approx(max(order) * 2 * 1e9)
+
+
+def test_full_adder_sum_delay_ignores_the_load_on_sn(tmp_path):
+    # second review, case 2: SN is restored from S, so a load on SN must not slow S
+    deck = (CASES / "fa_1_sn_load.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_fa_1")))
+    out = ngspice(deck, tmp_path)
+    delays = {load: float(value) * 1e9 for load, value in re.findall(r"^SUM (\S+) (\S+)$", out, re.M)}
+    print(f"A to S with SN at 0.5 fF and 20 fF: {delays} ns")
+    light, heavy = delays["0.5f"], delays["20f"]
+    assert heavy == pytest.approx(light, rel=0.02)
+
+
+def test_every_run_sets_the_load_of_every_output():
+    fa = cells.load("unripple_fa_1")
+    grid = ([0.01, 0.1], [0.0005, 0.01])
+    text = ch.deck(fa, TT, Path("fa.spice"), grid)
+    blocks = text.split("\ntran ")[:-1]
+    plan = ch.runs(fa, TT, grid)
+    found = ch.arcs(fa)
+    assert len(blocks) == len(plan)
+    for block, (run_id, a, s, i, j) in zip(blocks, plan):
+        loads = dict(re.findall(r"alter cload_(\w+) = (\S+)", block.split("op\n")[-1].split("destroy all")[-1]))
+        assert set(loads) == {o.lower() for o in fa.outputs}, run_id
+        for output, value in loads.items():
+            wanted = grid[1][j] if output == found[a].output.lower() else grid[1][0]
+            assert float(value) == pytest.approx(wanted * 1e-12), (run_id, output)

@@ -4,7 +4,7 @@ from unripple import cell as cells
 from unripple import logic
 from unripple import switch
 
-LOGIC = [c for c in cells.all_cells(undrawn=True) if c.outputs]
+LOGIC = [c for c in cells.all_cells() if c.outputs]
 
 
 def legal_vectors(description):

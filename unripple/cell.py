@@ -11,6 +11,7 @@ from . import template as t
 RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 BODIES = {"nfet": "VNB", "pfet": "VPB"}
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+BRIDGE = ""  # a gate slot with diffusion and no gate, in a widened source or drain
 
 
 class CellError(ValueError):
@@ -43,7 +44,9 @@ class Cell:
     weights: dict = dataclasses.field(default_factory=lambda: {"delay": 1.0, "energy": 1.0, "area": 1.0})
     start: dict = dataclasses.field(default_factory=dict)
     legal: str = ""
-    drawn: bool = True  # False for a description whose layout the router cannot make yet
+    wide: list = dataclasses.field(default_factory=list)  # nets whose shared diffusion is widened to let li1 cross
+    settle_ns: float = 3.0  # time an output is given to settle after an edge, beyond its load's share
+    pads: list = None  # (y, x) in um of each gate group's contact, left to right, where the search is not left to the router
 
     @property
     def ports(self):
@@ -139,6 +142,7 @@ def place(cell):
     """Columns of a cell, from its device orders."""
     fingers = cell.fingers()
     rows = {kind: _chain(cell, kind, order, fingers) for kind, order in (("nfet", cell.nmos_order), ("pfet", cell.pmos_order))}
+    rows = _widen(cell, rows)
     length = max(len(sequence) for sequence, _ in rows.values())
     columns = []
     for j in range(length):
@@ -155,6 +159,35 @@ def place(cell):
                 right = column.j + 1 < length and columns[column.j + 1].nets.get(kind) is not None
                 column.ends[kind] = column.nets.get(kind) is not None and not (left and right)
     return columns
+
+
+def _widen(cell, rows):
+    """Open a gate slot without a gate beside each shared diffusion of a wide net, in both rows.
+
+    The slot gives li1 a column 0.46 um from each gate, where it can cross the channel between the
+    gate pads beside it.
+    """
+    if not cell.wide:
+        return rows
+    sequences = {kind: list(sequence) for kind, (sequence, _) in rows.items()}
+    widths = {kind: list(w) for kind, (_, w) in rows.items()}
+    j = 0
+    while j < max(len(s) for s in sequences.values()):
+        here = {kind: s[j] if j < len(s) else None for kind, s in sequences.items()}
+        if j % 2 == 0 and any(net in cell.wide for net in here.values()):
+            for kind, sequence in sequences.items():
+                if j >= len(sequence):
+                    continue
+                inner = 0 < j < len(sequence) - 1 and sequence[j - 1] is not None and sequence[j + 1] is not None
+                if here[kind] is not None and inner:
+                    sequence[j + 1:j + 1] = [BRIDGE, here[kind]]
+                    widths[kind].insert(j // 2, widths[kind][j // 2])
+                else:
+                    sequence[j + 1:j + 1] = [None, None]
+                    widths[kind].insert(min(j // 2, len(widths[kind])), None)
+            j += 2
+        j += 1
+    return {kind: (sequences[kind], widths[kind]) for kind in rows}
 
 
 def sites_for(cell, columns):
@@ -177,9 +210,7 @@ def load(name):
     return cell
 
 
-def all_cells(undrawn=False):
-    """Every described cell; a description that is not drawn yet only where undrawn is set."""
+def all_cells():
     import unripple.cells as package
     names = sorted(m.name for m in pkgutil.iter_modules(package.__path__))
-    found = [load(f"unripple_{n}") for n in names]
-    return [c for c in found if c.drawn or undrawn]
+    return [load(f"unripple_{n}") for n in names]

@@ -162,10 +162,10 @@ def _pwl(points):
     return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
 
 
-def window(slew, load):
-    """Input ramp and the span of one edge, in seconds, for a slew in ns and a load in pF."""
+def window(slew, load, settle=3.0):
+    """Input ramp and the span of one edge, in seconds, for a slew in ns, a load in pF and a settling time in ns."""
     ramp = slew * 1e-9 / (THRESHOLD["high"] - THRESHOLD["low"])
-    return ramp, ramp + 3e-9 + 60e-9 * load
+    return ramp, ramp + settle * 1e-9 + 60e-9 * load
 
 
 def runs(cell, corner, grid):
@@ -209,7 +209,7 @@ def deck(cell, corner, netlist, grid):
     for run_id, a, s, i, j in runs(cell, corner, grid):
         arc, state = found[a], found[a].states[s]
         pin, out = arc.pin.lower(), arc.output.lower()
-        ramp, span = window(index_1[i], index_2[j])
+        ramp, span = window(index_1[i], index_2[j], cell.settle_ns)
         t0, t1 = START, START + span
         end = t1 + span
         for other, value in state.items():
@@ -217,7 +217,10 @@ def deck(cell, corner, netlist, grid):
         lines.append(f"alter @v{pin}[pwl] = {_pwl([(0, 0), (t0, 0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0)])}")
         if arc.partner:
             lines.append(f"alter @v{arc.partner.lower()}[pwl] = {_pwl([(0, vdd), (t0, vdd), (t0 + ramp, 0), (t1, 0), (t1 + ramp, vdd)])}")
-        lines.append(f"alter cload_{out} = {index_2[j] * 1e-12:.6e}")
+        # the arc's output carries the grid's load and every other output the grid's least load
+        for other in cell.outputs:
+            load = index_2[j] if other == arc.output else index_2[0]
+            lines.append(f"alter cload_{other.lower()} = {load * 1e-12:.6e}")
         lines.append(f"tran {ramp / 50:.4e} {end + 10e-12:.6e} 0 {max(min(ramp / 10, span / 400), 0.5e-12):.4e}")
         up = arc.sense == "positive_unate"
         first, second = ("rise", "fall") if up else ("fall", "rise")
@@ -335,7 +338,7 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
                 for s, state in enumerate(arc.states):
                     key = f"a{a}s{s}i{i}j{j}"
                     values, number = results[key]
-                    ramp, span = window(index_1[i], index_2[j])
+                    ramp, span = window(index_1[i], index_2[j], cell.settle_ns)
                     with_pin = lambda value: {**state, arc.pin: value, **({arc.partner: 1 - value} if arc.partner else {})}
                     out_high = logic.evaluate(logic.parse(cell.outputs[arc.output]), with_pin(1))
                     for name, target in (("v1", out_high), ("v2", 1 - out_high)):
@@ -493,9 +496,13 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
             cell = cells.load(name)
             grid = kit_grid(cell.kit, corner)
             jobs.append((name, corner, grid, root / extracted / f"{name}.spice", root / runs_folder / corner.name / name))
+    # start the cells with the most runs first, so that the pool ends together
+    jobs.sort(key=lambda job: -len(runs(cells.load(job[0]), job[1], job[2])))
     done = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for name, corner_name, results, leaks, seconds in pool.map(_job, jobs):
+        waiting = {pool.submit(_job, job): job for job in jobs}
+        for future in concurrent.futures.as_completed(waiting):
+            name, corner_name, results, leaks, seconds = future.result()
             print(f"characterised {name} at {corner_name} in {seconds:.1f} s", flush=True)
             done[name, corner_name] = (results, leaks)
     written = {}

@@ -189,7 +189,7 @@ def _draw_at(cell, columns, width):
 
     fixed = [s for s in drawing.shapes if s.layer in ("li1", "poly", "licon", "mcon", "met1")]
     pins = [p for p in [*cell.inputs, *cell.outputs]]
-    shapes, pads = router.route(width, fixed, groups, terminals, pins)
+    shapes, pads = router.route(width, fixed, groups, terminals, pins, cell.pads)
     for shape in shapes:
         drawing.add(shape.layer, shape.rect, shape.net)
 

@@ -189,7 +189,7 @@ def _stub(term, low, high):
     return li1_box(x, bottom, x, top)
 
 
-def route(width, fixed, groups, terminals, pins):
+def route(width, fixed, groups, terminals, pins, pads=None):
     """Place gate pads and wire every net; returns (shapes, chosen pads).
 
     fixed: shapes already drawn (diffusion, gates, contact strips, rails).
@@ -198,6 +198,10 @@ def route(width, fixed, groups, terminals, pins):
     """
     step = t.nm(t.COLUMN_STEP)
     options = [pad_options(group, step) for group in groups]
+    if pads is not None:
+        if len(pads) != len(groups):
+            raise RouteError(f"{len(pads)} pads are given for {len(groups)} gate groups")
+        options = [[(t.nm(y), t.nm(x))] for y, x in pads]
     best = None
     tried = 0
     for choice in _pad_choices(Board(width, fixed), groups, options):

@@ -40,7 +40,13 @@ CELL = Cell(
     nmos_order=[f"MN{k}" for k in ORDER],
     pmos_order=[f"MP{k}" for k in ORDER],
     kit="sky130_fd_sc_hd__fa_1",
-    # The channel router cannot route these 30 devices yet: each of its placements leaves cn and CI
-    # without a path, so the cell is described and solved at switch level but not drawn.
-    drawn=False,
+    wide=["cn", "sm"],
+    # SN follows A through the mirror stage and two inverters, which takes over 3 ns at ss
+    settle_ns=8.0,
+    # The contacts of the fifteen gate groups, as `python -m unripple.padsearch unripple_fa_1
+    # --sites 25 --seed 8` finds them; the router wires the nets from there.
+    sites=25,
+    pads=[(1.80, 0.275), (1.80, 0.965), (2.28, 1.655), (1.80, 2.115), (1.80, 2.805), (2.28, 3.265),
+          (1.80, 3.725), (2.28, 4.415), (1.80, 4.875), (2.28, 5.565), (1.80, 6.025), (2.28, 6.485),
+          (1.80, 7.175), (2.28, 8.325), (1.80, 8.785)],
 )

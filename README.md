@@ -12,6 +12,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_buf_2` | X = A | 6 (second stage in 2 fingers) | 6 | `sky130_fd_sc_hd__buf_2` |
 | `unripple_nand2_1` | Y = !(A & B), the select buffer | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
 | `unripple_mux2i_1` | Y = !(S ? A1 : A0), transmission gates, select inverter, output inverter | 8 | 9 | `sky130_fd_sc_hd__mux2i_1` |
+| `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 30 | 25 | `sky130_fd_sc_hd__fa_1` |
 | `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2_1` |
 | `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1` |
 | `unripple_tielo_1` | LO = 0 through an NMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
@@ -22,6 +23,8 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 The add-one slices take the sum bit on A and its complement on AN, which the sign-off configuration declares as a legal pair (`legal = "A ^ AN"`). Their pass node X stays inside the cell, so no outside load hangs on it, and the cells bring out only the restored Y. Where the block needs P after an `addonel`, it takes it from an `unripple_inv_1` on Y.
 
 The mux's two transmission gates are drawn crossed: the NMOS of one gate and the PMOS of the other share a gate column on the same select phase, so no gate column is split, and A0 and A1 change sides between the NMOS and PMOS rows. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
+
+The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S, and SN is restored from S by an inverter of its own, so a load on SN never reaches the sum node (30 devices). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 25 --seed 8` finds them, and the router wires the nets from there.
 
 The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
@@ -53,7 +56,7 @@ Each cell is described once in `unripple/cells/`, as ports, devices with their w
 
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
-3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. Where a channel cannot be routed, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too.
+3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. Where a channel cannot be routed, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. A description can fix the places of its gate contacts (`pads`), which `python -m unripple.padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
 4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal under OBS) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
 The GDS goes to `build/gds/` and is never committed.
@@ -79,7 +82,7 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 | tt | tt | 1.80 V | 25 C | `lib/unripple__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/unripple__ss_100C_1v60.lib` |
 
-Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the load's CV<sup>2</sup> on an edge where a supply charges the load.
+Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load. A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the load's CV<sup>2</sup> on an edge where a supply charges the load.
 
 Each cell at each corner is one ngspice process with one thread (a `.spiceinit` with `set num_threads=1` in its run folder, `build/char/CORNER/CELL`). Its deck steps through the leakage states and then every arc, side state and grid point in one `.control` block, and a process pool runs as many of them as there are cores. A failed simulation, a missing or garbled measurement, an output that does not settle within its window, or a missing netlist stops the run with the file and line that caused it.
 
