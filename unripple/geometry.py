@@ -21,18 +21,8 @@ class Rect:
         dy = max(other.y0 - self.y1, self.y0 - other.y1, 0)
         return math.hypot(dx, dy)
 
-    def overlaps(self, other):
-        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
-    def touches(self, other):
-        return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
-
     def contains(self, x, y):
         return self.x0 <= x <= self.x1 and self.y0 <= y <= self.y1
-
-    def grow(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
     @property
     def width(self):
@@ -42,13 +32,6 @@ class Rect:
     def height(self):
         return self.y1 - self.y0
 
-    @property
-    def area(self):
-        return self.width * self.height
-
     def um(self):
         return (self.x0 / 1000, self.y0 / 1000, self.x1 / 1000, self.y1 / 1000)
 
-
-def span(rects):
-    return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects), max(r.x1 for r in rects), max(r.y1 for r in rects))

@@ -1,7 +1,6 @@
 """Channel router"""
 
 import dataclasses
-import itertools
 
 import klayout.db as db
 
@@ -24,17 +23,6 @@ SPACING = {layer: t.nm(t.margin(layer)) for layer in ("li1", "met1", "poly", "li
 WIDTH = {layer: t.nm(t.WIDTH[layer]) for layer in ("li1", "met1", "poly", "licon", "mcon")}
 SEARCH_LIMIT = 400
 ORDER_PASSES = 4
-
-
-def neck(a, b):
-    """Narrowest width where two touching rectangles of one net join, or infinity where neither is staggered."""
-    def inside(lo0, hi0, lo1, hi1):
-        return (lo0 <= lo1 and hi1 <= hi0) or (lo1 <= lo0 and hi0 <= hi1)
-    if inside(a.x0, a.x1, b.x0, b.x1) or inside(a.y0, a.y1, b.y0, b.y1):
-        return float("inf")
-    w = min(a.x1, b.x1) - max(a.x0, b.x0)
-    h = min(a.y1, b.y1) - max(a.y0, b.y0)
-    return (max(w, 0) ** 2 + max(h, 0) ** 2) ** 0.5
 
 
 class RouteError(RuntimeError):
