@@ -63,7 +63,7 @@ The GDS goes to `build/gds/` and is never committed.
 
 ## Drawing for yield
 
-Two rules are drawn on top of the kit's rules and checked by the project's own KLayout deck, `unripple/yield_deck.py`:
+The rules below are drawn on top of the kit's rules and checked by the project's own KLayout deck, `unripple/yield_deck.py`:
 
 | rule | value |
 | --- | --- |
@@ -132,11 +132,12 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 3 min | 6 s |
-| extract every cell | 2 min | 3 s |
-| characterise at tt and ss | 15 min | 23 s |
-| tests and yield deck | 6 min | 18 s |
-| `signoff run` | 25 min | 14 s |
-| whole run | 60 min | 65 s |
+| install and draw every cell | 3 min | 24 s |
+| extract every cell | 2 min | 4 s |
+| characterise at tt and ss | 20 min | 17 min 25 s |
+| block netlist, place and route, GDS | 6 min | not built yet |
+| tests and yield deck | 6 min | 70 s |
+| `signoff run` | 20 min | 35 s |
+| whole run | 60 min | 19 min 38 s |
 
-The measured column is from `.ci/run` on a fresh clone, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19. One cell was timed on its own first, as the budget asked: `unripple_nand2_1` (2 arcs, 49 points each) took 9.4 s for both corners with 2 workers on 2 cores, about 0.09 s a point at ss, against the 0.4 s a point that the 15-minute budget allows.
+The measured column is from `.ci/run` on a fresh clone of main at commit 6eba278, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-19. The characterisation budget was 15 minutes on the assumption of 0.4 s or less a point of the `fa_1` sweep at ss. That run timed `unripple_fa_1` at 870 s at tt and 977 s at ss for its 1,470 runs a corner (0.66 s a run at ss, each run two edges), so the budget is now 20 minutes, and the sign-off's is 20 minutes in place of 25. The characteriser starts the cells with the most runs first, so the full adder's two corners run side by side while the other cells share what is left. Before that, `unripple_nand2_1` (2 arcs, 49 points each) took 9.4 s for both corners with 2 workers on 2 cores.
