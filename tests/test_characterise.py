@@ -144,19 +144,15 @@ def kit_inverter_at_reference(folder):
             for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-def test_bench_on_the_kit_inverter_matches_the_kit_liberty_falling(tmp_path):
-    figures = kit_inverter_at_reference(tmp_path)
-    for key in ("cell_fall", "fall_transition"):
-        ours, theirs = figures[key]
-        print(f"{key}: ours {ours:.5f} ns, kit {theirs:.5f} ns")
-        assert ours == pytest.approx(theirs, rel=0.15)
+RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
+                                "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
-                   "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
-def test_bench_on_the_kit_inverter_matches_the_kit_liberty_rising(tmp_path):
+@pytest.mark.parametrize("keys", [("cell_fall", "fall_transition"),
+                                  pytest.param(("cell_rise", "rise_transition"), marks=RISING_MISS)], ids=["falling", "rising"])
+def test_bench_on_the_kit_inverter_matches_the_kit_liberty(tmp_path, keys):
     figures = kit_inverter_at_reference(tmp_path)
-    for key in ("cell_rise", "rise_transition"):
+    for key in keys:
         ours, theirs = figures[key]
         print(f"{key}: ours {ours:.5f} ns, kit {theirs:.5f} ns")
         assert ours == pytest.approx(theirs, rel=0.15)

@@ -123,7 +123,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | test | what it shows |
 | --- | --- |
-| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty_rising` | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
+| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
 | `tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin` | The select arcs of `unripple_mux2i_1` are measured with A0 and A1 on ideal sources, as `signoff run` measures them too. With A1 held high through `unripple_inv_1` instead, S rising to Y falling takes 0.145 ns against the table's 0.109 ns at the reference point (tt), because A1's driver must charge the inner node through the transmission gate. STA of a block therefore reads the select arcs optimistically where a weak output drives a data pin. |
 
 ## CI
