@@ -89,3 +89,19 @@ def test_widened_diffusion_keeps_the_devices():
     gates = lambda columns: [(c.nets["nfet"], c.nets["pfet"]) for c in columns if c.j % 2 and c.nets["nfet"] not in (None, cells.BRIDGE)]
     assert gates(cells.place(fa)) == gates(cells.place(plain))
     assert len(cells.place(fa)) == len(cells.place(plain)) + 2 * len(fa.wide)
+
+
+def test_widened_diffusion_at_the_start_of_a_run_stays_joined_to_its_gate(tmp_path):
+    import dataclasses
+    # n1 is the first column of buf_2's rows, so the slot opens at the start of a run
+    buf = dataclasses.replace(cells.load("unripple_buf_2"), wide=["n1"], sites=None)
+    columns = cells.place(buf)
+    assert columns[1].nets == {"nfet": cells.BRIDGE, "pfet": cells.BRIDGE}
+    for column in columns:
+        if column.j % 2:
+            for kind, net in column.nets.items():
+                if net is not None:
+                    assert columns[column.j - 1].nets[kind] is not None and columns[column.j + 1].nets[kind] is not None, (column.j, kind)
+    path = tmp_path / "buf_wide.gds"
+    layout.draw(buf).gds(path)
+    assert yield_deck.check(path) == []

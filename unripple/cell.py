@@ -178,13 +178,14 @@ def _widen(cell, rows):
             for kind, sequence in sequences.items():
                 if j >= len(sequence):
                     continue
-                inner = 0 < j < len(sequence) - 1 and sequence[j - 1] is not None and sequence[j + 1] is not None
-                if here[kind] is not None and inner:
-                    sequence[j + 1:j + 1] = [BRIDGE, here[kind]]
-                    widths[kind].insert(j // 2, widths[kind][j // 2])
-                else:
+                if here[kind] is None:
                     sequence[j + 1:j + 1] = [None, None]
                     widths[kind].insert(min(j // 2, len(widths[kind])), None)
+                    continue
+                # the diffusion runs on over the slot, whether the column is inside a run or at its end
+                beside = [w for w in widths[kind][max(j // 2 - 1, 0):j // 2 + 1] if w is not None]
+                sequence[j + 1:j + 1] = [BRIDGE, here[kind]]
+                widths[kind].insert(j // 2, beside[-1])
             j += 2
         j += 1
     return {kind: (sequences[kind], widths[kind]) for kind in rows}

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import cell as cells
 from . import logic
+from . import template as t
 
 THRESHOLD = {"delay": 0.5, "low": 0.2, "high": 0.8}
 SETTLE = 0.02
@@ -159,7 +160,7 @@ def header(corner, title):
 
 
 def _pwl(points):
-    return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
+    return "[ " + " ".join(f"{moment:.6e} {v:.6g}" for moment, v in points) + " ]"
 
 
 def window(slew, load, settle=3.0):
@@ -514,7 +515,7 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
             results, leaks = done[name, corner.name]
             log = root / runs_folder / corner.name / name / "char.out"
             figures = tables(cell, corner, grid, results, leaks, log)
-            area = layout.draw(cell).width / 1000 * 4.08
+            area = layout.draw(cell).width / 1000 * t.CELL_HEIGHT
             entries.append((cell, area, grid, figures))
         (out / "lib").mkdir(parents=True, exist_ok=True)
         (out / "lib" / f"{corner.lib_name}.lib").write_text(liberty(corner, entries))

@@ -20,6 +20,7 @@ LAYERS = {
 }
 HALF_LICON = t.nm(t.WIDTH["licon"]) // 2
 EXTRA_SITES = 3
+ROUTED_LAYERS = ("li1", "poly", "licon", "mcon", "met1")  # what the router must keep clear of
 LI1_EXT = t.nm(t.ENCLOSURE["li1_licon_one"])
 
 
@@ -182,13 +183,18 @@ def draw(cell):
     raise router.RouteError(f"{cell.name}: {failure} (tried {least} to {least + EXTRA_SITES} sites)")
 
 
-def _draw_at(cell, columns, width):
+def prepare(cell, columns, width):
+    """The frame and devices of a cell at a width, before routing: (drawing, terminals, gate groups, fixed shapes)."""
     drawing = Drawing(cell.name, width, cell.ports)
     frame(drawing)
     terminals, groups = draw_devices(drawing, cell, columns)
+    fixed = [s for s in drawing.shapes if s.layer in ROUTED_LAYERS]
+    return drawing, terminals, groups, fixed
 
-    fixed = [s for s in drawing.shapes if s.layer in ("li1", "poly", "licon", "mcon", "met1")]
-    pins = [p for p in [*cell.inputs, *cell.outputs]]
+
+def _draw_at(cell, columns, width):
+    drawing, terminals, groups, fixed = prepare(cell, columns, width)
+    pins = [*cell.inputs, *cell.outputs]
     shapes, pads = router.route(width, fixed, groups, terminals, pins, cell.pads)
     for shape in shapes:
         drawing.add(shape.layer, shape.rect, shape.net)

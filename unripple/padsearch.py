@@ -23,10 +23,7 @@ def search(name, sites, seed, limit):
     if sites < least:
         raise ValueError(f"{name} needs at least {least} sites for its diffusion, not {sites}")
     width = sites * t.nm(t.SITE_WIDTH)
-    drawing = layout.Drawing(cell.name, width, cell.ports)
-    layout.frame(drawing)
-    terminals, groups = layout.draw_devices(drawing, cell, columns)
-    fixed = [s for s in drawing.shapes if s.layer in ("li1", "poly", "licon", "mcon", "met1")]
+    _, terminals, groups, fixed = layout.prepare(cell, columns, width)
     options = [router.pad_options(group, t.nm(t.COLUMN_STEP)) for group in groups]
     pins = [*cell.inputs, *cell.outputs]
     draw = random.Random(seed)
