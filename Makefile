@@ -3,7 +3,8 @@
 PYTHON ?= python3
 VIEWS ?= build/views
 GDS ?= build/gds
-CELLS_GDS = $(wildcard $(GDS)/*.gds)
+# parallel ngspice, Magic and sign-off runs: the cores this process may use
+JOBS ?= $(shell nproc)
 
 .PHONY: library install draw extract characterise views test yield signoff check clean
 
@@ -17,16 +18,16 @@ draw:
 	$(PYTHON) -m unripple.build --views $(VIEWS) --gds $(GDS)
 
 extract:
-	signoff extract signoff/unripple.toml
+	signoff extract -j $(JOBS) signoff/unripple.toml
 
 characterise:
-	$(PYTHON) -m unripple.characterise --views $(VIEWS)
+	$(PYTHON) -m unripple.characterise --views $(VIEWS) --workers $(JOBS)
 
 # write the committed views (cells/, lef/, verilog/, lib/) again after a change to a description
 views:
 	$(PYTHON) -m unripple.build --views . --gds $(GDS)
-	signoff extract signoff/unripple.toml
-	$(PYTHON) -m unripple.characterise --views .
+	signoff extract -j $(JOBS) signoff/unripple.toml
+	$(PYTHON) -m unripple.characterise --views . --workers $(JOBS)
 
 # each step prints its wall time
 TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;
@@ -35,10 +36,10 @@ test:
 	@$(TIMED) $(PYTHON) -m pytest -q
 
 yield:
-	@$(TIMED) $(PYTHON) -m unripple.yield_deck $(GDS)/*.gds
+	@$(TIMED) $(PYTHON) -m unripple.yield_deck --library $(GDS)
 
 signoff:
-	@$(TIMED) signoff run signoff/unripple.toml
+	@$(TIMED) signoff run -j $(JOBS) signoff/unripple.toml
 
 # the tests, the yield deck on every drawn cell and the whole sign-off
 check: test yield signoff

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from unripple import cell as cells
@@ -14,3 +17,16 @@ def drawn():
             _DRAWN[description.name] = layout.draw(description)
         return _DRAWN[description.name]
     return draw
+
+
+CASES = Path(__file__).parent / "cases" / "descriptions"
+
+
+@pytest.fixture
+def described(monkeypatch):
+    """unripple.cells with the description cases of tests/cases/descriptions beside the library's own."""
+    import unripple.cells
+    monkeypatch.setattr(unripple.cells, "__path__", [*unripple.cells.__path__, str(CASES)])
+    yield CASES
+    for path in CASES.glob("*.py"):
+        sys.modules.pop(f"unripple.cells.{path.stem}", None)

@@ -84,3 +84,34 @@ def test_split_column_that_cannot_be_contacted_fails_clearly():
     fixed, groups = cases.boxed_split_column()
     with pytest.raises(router.RouteError, match=r"gates cannot be contacted: no pad fits for A at x = 0\.505 um, B at x = 0\.505 um"):
         router.route(4 * t.nm(t.SITE_WIDTH), fixed, groups, {}, [])
+
+
+def test_search_reports_progress_and_stops_at_its_count():
+    fixed, terminals = cases.net_set(cases.CROWDED)
+    reports = []
+    with pytest.raises(router.RouteError) as caught:
+        router.route(27 * t.nm(t.SITE_WIDTH), fixed, [], terminals, [], limit=1, progress=lambda *report: reports.append(report))
+    message = str(caught.value)
+    print(message, reports)
+    assert "after 1 of at most 1 pad placements" in message
+    passes = [r for r in reports if r[3] is not None]
+    assert [r[3] for r in passes] == list(range(1, router.ORDER_PASSES + 1))
+    tried, limit, failing, routing_pass = reports[-1]
+    assert (tried, limit, routing_pass) == (1, 1, None)
+    assert failing and all(net in message for net in failing)
+
+
+@pytest.mark.parametrize("limit", [0, -1])
+def test_search_count_under_one_fails(limit):
+    fixed, terminals = cases.net_set(cases.CROSSING)
+    with pytest.raises(router.RouteError, match="count of pad placements must be 1 or more"):
+        router.route(7 * t.nm(t.SITE_WIDTH), fixed, [], terminals, [], limit=limit)
+    router.route(7 * t.nm(t.SITE_WIDTH), fixed, [], terminals, [], limit=1)
+
+
+def test_best_attempt_is_the_one_with_fewest_failed_nets():
+    assert router._fewest(None, ["B", "A"]) == ["A", "B"]
+    assert router._fewest(["A", "B"], ["C"]) == ["C"]
+    assert router._fewest(["C"], ["A", "B"]) == ["C"]
+    # on a tie the earlier attempt stays the best
+    assert router._fewest(["B"], ["A"]) == ["B"]

@@ -1,17 +1,28 @@
 """Cell descriptions and column placement"""
 
 import dataclasses
+import difflib
 import importlib
+import importlib.util
 import math
 import pkgutil
+import re
+import traceback
+from pathlib import Path
 
 from . import devices
+from . import logic
 from . import template as t
 
 RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 BODIES = {"nfet": "VNB", "pfet": "VPB"}
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 BRIDGE = ""  # a gate slot with diffusion and no gate, in a widened source or drain
+ROLES = ("logic", "tap", "fill")
+TERMINALS = {"d": "drain", "g": "gate", "s": "source"}
+NAME = re.compile(r"unripple_[a-z][a-z0-9]*(?:_[a-z0-9]+)*")
+NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+PROJECT = Path(__file__).resolve().parents[1]
 
 
 class CellError(ValueError):
@@ -55,26 +66,161 @@ class Cell:
     def width_of(self, device):
         try:
             value = eval(str(device.w), {"__builtins__": {}}, dict(self.sizes))
+            return round(float(value), 3)
         except Exception as error:
             raise CellError(f"{self.name}: width {device.w!r} of {device.name} cannot be evaluated: {error}") from None
-        return round(float(value), 3)
 
     def fingers(self):
         """{device name: (finger count, finger width)}"""
-        return {d.name: devices.fold(d.kind, self.width_of(d), d.fingers) for d in self.devices}
+        found = {}
+        for device in self.devices:
+            width = self.width_of(device)
+            try:
+                found[device.name] = devices.fold(device.kind, width, device.fingers)
+            except devices.SizeError as error:
+                model = devices.MODELS[device.kind].removeprefix("sky130_fd_pr__")
+                raise CellError(f"{self.name}: device {device.name} ({model}) {error.reason}") from None
+            except devices.DeviceError as error:
+                raise CellError(f"{self.name}: device {device.name}: {error}") from None
+        return found
 
     def check(self):
+        """Stop on a description that would not draw the cell it means, naming the cause."""
+        check_name(self.name)
+        self._check_ports()
+        self._check_devices()
+        self._check_nets()
+        self._check_functions()
+        if self.devices:
+            self.fingers()
+            self._check_switching()
+
+    def _check_ports(self):
+        if self.role not in ROLES:
+            raise CellError(f"{self.name}: role {self.role!r} is none of {', '.join(ROLES)}")
+        if not isinstance(self.inputs, (list, tuple)):
+            raise CellError(f"{self.name}: inputs must be a list of pin names")
+        if not isinstance(self.outputs, dict):
+            raise CellError(f"{self.name}: outputs must map each output pin to its function")
+        for field, pins in (("inputs", list(self.inputs)), ("outputs", list(self.outputs))):
+            for pin in pins:
+                if not isinstance(pin, str) or not NET.fullmatch(pin):
+                    raise CellError(f"{self.name}: {field} holds {pin!r}, which is not a pin name")
+            repeated = sorted({pin for pin in pins if pins.count(pin) > 1})
+            if repeated:
+                raise CellError(f"{self.name}: {field} list {', '.join(repeated)} twice")
+        both = sorted(set(self.inputs) & set(self.outputs))
+        if both:
+            raise CellError(f"{self.name}: {', '.join(both)} is both an input and an output")
+        supplies = sorted((set(self.inputs) | set(self.outputs)) & set(SUPPLIES))
+        if supplies:
+            raise CellError(f"{self.name}: supply {', '.join(supplies)} is also given as a signal pin")
+
+        # check what each role holds
+        if self.role != "logic":
+            if self.devices or self.inputs or self.outputs:
+                raise CellError(f"{self.name}: a {self.role} cell must have no devices and no signal pins")
+            if not self.sites:
+                raise CellError(f"{self.name}: a {self.role} cell must give its width in sites")
+        elif not self.devices:
+            raise CellError(f"{self.name}: a logic cell needs devices")
+        elif not self.outputs:
+            raise CellError(f"{self.name}: the cell has devices but no outputs")
+
+    def _check_devices(self):
         names = [d.name for d in self.devices]
-        if len(set(names)) != len(names):
-            raise CellError(f"{self.name}: device names repeat")
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise CellError(f"{self.name}: device names repeat: {', '.join(repeated)}")
+        for device in self.devices:
+            if device.kind not in devices.MODELS:
+                raise CellError(f"{self.name}: device {device.name} is of kind {device.kind!r}; the library uses nfet and pfet")
+            for key, terminal in TERMINALS.items():
+                net = getattr(device, key)
+                if not isinstance(net, str) or not NET.fullmatch(net):
+                    raise CellError(f"{self.name}: the {terminal} of device {device.name} is {net!r}, which is not a net name")
+            if device.fingers is not None and (not isinstance(device.fingers, int) or device.fingers < 1):
+                raise CellError(f"{self.name}: device {device.name} asks for {device.fingers!r} fingers; a count must be 1 or more")
         for order, kind in ((self.nmos_order, "nfet"), (self.pmos_order, "pfet")):
             wanted = sorted(d.name for d in self.devices if d.kind == kind)
             if sorted(order) != wanted:
                 raise CellError(f"{self.name}: the {kind} order {order} does not list exactly the {kind} devices {wanted}")
-        nets = {n for d in self.devices for n in (d.d, d.g, d.s)}
-        for port in [*self.inputs, *self.outputs]:
-            if self.devices and port not in nets:
-                raise CellError(f"{self.name}: port {port} touches no device")
+
+    def _check_nets(self):
+        touches = {}
+        for device in self.devices:
+            for key, terminal in TERMINALS.items():
+                touches.setdefault(getattr(device, key), []).append((device.name, terminal))
+        if self.devices:
+            for port in [*self.inputs, *self.outputs]:
+                if port not in touches:
+                    raise CellError(f"{self.name}: port {port} touches no device{self._hint(port, touches)}")
+
+        # check the gates before the other nets, because a net that only gates touch is floating
+        for net, places in touches.items():
+            gates = [name for name, terminal in places if terminal == "gate"]
+            driven = any(terminal != "gate" for _, terminal in places)
+            if gates and not driven and net not in self.inputs and net not in SUPPLIES:
+                raise CellError(f"{self.name}: the gate of {', '.join(gates)} floats: {net} is no input or supply, "
+                                f"and no source or drain drives it{self._hint(net, self.ports)}")
+        for net, places in touches.items():
+            if net not in self.ports and len(places) < 2:
+                name, terminal = places[0]
+                raise CellError(f"{self.name}: net {net} touches only the {terminal} of {name}, and a net inside the cell "
+                                f"joins at least two device terminals{self._hint(net, self.ports)}")
+
+        # check the nets that other fields name
+        for field, named in (("start", self.start), ("wide", self.wide)):
+            unknown = sorted(net for net in named if net not in touches)
+            if unknown:
+                raise CellError(f"{self.name}: {field} names {', '.join(unknown)}, which no device touches")
+
+    @staticmethod
+    def _hint(net, known):
+        close = difflib.get_close_matches(net, [k for k in known if k != net], n=1, cutoff=0.6)
+        return f" (is it a misspelt {close[0]}?)" if close else ""
+
+    def _parse(self, text, what):
+        if not isinstance(text, str):
+            raise CellError(f"{self.name}: the {what} is {text!r}, not a function")
+        try:
+            tree = logic.parse(text)
+        except logic.LogicError as error:
+            raise CellError(f"{self.name}: the {what} cannot be read: {error}") from None
+        others = sorted(logic.pins(tree) - set(self.inputs))
+        if others:
+            raise CellError(f"{self.name}: the {what} {text!r} names {', '.join(others)}, which is not an input")
+        return tree
+
+    def _check_functions(self):
+        for pin, function in self.outputs.items():
+            self._parse(function, f"function of {pin}")
+        if self.legal:
+            legal = self._parse(self.legal, "legal condition")
+            if not any(logic.evaluate(legal, vector) for vector in logic.vectors(self.inputs)):
+                raise CellError(f"{self.name}: the legal condition {self.legal!r} holds for no input vector")
+
+    def _check_switching(self):
+        """Solve the devices as switches for every legal input vector; every output must follow its function."""
+        from . import switch
+
+        legal = logic.parse(self.legal) if self.legal else None
+        functions = {pin: logic.parse(function) for pin, function in self.outputs.items()}
+        states = {switch.FLOAT: "floating", switch.CLASH: "driven both ways"}
+        for vector in logic.vectors(self.inputs):
+            if legal is not None and not logic.evaluate(legal, vector):
+                continue
+            try:
+                values = switch.solve(self, vector)
+            except switch.SwitchError as error:
+                raise CellError(str(error)) from None
+            for pin, tree in functions.items():
+                wanted = logic.evaluate(tree, vector)
+                if values[pin] != wanted:
+                    where = " ".join(f"{k}={v}" for k, v in vector.items()) or "the cell alone"
+                    found = states.get(values[pin], values[pin])
+                    raise CellError(f"{self.name}: with {where}, output {pin} is {found}, where its function "
+                                    f"{self.outputs[pin]!r} gives {wanted}")
 
 
 @dataclasses.dataclass
@@ -199,19 +345,78 @@ def sites_for(cell, columns):
     return max(1, math.ceil(right / t.nm(t.SITE_WIDTH) - 1e-9))
 
 
-def load(name):
-    """The description of a cell by its full name."""
+def check_name(name):
+    """Stop on a name that is not unripple_ followed by lower-case words."""
+    if not isinstance(name, str):
+        raise CellError(f"cell name {name!r} is not a string")
     short = name.removeprefix("unripple_")
+    if short.startswith("_"):
+        raise CellError(f"cell name {name} is refused: {short} begins with _, so it names no description")
+    if not NAME.fullmatch(name):
+        raise CellError(f"cell name {name} is not unripple_ followed by lower-case words joined by _")
+
+
+def _shown(path):
+    """A file's path from the project, where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(PROJECT)) if path.is_relative_to(PROJECT) else str(path)
+
+
+def _import_error(name, module, error):
+    """A CellError for a description that stops while it is imported, with its file and line."""
     try:
-        module = importlib.import_module(f"unripple.cells.{short}")
-    except ModuleNotFoundError:
-        raise CellError(f"no description of cell {name} in unripple/cells") from None
-    cell = module.CELL
+        spec = importlib.util.find_spec(module)
+        origin = spec.origin if spec else None
+    except Exception:
+        origin = None
+    if isinstance(error, SyntaxError) and error.filename:
+        origin, line = error.filename, error.lineno
+    else:
+        frames = [f for f in traceback.extract_tb(error.__traceback__) if origin and Path(f.filename) == Path(origin)]
+        line = frames[-1].lineno if frames else None
+    where = _shown(origin) if origin else f"unripple/cells/{module.rsplit('.', 1)[-1]}.py"
+    if line:
+        where += f" line {line}"
+    cause = error.msg if isinstance(error, SyntaxError) else error
+    return CellError(f"{name}: {where} fails to import: {type(error).__name__}: {cause}")
+
+
+def load(name):
+    """The checked description of a cell by its full name."""
+    check_name(name)
+    module_name = f"unripple.cells.{name.removeprefix('unripple_')}"
+    try:
+        module = importlib.import_module(module_name)
+    except ModuleNotFoundError as error:
+        if error.name == module_name:
+            raise CellError(f"no description of cell {name} in unripple/cells") from None
+        raise _import_error(name, module_name, error) from None
+    except Exception as error:
+        raise _import_error(name, module_name, error) from None
+    source = _shown(module.__file__)
+    cell = getattr(module, "CELL", None)
+    if cell is None:
+        raise CellError(f"{name}: {source} has no CELL")
+    if not isinstance(cell, Cell):
+        raise CellError(f"{name}: CELL in {source} is a {type(cell).__name__}, not a Cell")
+    if cell.name != name:
+        raise CellError(f"{name}: {source} describes {cell.name!r}, not {name}")
     cell.check()
     return cell
 
 
+def resolve(names):
+    """The checked descriptions of the named cells, in order; a name given twice is an error."""
+    seen = set()
+    for name in names:
+        if name in seen:
+            raise CellError(f"cell {name} is named twice")
+        seen.add(name)
+    return [load(name) for name in names]
+
+
 def all_cells():
+    """Every description in unripple/cells; a module whose name begins with _ is not one."""
     import unripple.cells as package
-    names = sorted(m.name for m in pkgutil.iter_modules(package.__path__))
-    return [load(f"unripple_{n}") for n in names]
+    names = sorted(m.name for m in pkgutil.iter_modules(package.__path__) if not m.name.startswith("_"))
+    return resolve([f"unripple_{n}" for n in names])

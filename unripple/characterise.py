@@ -3,9 +3,12 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -13,12 +16,23 @@ import tomllib
 from pathlib import Path
 
 from . import cell as cells
+from . import devices
+from . import files
+from . import liberty
 from . import logic
+from . import netlist as netlists
+from . import runner
 from . import template as t
+from . import views
+from . import yield_deck
 
 THRESHOLD = {"delay": 0.5, "low": 0.2, "high": 0.8}
 SETTLE = 0.02
 START = 0.2e-9
+CONFIG = "signoff/unripple.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TYPICAL = "tt"
+PROGRESS_SECONDS = 30
 MODEL_FILES = [
     "continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
@@ -91,23 +105,86 @@ def pdk_root():
     return Path(root)
 
 
-def corners(root="."):
-    """The corners of the specification, from the locked limits file."""
-    path = Path(root) / "signoff/unripple.limits.toml"
+def _read_toml(path):
     if not path.is_file():
-        raise CharacteriseError(f"{path}: missing, so the corners are unknown")
-    data = tomllib.loads(path.read_text())
-    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])]
+        raise CharacteriseError(f"{path}: missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path}: not readable as TOML ({error})") from None
+
+
+def configuration(root=".", config=CONFIG):
+    """The sign-off configuration and the files it includes, as (library table, corner tables, cell tables)."""
+    root = Path(root)
+    library, corner_tables, cell_tables = {}, [], []
+    seen = []
+
+    def take(path):
+        if path in seen:
+            raise CharacteriseError(f"{path}: included twice")
+        seen.append(path)
+        data = _read_toml(root / path)
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            take(name)
+        library.update(data.get("library", {}))
+        corner_tables.extend((path, entry) for entry in data.get("corner", []))
+        cell_tables.extend(data.get("cell", []))
+
+    take(config)
+    return library, corner_tables, cell_tables
+
+
+def corners(root=".", config=CONFIG):
+    """The corners of the specification, each joined from every file of the configuration that names it."""
+    _, tables_read, _ = configuration(root, config)
+    joined, sources = {}, {}
+    for path, entry in tables_read:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise CharacteriseError(f"{path}: a [[corner]] has no name")
+        values = joined.setdefault(name, {})
+        for key, value in entry.items():
+            if key in values and values[key] != value:
+                raise CharacteriseError(f"{path}: corner {name} gives {key} = {value!r}, against {values[key]!r} in {sources[name, key]}")
+            values[key] = value
+            sources[name, key] = path
+    found = []
+    for name, values in joined.items():
+        for key in ("process", "vdd", "temp"):
+            if key not in values:
+                raise CharacteriseError(f"{config}: corner {name} has no {key}, in it or in a file it includes")
+        if values["process"] not in PROCESSES:
+            raise CharacteriseError(f"{config}: corner {name} has process {values['process']!r}, not one of {', '.join(PROCESSES)}")
+        for key in ("vdd", "temp"):
+            if isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
+                raise CharacteriseError(f"{config}: corner {name} has {key} = {values[key]!r}, not a number")
+        if values["vdd"] <= 0:
+            raise CharacteriseError(f"{config}: corner {name} has vdd = {values['vdd']}, not a positive voltage")
+        corner = Corner(name, values["process"], float(values["vdd"]), float(values["temp"]))
+        wanted = [f"lib/{corner.lib_name}.lib"]
+        if "lib" in values and values["lib"] != wanted:
+            raise CharacteriseError(f"{config}: corner {name} names lib {values['lib']}, but the characteriser writes {wanted}")
+        found.append(corner)
+    if not any(c.name == TYPICAL for c in found):
+        raise CharacteriseError(f"{config}: no {TYPICAL} corner, whose delays the Verilog models take")
+    return found
 
 
 # read the kit's grids
+
+@functools.lru_cache(maxsize=None)
+def _text(path):
+    return Path(path).read_text()
+
 
 def kit_grid(kit_cell, corner, path=None):
     """index_1 (ns) and index_2 (pF) of the first delay table of a kit cell at a corner."""
     path = Path(path) if path else corner.kit_lib()
     if not path.is_file():
         raise CharacteriseError(f"{path}: missing kit Liberty for corner {corner.name}")
-    text = path.read_text()
+    text = _text(path)
     found = re.search(rf'cell\s*\(\s*"?{re.escape(kit_cell)}"?\s*\)', text)
     if not found:
         raise CharacteriseError(f"{path}: no cell {kit_cell}")
@@ -117,9 +194,7 @@ def kit_grid(kit_cell, corner, path=None):
     return [float(v) for v in table[1].split(",")], [float(v) for v in table[2].split(",")]
 
 
-def reference_point(index_1, index_2):
-    """The kit cell's third input transition and fourth load."""
-    return 2, 3
+reference_point = liberty.reference_point
 
 
 # arcs from the function
@@ -181,14 +256,17 @@ def runs(cell, corner, grid):
     return plan
 
 
-def deck(cell, corner, netlist, grid):
-    """One ngspice deck that steps through every arc, side state and grid point, and every leakage state."""
+def deck(cell, corner, netlist, grid, ports=None):
+    """One ngspice deck that steps through every arc, side state and grid point, and every leakage state.
+
+    ports: the order of the netlist's .subckt line; each port is joined to the node of its own name.
+    """
     vdd = corner.vdd
     index_1, index_2 = grid
     found = arcs(cell)
     lines = header(corner, f"characterisation of {cell.name} at {corner.name}")
     lines += [f'.include "{netlist}"']
-    pins = " ".join(p.lower() for p in cell.ports)
+    pins = " ".join(p.lower() for p in (ports or cell.ports))
     lines.append(f"xdut {pins} {cell.name}")
     lines += ["vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {vdd:g}", f"vvpwr vpwr 0 {vdd:g}"]
     for pin in cell.inputs:
@@ -286,23 +364,48 @@ def parse(path, expected_runs, expected_leaks):
     return results, leaks
 
 
-def simulate(cell, corner, netlist, grid, folder):
+ERROR_LINE = re.compile(r"error|could not find|unknown|no such|cannot", re.I)
+
+
+def ngspice_error(log):
+    """The first line of an ngspice log that reports an error, with its number."""
+    lines = Path(log).read_text(errors="replace").splitlines() if Path(log).is_file() else []
+    for number, line in enumerate(lines, 1):
+        if ERROR_LINE.search(line):
+            return f"{log}:{number}: {line.strip()}"
+    last = next((line.strip() for line in reversed(lines) if line.strip()), "nothing")
+    return f"{log}: no error line; its last line reads {last!r}"
+
+
+def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None):
     """Run one cell at one corner in its own folder; returns the parsed results."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: extracted netlist is missing (run signoff extract first)")
+    if ports is None:
+        try:
+            ports = netlists.read(netlist, cell.name).ports
+        except netlists.NetlistError as error:
+            raise CharacteriseError(str(error)) from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # one thread a run: ngspice starts more by default, which stalls a full pool
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck_path = folder / "char.sp"
-    deck_path.write_text(deck(cell, corner, netlist, grid))
+    deck_path.write_text(deck(cell, corner, netlist, grid, ports))
     log = folder / "char.out"
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
-    if done.returncode != 0:
-        raise CharacteriseError(f"{deck_path}: ngspice exited with {done.returncode}; see {log}")
+    command = ["ngspice", "-b", deck_path.name]
+    try:
+        if pool is None:
+            with open(log, "w") as out:
+                code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
+        else:
+            code = pool.run(command, folder, log, environment)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    if code != 0:
+        raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {ngspice_error(log)}")
     expected = [r[0] for r in runs(cell, corner, grid)]
     leakage_states = [str(k) for k, _ in enumerate(states(cell))]
     return parse(log, expected, leakage_states)
@@ -373,174 +476,235 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
     return figures
 
 
-# write the Liberty file
+# check the inputs
 
-def _row(values):
-    return ", ".join(f"{v:.7f}" for v in values)
-
-
-def _table(name, template, grid, values, indent):
-    index_1, index_2 = grid
-    pad = " " * indent
-    rows = ", \\\n".join(f'{pad}    "{_row(row)}"' for row in values)
-    return [f'{pad}{name} ("{template}") {{', f'{pad}    index_1("{_row(index_1)}");', f'{pad}    index_2("{_row(index_2)}");',
-            f"{pad}    values({rows.strip()});", f"{pad}}}"]
-
-
-def liberty(corner, entries):
-    """A whole library; entries are (cell, area, grid, figures)."""
-    vdd = corner.vdd
-    lines = [f"/* {corner.lib_name}: generated by unripple.characterise from the netlists of signoff extract; do not edit */",
-             f'library ("{corner.lib_name}") {{',
-             '    technology ("cmos");', '    delay_model : "table_lookup";', '    time_unit : "1ns";', '    voltage_unit : "1V";',
-             '    current_unit : "1mA";', '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
-             '    capacitive_load_unit (1.0, "pf");',
-             f"    nom_process : 1.0;", f"    nom_temperature : {corner.temp:.1f};", f"    nom_voltage : {vdd:.2f};",
-             f'    operating_conditions ("{corner.suffix}") {{', f"        process : 1.0;", f"        temperature : {corner.temp:.1f};",
-             f"        voltage : {vdd:.2f};", "    }", f'    default_operating_conditions : "{corner.suffix}";',
-             '    voltage_map ("VPWR", %.2f);' % vdd, '    voltage_map ("VGND", 0.0);', '    voltage_map ("VPB", %.2f);' % vdd,
-             '    voltage_map ("VNB", 0.0);',
-             "    input_threshold_pct_rise : 50.0;", "    input_threshold_pct_fall : 50.0;",
-             "    output_threshold_pct_rise : 50.0;", "    output_threshold_pct_fall : 50.0;",
-             "    slew_lower_threshold_pct_rise : 20.0;", "    slew_lower_threshold_pct_fall : 20.0;",
-             "    slew_upper_threshold_pct_rise : 80.0;", "    slew_upper_threshold_pct_fall : 80.0;",
-             "    slew_derate_from_library : 1.0;",
-             "    default_max_transition : 1.5;",
-             '    lu_table_template ("delay_7x7") {', '        variable_1 : "input_net_transition";',
-             '        variable_2 : "total_output_net_capacitance";', '        index_1("1, 2, 3, 4, 5, 6, 7");',
-             '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }",
-             '    power_lut_template ("energy_7x7") {', '        variable_1 : "input_transition_time";',
-             '        variable_2 : "total_output_net_capacitance";', '        index_1("1, 2, 3, 4, 5, 6, 7");',
-             '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }"]
-    for cell, area, grid, figures in entries:
-        lines += _cell(cell, area, grid, figures, vdd)
-    lines += ["}", ""]
-    return "\n".join(lines)
+def layout_area(path, cell):
+    """The area in um2 inside the boundary of a cell's drawn GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no layout of {cell.name} (run make draw)")
+    try:
+        layout, top = yield_deck.read(path, cell.name)
+    except yield_deck.DeckError as error:
+        raise CharacteriseError(str(error)) from None
+    index = layout.find_layer(235, 4)
+    if index is None or top.bbox_per_layer(index).empty():
+        raise CharacteriseError(f"{path}: no boundary of {cell.name} on 235/4")
+    box = top.bbox_per_layer(index)
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    if t.nm(height) != t.nm(t.CELL_HEIGHT) or t.nm(width) % t.nm(t.SITE_WIDTH):
+        raise CharacteriseError(f"{path}: boundary {width:.3f} by {height:.3f} um is not a whole number of {t.SITE_NAME} sites")
+    return t.nm(width) / 1000 * t.CELL_HEIGHT
 
 
-def _cell(cell, area, grid, figures, vdd):
-    leak = figures["leakage"]
-    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.4f};",
-             f"        cell_leakage_power : {sum(v for _, v in leak.values()) / len(leak) * 1e9:.7f};"]
-    for state, value in leak.values():
-        lines += ["        leakage_power () {"] + ([f'            when : "{logic.when(state)}";'] if state else [])
-        lines += [f"            value : {value * 1e9:.7f};", '            related_pg_pin : "VPWR";', "        }"]
-    for pin, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
-        lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
-        if kind in ("pwell", "nwell"):
-            lines.append('            physical_connection : "device_layer";')
-        lines.append("        }")
-    for pin in cell.inputs:
-        rise, fall = figures["capacitance"][pin]
-        lines += [f'        pin ("{pin}") {{', '            direction : "input";', f"            capacitance : {(rise + fall) / 2:.7f};",
-                  f"            rise_capacitance : {rise:.7f};", f"            fall_capacitance : {fall:.7f};",
-                  f"            max_transition : {grid[0][-1]:.7f};",
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
-    for output, function in cell.outputs.items():
-        lines += [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{function}";',
-                  f"            max_capacitance : {grid[1][-1]:.7f};", '            related_power_pin : "VPWR";',
-                  '            related_ground_pin : "VGND";']
-        for arc, table in figures["arcs"]:
-            if arc.output != output:
-                continue
-            lines += ["            timing () {", f'                related_pin : "{arc.pin}";', f'                timing_sense : "{arc.sense}";',
-                      '                timing_type : "combinational";']
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(key, "delay_7x7", grid, table[key], 16)
-            lines.append("            }")
-        # one internal power group for each related pin, the larger energy of its arcs
-        for pin in dict.fromkeys(arc.pin for arc, _ in figures["arcs"] if arc.output == output):
-            tables_of_pin = [table for arc, table in figures["arcs"] if arc.output == output and arc.pin == pin]
-            lines += ["            internal_power () {", f'                related_pin : "{pin}";']
-            for key in ("rise_power", "fall_power"):
-                merged = [[max(table[key][i][j] for table in tables_of_pin) for j in range(len(grid[1]))] for i in range(len(grid[0]))]
-                lines += _table(key, "energy_7x7", grid, merged, 16)
-            lines.append("            }")
-        lines.append("        }")
-    lines.append("    }")
-    return lines
+def cell_inputs(cell, netlist, layout):
+    """The netlist's port order and the drawn area of a cell, after checking that the netlist is the layout's."""
+    netlist, layout = Path(netlist), Path(layout)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: extracted netlist is missing (run signoff extract first)")
+    area = layout_area(layout, cell)
+    if netlist.stat().st_mtime < layout.stat().st_mtime:
+        raise CharacteriseError(f"{netlist}: stale, older than its layout {layout}; run signoff extract again")
+    try:
+        found = netlists.check(netlist, cell)
+    except netlists.NetlistError as error:
+        raise CharacteriseError(str(error)) from None
+    return found.ports, area
 
 
-def specify(entries):
-    """{cell: [(pin, output, rise ns, fall ns)]} at the reference point of each cell's grid."""
-    delays = {}
-    for cell, _, grid, figures in entries:
-        i, j = reference_point(*grid)
-        paths = {}
-        for arc, table in figures["arcs"]:
-            rise, fall = paths.get((arc.pin, arc.output), (0.0, 0.0))
-            # a pin that is not unate has two arcs; its path takes the slower of each edge
-            paths[arc.pin, arc.output] = (max(rise, table["cell_rise"][i][j]), max(fall, table["cell_fall"][i][j]))
-        delays[cell.name] = [(pin, output, rise, fall) for (pin, output), (rise, fall) in paths.items()]
-    return delays
+def writable(folder):
+    fault = files.writable(folder)
+    if fault:
+        raise CharacteriseError(f"{folder}: {fault}, so the run cannot write there")
+
+
+def layout_path(root, library, cell_tables, name):
+    template = next((c["layout"] for c in cell_tables if c.get("name") == name and "layout" in c), library.get("layout"))
+    if not template:
+        raise CharacteriseError(f"the configuration gives no layout for {name}")
+    return Path(root) / template.format(cell=name)
+
+
+@dataclasses.dataclass
+class Job:
+    cell: object
+    corner: Corner
+    grid: tuple
+    netlist: Path
+    ports: list
+    folder: Path
+    planned: int
+    started: float = None
+    finished: bool = False
+
+    def done(self):
+        """Transients finished so far, from the log as ngspice writes it."""
+        if self.finished:
+            return self.planned
+        log = self.folder / "char.out"
+        if self.started is None or not log.is_file():
+            return 0
+        return sum(1 for line in log.read_text(errors="replace").splitlines() if line.startswith("RUN "))
+
+
+def prepare(names, root, out, extracted, runs_folder, config):
+    """Check every input of a run before its first simulation; returns (corners, jobs, areas)."""
+    root = Path(root)
+    chosen = cells.resolve(names)
+    for cell in chosen:
+        if cell.role != "logic" or not cell.outputs:
+            raise CharacteriseError(f"{cell.name} is a {cell.role} cell and has no logic to characterise")
+    found = corners(root, config)
+    library, _, cell_tables = configuration(root, config)
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    for corner in found:
+        for name in MODEL_FILES:
+            model = pdk_root() / "sky130A/libs.tech/combined" / name.format(process=corner.process)
+            if not model.is_file():
+                raise CharacteriseError(f"{model}: model file of corner {corner.name} is missing")
+    areas, ports = {}, {}
+    for cell in chosen:
+        ports[cell.name], areas[cell.name] = cell_inputs(cell, root / extracted / f"{cell.name}.spice",
+                                                         layout_path(root, library, cell_tables, cell.name))
+    jobs = []
+    for corner in found:
+        for cell in chosen:
+            grid = kit_grid(cell.kit, corner)
+            folder = root / runs_folder / corner.name / cell.name
+            jobs.append(Job(cell, corner, grid, root / extracted / f"{cell.name}.spice", ports[cell.name], folder,
+                            len(runs(cell, corner, grid))))
+    for folder in (out / "lib", out / "verilog", root / runs_folder):
+        writable(folder)
+    for corner in found:
+        try:
+            liberty.check_merge(out / "lib" / f"{corner.lib_name}.lib", corner, [c.name for c in chosen])
+        except liberty.LibertyError as error:
+            raise CharacteriseError(str(error)) from None
+    return found, jobs, areas
+
+
+# run the simulations
+
+def _job(job, pool):
+    job.started = time.time()
+    results, leaks = simulate(job.cell, job.corner, job.netlist, job.grid, job.folder, pool, job.ports)
+    job.finished = True
+    return results, leaks, time.time() - job.started
+
+
+def progress(jobs, began):
+    planned = sum(j.planned for j in jobs)
+    done = sum(j.done() for j in jobs)
+    running = [f"{j.cell.name} {j.corner.name} {j.done()}/{j.planned}" for j in jobs if j.started and not j.finished]
+    elapsed = time.time() - began
+    left = f"about {elapsed * (planned - done) / done / 60:.0f} min left" if done else "no estimate yet"
+    finished = sum(j.finished for j in jobs)
+    return (f"progress: {done} of {planned} runs ({100 * done / planned:.0f}%), {finished} of {len(jobs)} cells and corners done, "
+            f"{left}; running {', '.join(running) or 'nothing'}")
+
+
+def simulate_all(jobs, workers, progress_seconds=PROGRESS_SECONDS):
+    """Every job on a pool; stops every child at the first failure or on Ctrl-C."""
+    # start the cells with the most runs first, so that the pool ends together
+    order = sorted(jobs, key=lambda job: -job.planned)
+    pool = runner.Pool(workers)
+    began = last = time.time()
+    done = {}
+    try:
+        futures = {pool.submit(_job, job, pool): job for job in order}
+        waiting = set(futures)
+        while waiting:
+            finished, waiting = concurrent.futures.wait(waiting, timeout=progress_seconds, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in finished:
+                job = futures[future]
+                results, leaks, seconds = future.result()
+                done[job.cell.name, job.corner.name] = (results, leaks)
+                print(f"characterised {job.cell.name} at {job.corner.name}: {job.planned} runs in {seconds:.1f} s "
+                      f"({len(done)} of {len(jobs)})", flush=True)
+            if waiting and time.time() - last >= progress_seconds:
+                print(progress(jobs, began), flush=True)
+                last = time.time()
+    except BaseException:
+        pool.stop()
+        raise
+    pool.close()
+    return done
 
 
 # the command
 
-def _job(args):
-    name, corner, grid, netlist, folder = args
-    start = time.time()
-    cell = cells.load(name)
-    results, leaks = simulate(cell, corner, netlist, grid, folder)
-    return name, corner.name, results, leaks, time.time() - start
-
-
-def characterise(names, root=".", out=None, workers=None, extracted="build/extracted", runs_folder="build/char"):
-    from . import layout
-    from . import views
+def characterise(names, root=".", out=None, workers=None, extracted="build/extracted", runs_folder="build/char",
+                 config=CONFIG, progress_seconds=PROGRESS_SECONDS):
     root = Path(root)
     out = Path(out) if out else root
-    found = {c.name: c for c in corners(root)}
-    jobs = []
-    for corner in found.values():
-        for name in names:
-            cell = cells.load(name)
-            grid = kit_grid(cell.kit, corner)
-            jobs.append((name, corner, grid, root / extracted / f"{name}.spice", root / runs_folder / corner.name / name))
-    # start the cells with the most runs first, so that the pool ends together
-    jobs.sort(key=lambda job: -len(runs(cells.load(job[0]), job[1], job[2])))
-    done = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        waiting = {pool.submit(_job, job): job for job in jobs}
-        for future in concurrent.futures.as_completed(waiting):
-            name, corner_name, results, leaks, seconds = future.result()
-            print(f"characterised {name} at {corner_name} in {seconds:.1f} s", flush=True)
-            done[name, corner_name] = (results, leaks)
-    written = {}
-    for corner in found.values():
-        entries = []
-        for name in names:
-            cell = cells.load(name)
-            grid = kit_grid(cell.kit, corner)
-            results, leaks = done[name, corner.name]
-            log = root / runs_folder / corner.name / name / "char.out"
-            figures = tables(cell, corner, grid, results, leaks, log)
-            area = layout.draw(cell).width / 1000 * t.CELL_HEIGHT
-            entries.append((cell, area, grid, figures))
-        (out / "lib").mkdir(parents=True, exist_ok=True)
-        (out / "lib" / f"{corner.lib_name}.lib").write_text(liberty(corner, entries))
+    count = runner.workers(workers)
+    found, jobs, areas = prepare(names, root, out, extracted, runs_folder, config)
+    chosen = list(dict.fromkeys(job.cell.name for job in jobs))
+    planned = sum(job.planned for job in jobs)
+    print(f"characterising {len(chosen)} cells at {', '.join(c.name for c in found)}: {len(jobs)} ngspice runs of "
+          f"{planned} transients on {count} workers", flush=True)
+    done = simulate_all(jobs, count, progress_seconds)
+
+    # turn the runs into views
+    written, texts = {}, {}
+    for corner in found:
+        entries, blocks = [], {}
+        for job in jobs:
+            if job.corner != corner:
+                continue
+            results, leaks = done[job.cell.name, corner.name]
+            figures = tables(job.cell, corner, job.grid, results, leaks, job.folder / "char.out")
+            entries.append((job.cell, areas[job.cell.name], job.grid, figures))
+            blocks[job.cell.name] = liberty.cell_block(job.cell, areas[job.cell.name], job.grid, figures, corner.vdd)
+        path = out / "lib" / f"{corner.lib_name}.lib"
+        try:
+            texts[path], kept = liberty.merged(path, corner, blocks, [c.name for c in cells.all_cells()])
+        except liberty.LibertyError as error:
+            raise CharacteriseError(str(error)) from None
+        for name in kept:
+            print(f"note: {path} keeps {name}, which has no description now", flush=True)
         written[corner.name] = entries
-    # the Verilog delays are the typical corner's
-    typical = specify(written["tt"])
-    (out / "verilog").mkdir(parents=True, exist_ok=True)
-    for name in names:
-        cell = cells.load(name)
-        (out / "verilog" / f"{name}.v").write_text(views.verilog(cell, typical.get(name)))
+    typical = liberty.specify(written[TYPICAL])
+    for job in jobs:
+        if job.corner.name == TYPICAL:
+            texts[out / "verilog" / f"{job.cell.name}.v"] = views.verilog(job.cell, typical.get(job.cell.name))
+
+    # write every view, with Ctrl-C held off until the last one is whole
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    try:
+        for path, text in texts.items():
+            files.write_text(path, text)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+    for path in texts:
+        print(f"wrote {path}", flush=True)
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m unripple.characterise", description="Characterise the cells at every corner of the specification.")
+    parser = argparse.ArgumentParser(prog="python -m unripple.characterise",
+                                     description="Characterise the cells at every corner of the sign-off configuration.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell with logic)")
-    parser.add_argument("--views", default=".", help="folder that receives lib/ and verilog/ (default: the project)")
-    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--views", default=".", help="folder that receives lib/ and verilog/ (default: the project's committed views)")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--config", default=CONFIG, help=f"sign-off configuration that gives the corners (default: {CONFIG})")
+    parser.add_argument("--runs", default="build/char", help="folder of the run folders (default: build/char)")
     args = parser.parse_args(argv)
-    names = args.cells or [c.name for c in cells.all_cells() if c.outputs]
+    try:
+        runner.workers(args.workers)
+    except ValueError as error:
+        parser.error(str(error))
+    runner.terminate_as_interrupt()
     start = time.time()
     try:
-        characterise(names, out=args.views, workers=args.workers)
-    except (CharacteriseError, cells.CellError, logic.LogicError) as error:
-        print(f"characterisation failed: {error}", file=sys.stderr)
+        names = args.cells or [c.name for c in cells.all_cells() if c.role == "logic" and c.outputs]
+        characterise(names, out=args.views, workers=args.workers, runs_folder=args.runs, config=args.config)
+    except KeyboardInterrupt:
+        print("characterisation interrupted: every ngspice run that it started was stopped, and no view is left half-written", file=sys.stderr, flush=True)
+        return 130
+    except (CharacteriseError, cells.CellError, logic.LogicError, devices.DeviceError, OSError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"characterised {len(names)} cells in {time.time() - start:.1f} s", flush=True)
     return 0

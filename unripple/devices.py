@@ -17,6 +17,21 @@ class DeviceError(ValueError):
     pass
 
 
+class SizeError(DeviceError):
+    """A width that the kit's model does not take; reason leaves out the model, for a caller that names it."""
+
+    def __init__(self, kind, reason):
+        self.kind = kind
+        self.reason = reason
+        super().__init__(f"{MODELS[kind]} {reason}")
+
+
+def um(value):
+    """A length in um with at least two decimals."""
+    text = f"{value:.3f}".rstrip("0")
+    return text + "0" * (2 - len(text.split(".")[1]))
+
+
 def model_file():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -45,16 +60,34 @@ def model_bins(model, path=None):
     return tuple(bins)
 
 
-def check_size(kind, w, l=t.GATE_LENGTH):
-    """Stop on a size that no bin of the kit's model covers."""
+def least_width(kind, l=t.GATE_LENGTH, path=None):
+    """The least width of any bin of a kind's model that covers the length l, in um."""
+    widths = [wmin for lmin, lmax, wmin, _ in model_bins(MODELS[kind], path) if lmin - 1e-6 <= l < lmax - 1e-6]
+    if not widths:
+        raise DeviceError(f"{MODELS[kind]} has no model bin for L = {um(l)} um")
+    return round(min(widths), 3)
+
+
+def check_width(kind, w):
+    """Stop on a width that is zero or negative, or off the 0.01 um grid."""
     if kind not in MODELS:
         raise DeviceError(f"unknown device kind {kind!r}; the library uses nfet and pfet")
-    if t.nm(w) % 10:
-        raise DeviceError(f"{kind} width {w} um is not a multiple of 0.01 um")
+    if not (w > 0 and math.isfinite(w)):
+        raise SizeError(kind, f"W = {um(w) if math.isfinite(w) else w} um is not a width: a width must be above zero")
+    if abs(w * 100 - round(w * 100)) > 1e-6:
+        raise SizeError(kind, f"W = {w:g} um is not on the 0.01 um grid")
+
+
+def check_size(kind, w, l=t.GATE_LENGTH):
+    """Stop on a size that no bin of the kit's model covers."""
+    check_width(kind, w)
+    least = least_width(kind, l)
+    if w < least - 1e-6:
+        raise SizeError(kind, f"W = {um(w)} um is under the least width {um(least)} um at L = {um(l)} um")
     for lmin, lmax, wmin, wmax in model_bins(MODELS[kind]):
         if lmin - 1e-6 <= l < lmax - 1e-6 and wmin - 1e-6 <= w < wmax - 1e-6:
             return
-    raise DeviceError(f"{MODELS[kind]} has no model bin for W = {w} um, L = {l} um")
+    raise SizeError(kind, f"W = {um(w)} um lies in no model bin at L = {um(l)} um")
 
 
 def zone_width(kind):
@@ -64,6 +97,7 @@ def zone_width(kind):
 
 def fold(kind, w, fingers=None):
     """Split a total width into equal fingers that fit the zone and lie in a bin."""
+    check_width(kind, w)
     limit = zone_width(kind)
     total = t.nm(w)
     first = fingers or max(1, math.ceil(total / t.nm(limit) - 1e-9))
@@ -73,9 +107,17 @@ def fold(kind, w, fingers=None):
         finger = total / count / 1000
         if finger > limit + 1e-9:
             continue
-        check_size(kind, finger)
+        try:
+            check_size(kind, finger)
+        except SizeError as error:
+            if count == 1:
+                raise
+            raise SizeError(kind, f"W = {um(w)} um in {count} fingers: a finger's {error.reason}") from None
         return count, finger
-    raise DeviceError(f"{kind} of W = {w} um cannot be folded into equal fingers of at most {limit} um on the 0.01 um grid")
+    if fingers == 1:
+        raise SizeError(kind, f"W = {um(w)} um is wider than one finger of at most {um(limit)} um")
+    count = f"{fingers} " if fingers else ""
+    raise SizeError(kind, f"W = {um(w)} um cannot be folded into {count}equal fingers of at most {um(limit)} um on the 0.01 um grid")
 
 
 def contacts_across(w, end=True):

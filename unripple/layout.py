@@ -1,11 +1,13 @@
 """Cell layout"""
 
 import datetime
+import time
 
 import gdstk
 
 from . import cell as cells
 from . import devices
+from . import files
 from . import router
 from . import template as t
 from .geometry import Rect
@@ -20,6 +22,8 @@ LAYERS = {
 }
 HALF_LICON = t.nm(t.WIDTH["licon"]) // 2
 EXTRA_SITES = 3
+PROGRESS_EVERY = 10  # pad placements between progress lines
+PROGRESS_QUIET = 3.0  # seconds of routing after which a progress line is printed in any case
 ROUTED_LAYERS = ("li1", "poly", "licon", "mcon", "met1")  # what the router must keep clear of
 LI1_EXT = t.nm(t.ENCLOSURE["li1_licon_one"])
 
@@ -52,8 +56,36 @@ class Drawing:
             top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
         if path:
             # a fixed timestamp keeps the file the same from run to run
-            library.write_gds(str(path), timestamp=datetime.datetime(2026, 1, 1))
+            files.replace(path, lambda partial: library.write_gds(str(partial), timestamp=datetime.datetime(2026, 1, 1)))
         return library
+
+
+class SearchReport:
+    """Progress lines of the router's pad search at one width, on stdout.
+
+    A line follows the first placement, every PROGRESS_EVERY-th and the last, and any routing pass that
+    ends more than PROGRESS_QUIET seconds after the line before, because one placement of a large cell
+    can take many seconds.
+    """
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.last = time.monotonic()
+
+    def __call__(self, tried, limit, failing, routing_pass):
+        now = time.monotonic()
+        counted = routing_pass is None and (tried == 1 or tried % PROGRESS_EVERY == 0 or tried == limit)
+        if not counted and now - self.last < PROGRESS_QUIET:
+            return
+        self.last = now
+        nets = ", ".join(failing)
+        if routing_pass is None:
+            print(f"{self.name} at {self.sites} sites: {tried} of {limit} pad placements tried, "
+                  f"the best leaves {nets} unrouted", flush=True)
+        else:
+            print(f"{self.name} at {self.sites} sites: placement {tried} of {limit}, routing pass {routing_pass} "
+                  f"of {router.ORDER_PASSES}, the best so far leaves {nets} unrouted", flush=True)
 
 
 def frame(drawing, implants=True, npc=True):
@@ -169,17 +201,22 @@ def draw_devices(drawing, cell, columns):
     return terminals, groups
 
 
-def draw(cell):
-    """The whole layout of a described cell, widened a site at a time where its channel cannot be routed."""
+def draw(cell, attempts=None):
+    """The whole layout of a described cell, widened a site at a time where its channel cannot be routed.
+
+    attempts: pad placements that the router tries at each width, router.SEARCH_LIMIT unless given.
+    """
     if cell.role in ("tap", "fill"):
         return draw_special(cell)
     columns = cells.place(cell)
     least = cells.sites_for(cell, columns)
     for sites in range(least, least + EXTRA_SITES + 1):
         try:
-            return _draw_at(cell, columns, sites * t.nm(t.SITE_WIDTH))
+            return _draw_at(cell, columns, sites * t.nm(t.SITE_WIDTH), attempts, SearchReport(cell.name, sites))
         except router.RouteError as error:
             failure = error
+        if sites < least + EXTRA_SITES:
+            print(f"{cell.name} at {sites} sites: {failure}; widening to {sites + 1} sites", flush=True)
     raise router.RouteError(f"{cell.name}: {failure} (tried {least} to {least + EXTRA_SITES} sites)")
 
 
@@ -192,10 +229,10 @@ def prepare(cell, columns, width):
     return drawing, terminals, groups, fixed
 
 
-def _draw_at(cell, columns, width):
+def _draw_at(cell, columns, width, attempts=None, progress=None):
     drawing, terminals, groups, fixed = prepare(cell, columns, width)
     pins = [*cell.inputs, *cell.outputs]
-    shapes, pads = router.route(width, fixed, groups, terminals, pins, cell.pads)
+    shapes, pads = router.route(width, fixed, groups, terminals, pins, cell.pads, attempts, progress)
     for shape in shapes:
         drawing.add(shape.layer, shape.rect, shape.net)
 

@@ -177,13 +177,20 @@ def _stub(term, low, high):
     return li1_box(x, bottom, x, top)
 
 
-def route(width, fixed, groups, terminals, pins, pads=None):
+def route(width, fixed, groups, terminals, pins, pads=None, limit=None, progress=None):
     """Place gate pads and wire every net; returns (shapes, chosen pads).
 
     fixed: shapes already drawn (diffusion, gates, contact strips, rails).
     groups: gate groups needing a contact. terminals: {net: [Terminal]} of diffusion contacts.
     pins: port nets that must cover two points of the pin grid.
+    limit: pad placements to try, SEARCH_LIMIT unless given.
+    progress: called as progress(tried, limit, failing, routing_pass) after every routing pass that leaves
+    nets unrouted and with routing_pass None after every placement that fails, where failing lists the nets
+    that the best attempt so far leaves unrouted.
     """
+    limit = SEARCH_LIMIT if limit is None else limit
+    if limit < 1:
+        raise RouteError(f"the count of pad placements must be 1 or more, not {limit}")
     step = t.nm(t.COLUMN_STEP)
     options = [pad_options(group, step) for group in groups]
     if pads is not None:
@@ -194,7 +201,7 @@ def route(width, fixed, groups, terminals, pins, pads=None):
     tried = 0
     for choice in _pad_choices(Board(width, fixed), groups, options):
         tried += 1
-        if tried > SEARCH_LIMIT:
+        if tried > limit:
             break
         board, pads = choice
         # inputs take their pin shapes first, so that the wiring goes round them
@@ -202,18 +209,28 @@ def route(width, fixed, groups, terminals, pins, pads=None):
         gated = {group.net for group in groups}
         failed = _cover_pins(board, [pin for pin in pins if pin in gated])
         if not failed:
-            failed, board = _route_nets(board, groups, pads, terminals)
+            passed = None
+            if progress:
+                passed = lambda number, failing: progress(tried, limit, _fewest(best, failing), number)
+            failed, board = _route_nets(board, groups, pads, terminals, passed)
         if not failed:
             failed = _cover_pins(board, [pin for pin in pins if pin not in gated])
         if not failed:
             return board.shapes[len(fixed):], pads
         if best is None or len(failed) < len(best):
             best = failed
+        if progress:
+            progress(tried, limit, sorted(best), None)
     if not tried:
         stuck = _uncontactable(Board(width, fixed), groups, options)
         raise RouteError(f"gates cannot be contacted: no pad fits for {', '.join(stuck)}")
     nets = sorted(best) if best else sorted({g.net for g in groups})
-    raise RouteError(f"channel cannot be routed: no room for nets {', '.join(nets)} after {min(tried, SEARCH_LIMIT)} pad placements")
+    raise RouteError(f"channel cannot be routed: no room for nets {', '.join(nets)} after {min(tried, limit)} of at most {limit} pad placements")
+
+
+def _fewest(best, failing):
+    """The shorter of two lists of failed nets, the earlier one on a tie, sorted."""
+    return sorted(failing if best is None or len(failing) < len(best) else best)
 
 
 def _uncontactable(board, groups, options):
@@ -233,20 +250,26 @@ def _pad_choices(board, groups, options, index=0, pads=()):
             yield from _pad_choices(Board(board.width, board.shapes + shapes), groups, options, index + 1, pads + ((y, x),))
 
 
-def _route_nets(board, groups, pads, terminals):
-    """Wire every net; where some fail, route again with the failed nets first, a fixed number of times."""
+def _route_nets(board, groups, pads, terminals, progress=None):
+    """Wire every net; where some fail, route again with the failed nets first, a fixed number of times.
+
+    progress, where given, is called as progress(pass number, failed nets of the best pass so far) after every
+    pass that fails.
+    """
     by_net = {net: list(terms) for net, terms in terminals.items()}
     for group, (y, x) in zip(groups, pads):
         li1 = pad_shapes(group, y, x)[2]
         by_net.setdefault(group.net, []).append(Terminal(group.net, li1.rect, "gate"))
     order = sorted((n for n in by_net if len(by_net[n]) > 1), key=lambda n: (-len(by_net[n]), n))
     best = None
-    for _ in range(ORDER_PASSES):
+    for number in range(1, ORDER_PASSES + 1):
         failed, routed = _route_in_order(board, by_net, order)
         if not failed:
             return [], routed
         if best is None or len(failed) < len(best[0]):
             best = (failed, routed)
+        if progress:
+            progress(number, best[0])
         order = failed + [n for n in order if n not in failed]
     return best
 

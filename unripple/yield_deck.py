@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cell as cells
 from . import template as t
 
 LAYERS = {
@@ -30,6 +31,8 @@ CUTS = {
     "via": ("via", "via", [("met1", (0.055, 0.085)), ("met2", (0.055, 0.085))]),
 }
 CUT_SIZE = {"licon": 0.17, "mcon": 0.17, "via": 0.15}
+HEADER = bytes.fromhex("00060002")
+ENDLIB = 0x04
 
 
 class DeckError(RuntimeError):
@@ -47,10 +50,46 @@ class Finding:
         return f"{self.rule} at ({self.x:.3f}, {self.y:.3f}): {self.text}"
 
 
-def read(path):
+def stream_fault(data):
+    """Why the bytes are not one whole GDS stream, or None when they are."""
+    if not data:
+        return "empty file, not a GDS stream"
+    if len(data) < len(HEADER) and HEADER.startswith(data):
+        return f"cannot be read as GDS (truncated: the file ends at byte {len(data)}, inside the HEADER record)"
+    if data[:len(HEADER)] != HEADER:
+        return f"not a GDS stream (it starts with {data[:len(HEADER)].hex(' ')}, where a GDS stream starts with the HEADER record {HEADER.hex(' ')})"
+
+    # walk the records up to ENDLIB
+    position = 0
+    while position < len(data):
+        if position + 4 > len(data):
+            return f"cannot be read as GDS (truncated: the file ends at byte {len(data)}, inside the record that starts at byte {position})"
+        length = int.from_bytes(data[position:position + 2], "big")
+        kind = data[position + 2]
+        if length < 4 or length % 2:
+            return f"cannot be read as GDS (a record of {length} bytes at byte {position})"
+        if position + length > len(data):
+            return f"cannot be read as GDS (truncated: the file ends at byte {len(data)}, inside a record of {length} bytes that starts at byte {position})"
+        position += length
+        if kind == ENDLIB:
+            # tape writers pad the last block with zeros
+            if any(data[position:]):
+                return f"cannot be read as GDS ({len(data) - position} bytes follow the ENDLIB record)"
+            return None
+    return f"cannot be read as GDS (truncated: the file ends at byte {len(data)} without an ENDLIB record)"
+
+
+def read(path, name=None):
     path = Path(path)
     if not path.is_file():
         raise DeckError(f"{path}: no such GDS file")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise DeckError(f"{path}: cannot be opened ({error.strerror or error})") from None
+    fault = stream_fault(data)
+    if fault:
+        raise DeckError(f"{path}: {fault}")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -59,6 +98,8 @@ def read(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise DeckError(f"{path}: expected one top cell, found {len(tops)}")
+    if name and tops[0].name != name:
+        raise DeckError(f"{path}: the top cell is {tops[0].name}, not {name}")
     return layout, tops[0]
 
 
@@ -112,8 +153,6 @@ def rail_bands(layout, boundary):
 
 def check_keepout(layout, layers):
     boundary = layers["boundary"]
-    if boundary.is_empty():
-        raise DeckError("the cell has no boundary on 235/4, so its sides are unknown")
     box = boundary.bbox()
     findings = []
     rails = rail_bands(layout, boundary)
@@ -181,20 +220,61 @@ def check_contacts(layout, layers):
     return findings
 
 
-def check(path):
-    layout, top = read(path)
+def check(path, name=None):
+    """The findings in one GDS file, whose top cell must be called name where one is given."""
+    layout, top = read(path, name)
     layers = regions(layout, top)
+    if layers["boundary"].is_empty():
+        raise DeckError(f"{path}: the cell has no boundary on 235/4, so its sides are unknown")
     return check_spacing(layout, layers) + check_keepout(layout, layers) + check_contacts(layout, layers)
+
+
+def library(folder):
+    """(path, cell name) of every described cell in a GDS folder, and the files in it that are no described cell."""
+    names = [c.name for c in cells.all_cells()]
+    if not names:
+        raise cells.CellError("no cell is described")
+    folder = Path(folder)
+    jobs = [(folder / f"{name}.gds", name) for name in names]
+    others = sorted(p for p in folder.glob("*.gds") if p.stem not in names)
+    return jobs, others
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m unripple.yield_deck", description="Check cells against the margin and double-contact rules.")
-    parser.add_argument("gds", nargs="+")
-    args = parser.parse_args(argv)
-    failed = 0
-    for path in args.gds:
+    parser.add_argument("gds", nargs="*", help="GDS files to check")
+    parser.add_argument("--library", metavar="FOLDER", help="check FOLDER/NAME.gds for every described cell, and fail on a missing one")
+    try:
+        args = parser.parse_args(argv)
+        if bool(args.gds) == (args.library is not None):
+            parser.error("give either GDS files or --library FOLDER")
+    except SystemExit as stop:
+        return stop.code
+
+    # list the files
+    if args.library is None:
+        jobs = [(path, None) for path in args.gds]
+    else:
         try:
-            findings = check(path)
+            jobs, others = library(args.library)
+        except cells.CellError as error:
+            print(f"ERROR {Path(cells.__file__).parent / 'cells'}: {error}", flush=True)
+            return 1
+        if not Path(args.library).is_dir():
+            print(f"ERROR {args.library}: no such folder", flush=True)
+        for path in others:
+            print(f"skip {path}: no described cell of that name", flush=True)
+
+    # check each file
+    failed = missing = 0
+    for path, name in jobs:
+        if name and not Path(path).is_file():
+            print(f"ERROR {path}: no GDS for cell {name}", flush=True)
+            failed += 1
+            missing += 1
+            continue
+        try:
+            findings = check(path, name)
         except DeckError as error:
             print(f"ERROR {error}", flush=True)
             failed += 1
@@ -203,7 +283,7 @@ def main(argv=None):
             print(f"{Path(path).stem}: {finding}", flush=True)
         print(f"{'FAIL' if findings else 'PASS'} {Path(path).stem}: {len(findings)} findings", flush=True)
         failed += bool(findings)
-    print(f"yield deck: {len(args.gds) - failed} of {len(args.gds)} cells clean", flush=True)
+    print(f"yield deck: {len(jobs) - failed} of {len(jobs)} cells clean{f', {missing} missing' if missing else ''}", flush=True)
     return 1 if failed else 0
 
 

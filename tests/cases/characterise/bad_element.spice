@@ -1,0 +1,6 @@
+* unripple_inv_1 with an element that ngspice cannot read
+.subckt unripple_inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+RBAD Y
+.ends unripple_inv_1

@@ -1,0 +1,18 @@
+"""Inverter with a misspelt rail"""
+
+from unripple.cell import Cell, Device
+
+# the NMOS source names VGDN in place of VGND
+CELL = Cell(
+    name="unripple_misspelt_rail_1",
+    inputs=["A"],
+    outputs={"Y": "!A"},
+    sizes={"wn": 0.65, "wp": 1.00},
+    devices=[
+        Device("MN", "nfet", d="Y", g="A", s="VGDN", w="wn"),
+        Device("MP", "pfet", d="Y", g="A", s="VPWR", w="wp"),
+    ],
+    nmos_order=["MN"],
+    pmos_order=["MP"],
+    kit="sky130_fd_sc_hd__inv_1",
+)

@@ -1,0 +1,17 @@
+"""Inverter that lists VPWR as an input"""
+
+from unripple.cell import Cell, Device
+
+CELL = Cell(
+    name="unripple_supply_pin_1",
+    inputs=["A", "VPWR"],
+    outputs={"Y": "!A"},
+    sizes={"wn": 0.65, "wp": 1.00},
+    devices=[
+        Device("MN", "nfet", d="Y", g="A", s="VGND", w="wn"),
+        Device("MP", "pfet", d="Y", g="A", s="VPWR", w="wp"),
+    ],
+    nmos_order=["MN"],
+    pmos_order=["MP"],
+    kit="sky130_fd_sc_hd__inv_1",
+)

@@ -52,14 +52,24 @@ The two channel rows are 0.48 um apart, more than the 0.36 um li1 pitch that the
 
 ## How a cell is drawn
 
-Each cell is described once in `unripple/cells/`, as ports, devices with their widths, the order of the devices in the NMOS and PMOS rows, and a logic function. From that description:
+Each cell is described once in `unripple/cells/`, as ports, devices with their widths, the order of the devices in the NMOS and PMOS rows, and a logic function. A description is checked when it is loaded, and a fault stops the build with the cell, the device or file, and the cause:
+
+| check | rule |
+| --- | --- |
+| name | `unripple_` followed by lower-case words, and the same as its file's (`inv_1.py` holds `unripple_inv_1`) |
+| ports | a cell with devices has outputs, and a function or a `legal` condition names only inputs |
+| nets | a net inside the cell joins at least two device terminals, one of them a source or drain, and every gate is an input, a supply or driven by a source or drain |
+| widths | on the 0.01 um grid and at least the least width of the kit's model bins at L = 0.15 um (0.42 um for both devices) |
+| function | the devices, solved as switches for every legal input, drive every output to its function's value |
+
+From that description:
 
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
-3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. Where a channel cannot be routed, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. A description can fix the places of its gate contacts (`pads`), which `python -m unripple.padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
+3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `python -m unripple.build --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `python -m unripple.padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
 4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal under OBS) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
-The GDS goes to `build/gds/` and is never committed.
+The GDS goes to `build/gds/` and is never committed. Every file is written to a temporary name in its folder and then renamed, so an interrupted build (Ctrl-C, exit 130) never leaves a half-written view. The build checks that it can write into `--views` and `--gds` before it draws anything.
 
 ## Drawing for yield
 
@@ -71,11 +81,11 @@ The rules below are drawn on top of the kit's rules and checked by the project's
 | side keep-outs | no shape within the keep-out of a cell's left or right side, except the rails, well and implants |
 | double contacts | a diffusion licon, a poly contact, an mcon or a via stands alone only where its landing cannot hold two at the margin spacing |
 
-A diffusion contact's landing is its source or drain region, because the li1 over it can always be lengthened. A poly contact's, an mcon's and a via's landing is the overlap of the two layers that it joins, because a track may have to pass beside it. The rail contacts are a fixed array of one cut a site and are not counted. Run it on any GDS with `python -m unripple.yield_deck FILE...`. It prints each finding and exits non-zero on a finding, a missing file or a file that cannot be read.
+A diffusion contact's landing is its source or drain region, because the li1 over it can always be lengthened. A poly contact's, an mcon's and a via's landing is the overlap of the two layers that it joins, because a track may have to pass beside it. The rail contacts are a fixed array of one cut a site and are not counted. Run it on any GDS with `python -m unripple.yield_deck FILE...`, or on the whole library with `python -m unripple.yield_deck --library build/gds`, which looks for `NAME.gds` of every described cell and fails on a missing one. It prints each finding and exits non-zero on a finding, a missing file, a file that is not a whole GDS stream or a cell without a boundary, and each error names the file.
 
 ## Characterisation
 
-`unripple/characterise.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the specification:
+`unripple/characterise.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the sign-off configuration (`signoff/unripple.toml` and the limits file that it includes):
 
 | corner | process | VDD | temperature | Liberty file |
 | --- | --- | --- | --- | --- |
@@ -84,17 +94,33 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 
 Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load. A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the load's CV<sup>2</sup> on an edge where a supply charges the load.
 
-Each cell at each corner is one ngspice process with one thread (a `.spiceinit` with `set num_threads=1` in its run folder, `build/char/CORNER/CELL`). Its deck steps through the leakage states and then every arc, side state and grid point in one `.control` block, and a process pool runs as many of them as there are cores. A failed simulation, a missing or garbled measurement, an output that does not settle within its window, or a missing netlist stops the run with the file and line that caused it.
+Each cell at each corner is one ngspice process with one thread (a `.spiceinit` with `set num_threads=1` in its run folder, `build/char/CORNER/CELL`). Its deck steps through the leakage states and then every arc, side state and grid point in one `.control` block, and a pool runs as many of them at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the transients done of those planned, the cells at work and an estimate of the time left.
+
+Before the first simulation, the run reads the whole configuration and checks every input. It stops with the file and the cause where:
+
+- a corner lacks its process, `vdd` or `temp`, there is no tt corner, or a corner's `lib` is not the file that the characteriser writes;
+- a cell is named twice or has no logic (tap and fill cells);
+- a cell's layout (`build/gds/CELL.gds`) or extracted netlist is missing, or the netlist is older than the layout, or its ports or its devices and their widths differ from the description (a stale extraction);
+- ngspice or a model file is missing, or a view folder cannot be written;
+- a Liberty file already in the view folder cannot be merged (see below).
+
+The netlist's ports are joined to the bench by name, in the order of its `.subckt` line. A cell's area is read from the boundary of its drawn GDS, the same drawing that the netlist was extracted from. A failed simulation (with the ngspice log's first error line), a missing or garbled measurement, or an output that does not settle within its window stops the run and every other simulation. One Ctrl-C (or SIGTERM) stops every ngspice process that the run started and exits with 130.
+
+The Liberty and Verilog files are written only when every corner is complete, each whole or not at all. A run on some cells keeps every other cell of a Liberty file that is already there, so `python -m unripple.characterise unripple_inv_1` updates that cell in the committed files and leaves the rest as they were. A file written for other conditions (or by another version of the characteriser) is merged only when the run characterises every cell that it holds.
 
 The Verilog model of each cell has a `specify` block whose delays are the tt Liberty's values at the reference point, which is the nearest kit cell's third input transition and fourth load (0.0531 ns at tt and 0.0794 ns at ss).
 
 ## Using it
 
-You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. Python 3.10 or later installs the rest (gdstk, numpy, klayout and pytest).
+You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
 
-To install the package and draw every cell with its views into `build/`:
+To install the package, draw every cell, extract it with `signoff extract` and characterise it, with every view in `build/views`:
 
     make library
+
+Characterisation is the long part. It took 17 min 25 s on 2 cores in the timed CI run (see CI below), nearly all of it in `unripple_fa_1`. `JOBS` sets the ngspice workers, the cores of `signoff extract` and `signoff run` (default: the cores that the process may use, as `nproc` reports them), as in `make library JOBS=2`.
+
+The module commands (`python -m unripple.build` and `python -m unripple.characterise`) write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
 
 To run the tests, the yield deck on every drawn cell and the whole sign-off:
 
@@ -115,16 +141,17 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
-| every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input |
+| every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
+| bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
 
 ### Listed misses
 
-These test cases fail and stay in the suite as expected failures. They do not fail CI.
+These test cases fail and stay in the suite as expected failures. They do not fail CI, and each has a row of its own in `signoff/pending`.
 
 | test | what it shows |
 | --- | --- |
-| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
-| `tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin` | The select arcs of `unripple_mux2i_1` are measured with A0 and A1 on ideal sources, as `signoff run` measures them too. With A1 held high through `unripple_inv_1` instead, S rising to Y falling takes 0.145 ns against the table's 0.109 ns at the reference point (tt), because A1's driver must charge the inner node through the transmission gate. STA of a block therefore reads the select arcs optimistically where a weak output drives a data pin. |
+| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
+| `tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin` (`plan:miss:mux_select_arc_driven`) | The select arcs of `unripple_mux2i_1` are measured with A0 and A1 on ideal sources, as `signoff run` measures them too. With A1 held high through `unripple_inv_1` instead, S rising to Y falling takes 0.145 ns against the table's 0.109 ns at the reference point (tt), because A1's driver must charge the inner node through the transmission gate. STA of a block therefore reads the select arcs optimistically where a weak output drives a data pin. |
 
 ## CI
 
