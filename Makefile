@@ -6,7 +6,7 @@ GDS ?= build/gds
 # parallel ngspice, Magic and sign-off runs: the cores this process may use
 JOBS ?= $(shell nproc)
 
-.PHONY: library install draw extract characterise views test yield signoff check clean
+.PHONY: library install draw extract characterise views netlist model test yield signoff check clean
 
 # install the package, draw every cell, extract it and characterise it, with every view
 library: install draw extract characterise
@@ -28,6 +28,14 @@ views:
 	$(PYTHON) -m unripple.build --views . --gds $(GDS)
 	signoff extract -j $(JOBS) signoff/unripple.toml
 	$(PYTHON) -m unripple.characterise --views . --workers $(JOBS)
+
+# the 16-bit adder in its wrapper, as Verilog and SPICE in build/block
+netlist:
+	$(PYTHON) -m unripple.block --out build/block
+
+# the switch-level model of the adder over every input of widths 1 to 10
+model:
+	$(PYTHON) -m unripple.model
 
 # each step prints its wall time
 TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;

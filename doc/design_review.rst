@@ -25,7 +25,10 @@ First review
      - The routed block wraps the adder with ``buf_2`` on every input and ``inv_2`` into ``inv_4``
        on every output, bit 0 gets a NAND2 select fed from ``tiehi_1``, and ``block.py`` stops when
        a listed row cell is missing.
-     - Not built yet (``plan:block:adder16``). The wrapper test and the routed check come with the block.
+     - ``tests/test_block.py::test_wrapper_uses_every_row_cell_of_the_configuration`` compares the
+       wrapper's cells with the configuration's row cells that have devices, and
+       ``::test_command_stops_when_the_configuration_lists_a_cell_the_wrapper_lacks`` shows the stop.
+       The routed check waits for the placed and routed block (``plan:block:adder16``).
    * - 2
      - Width 1 with all inputs low leaves the NAND2's inner stack node floating, so the model
        rejects a correct netlist, and tie cells solved from unknown never resolve.
@@ -36,8 +39,11 @@ First review
        ``signoff run`` logic passes on them. ``unripple/switch.py`` leaves an undriven inner node
        floating without failing (``tests/test_switch.py::test_nand2_inner_node_may_float``) and
        starts a tie cell's held node from its stated value
-       (``::test_tie_cells_need_their_power_up_value``). The block model is not built yet
-       (``plan:model:equations``).
+       (``::test_tie_cells_need_their_power_up_value``). ``python -m unripple.model`` judges
+       floating and contention only on cell outputs: every width from 1 to 10 holds over every
+       input, which includes C and P both low at each select NAND
+       (``tests/test_model.py::test_widths_one_to_ten_and_the_adder_hold``), and a slice whose
+       output floats is named (``::test_bad_netlist_fails_naming_the_cause``).
    * - 3
      - Write-back of an accepted sizing changes the description's hash and stops the next run,
        candidates of one round share a folder, and "the last" accepted depends on completion order.
@@ -100,7 +106,11 @@ First review
      - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
      - medium
      - The count and its reason are reported beside the paper's.
-     - Not built yet (``plan:block:adder64``).
+     - ``unripple/block.py`` counts 3,162 for the 64-bit adder (SN of the full adder is restored
+       from S by its own inverter, 30 devices a bit) and 782 for the 16-bit one, and the README
+       gives both beside the paper's 2,535.
+       ``tests/test_block.py::test_transistor_counts_against_the_paper`` checks them cell by cell.
+       The 64-bit adder itself is not placed or simulated yet (``plan:block:adder64``).
    * - 11
      - ``tapcell -distance 14`` puts taps 28 um apart in a row, not 14 um.
      - low

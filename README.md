@@ -110,6 +110,41 @@ The Liberty and Verilog files are written only when every corner is complete, ea
 
 The Verilog model of each cell has a `specify` block whose delays are the tt Liberty's values at the reference point, which is the nearest kit cell's third input transition and fourth load (0.0531 ns at tt and 0.0794 ns at ss).
 
+## The add-one adder
+
+An adder is a list of blocks from the least significant. The first is a plain ripple-carry adder on the adder's carry-in. Every later block adds with one ripple-carry adder whose carry-in is 0 (from `unripple_tielo_1`) and corrects its sum S0 with the single-inverter add-one chain of "An Area Efficient 64-bit Square Root Carry-select Adder for Low Power Applications" (Section III.B). `python -m unripple.block` writes the adder as structural Verilog and as a SPICE netlist of the same instances (`build/block/adder16.v` and `adder16.spice` for the default blocks 2, 2, 3, 4, 5). Neither is derived from a layout.
+
+Each net carries the paper's quantity for bit j of block k:
+
+| net | quantity | driven by |
+| --- | --- | --- |
+| `bK_s0_J`, `bK_s0n_J` | S0 and its complement | `unripple_fa_1` (S and SN), carry-in 0 at bit 0 |
+| `bK_c_J` | ripple carry, C0 at the top bit | `unripple_fa_1` (CO) |
+| `bK_zs_J` (odd J) | S* = !P | `unripple_addonel_1`, CI = P of the bit below (S0 at bit 0) |
+| `bK_p_J` | P = S0_0 & ... & S0_J | `unripple_addoneh_1` at even J (CI = S* of the bit below), `unripple_inv_1` on S* at odd J |
+| `bK_seln_J` | SELN = !(C & P of the bit below), with P = 1 at bit 0 from `unripple_tiehi_1` | `unripple_nand2_1` |
+| sum bit | SELN ? S0 : !S0 | `unripple_mux2i_1` with A0 = S0 and A1 = !S0 |
+| `bK_cin` | the block carry-in C | the carry-out of the block below |
+| carry-out | SELN ? C0 : !C0 with `bK_selnco` = !(C & P of the top bit) | the MSB carry-out mux, with `bK_c0n` from `unripple_inv_1` |
+
+The routed block is the adder in a wrapper that drives it as the paper's testbench does. Every operand and carry-in bit comes through `unripple_buf_2`, and every output goes out through `unripple_inv_2` and then `unripple_inv_4`. The command stops with an error that names the cell when a row cell with devices in `signoff/unripple.toml` is missing from the wrapper, because the routed check needs every one. Use `--bare` for the adder alone and `--sizes` for other blocks.
+
+| adder | full adders | muxes | NAND2 | slices | inverters | tie cells | transistors |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 782 |
+| 64 bits, blocks 2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8 | 64 | 72 | 72 | 52 | 39 | 20 | 3,162 |
+
+The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,162, because its full adder (30 devices) restores S and CO with inverters and restores SN from S with an inverter of its own, its mux restores its output and has its own select inverter (8 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
+
+`python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.0 s pinned to 2 cores, at the commit that added the model.
+
+Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose command is the model. Each is a patch under `tests/faults/` that `signoff run` applies to a copy.
+
+| fault | patch | caught as |
+| --- | --- | --- |
+| `msb_carry_mux_dropped` | the top full adder drives the block's carry-out, with no MSB carry-out mux | carry-out wrong when C = 1 and S0 is all ones |
+| `mux_data_swapped` | A0 and A1 of every sum mux are swapped | equation (5) fails on every bit |
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -141,6 +176,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
+| adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
 | bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
 
