@@ -136,7 +136,7 @@ The routed block is the adder in a wrapper that drives it as the paper's testben
 
 The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,162, because its full adder (30 devices) restores S and CO with inverters and restores SN from S with an inverter of its own, its mux restores its output and has its own select inverter (8 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
 
-`python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.0 s pinned to 2 cores, at the commit that added the model.
+`python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `python -m unripple.model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
 
 Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose command is the model. Each is a patch under `tests/faults/` that `signoff run` applies to a copy.
 
