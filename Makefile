@@ -3,10 +3,13 @@
 PYTHON ?= python3
 VIEWS ?= build/views
 GDS ?= build/gds
-# parallel ngspice, Magic and sign-off runs: the cores this process may use
+# parallel ngspice, Magic, OpenROAD and sign-off runs: the cores this process may use
 JOBS ?= $(shell nproc)
+BLOCK ?= build/block
+TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+KLAYOUT_TECH ?= $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
 
-.PHONY: library install draw extract characterise views netlist model test yield signoff check clean
+.PHONY: library install draw extract characterise views netlist model block report test yield signoff check clean
 
 # install the package, draw every cell, extract it and characterise it, with every view
 library: install draw extract characterise
@@ -31,7 +34,20 @@ views:
 
 # the 16-bit adder in its wrapper, as Verilog and SPICE in build/block
 netlist:
-	$(PYTHON) -m unripple.block --out build/block
+	$(PYTHON) -m unripple.block --out $(BLOCK)
+
+# place and route it in OpenROAD, merge the cells' GDS under the routing, and measure the taps
+block: netlist
+	BLOCK_DESIGN=adder16 BLOCK_NETLIST=$(BLOCK)/adder16.v BLOCK_OUT=$(BLOCK) TECH_LEF=$(TECH_LEF) \
+		openroad -exit -no_init -threads $(JOBS) flow/block.tcl
+	$(PYTHON) flow/merge_gds.py $(BLOCK)/adder16.def $(BLOCK)/adder16.gds --design adder16 --tech $(KLAYOUT_TECH) \
+		--lef $(TECH_LEF) lef/unripple12t.lef lef/unripple_*.lef --gds $(GDS)/*.gds
+	$(PYTHON) -m unripple.taps $(BLOCK)/adder16.def
+
+# write reports/adder16.md again from the last block run
+report:
+	$(PYTHON) -m unripple.blockreport $(BLOCK)/adder16.def --out reports/adder16.md \
+		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
 
 # the switch-level model of the adder over every input of widths 1 to 10
 model:

@@ -115,7 +115,11 @@ First review
      - ``tapcell -distance 14`` puts taps 28 um apart in a row, not 14 um.
      - low
      - The plan states the real placement, which keeps every cell within 15 um of a tap.
-     - Not built yet (``plan:block:adder16``). The routed check's drc covers it.
+     - ``flow/block.tcl`` places taps with ``tapcell -distance 14``, ``python -m unripple.taps``
+       measures the worst distance of the routed 16-bit block from its DEF (13.04 um, see
+       ``reports/adder16.md``) in ``make block``, ``tests/test_taps.py`` checks the measure
+       against a hand calculation and with a shared and an unshared well, and the ``signoff run``
+       routed check runs Magic's rules on the block.
 
 Second review
 -------------
@@ -141,7 +145,8 @@ shortest simulation that would show it.
        from an ``inv_1`` on Y.
      - Fixed. ``tests/test_switch.py::test_slice_pass_node_follows_its_select``,
        ``tests/test_characterise.py::test_slice_pass_node_reaches_the_rails_at_ss`` and the
-       ``signoff run`` arcs of both slices. The block rule waits for ``plan:block:adder16``.
+       ``signoff run`` arcs of both slices. In the block, P after an ``addonel`` comes from an
+       ``inv_1`` on its Y (``tests/test_block.py::test_nets_carry_the_paper_quantities``).
    * - 2
      - In a 28-device mirror adder SN is the mirror stage's own node and S is an inverter on it, so
        S's delay depends on the load on SN, which the S tables do not index.
@@ -168,3 +173,36 @@ shortest simulation that would show it.
        reference slew and load, the driver netlist and the extraction tool's version, and the
        kit's reference results are keyed the same way.
      - Not built yet (``plan:sizing:loop``).
+
+Routing probe
+-------------
+
+A probe outside the project placed and routed a 72-instance netlist of these cells. It routed with
+no router violation and matched in LVS, but failed DRC on two causes that lie in the cells' views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - What was done
+     - Status and check
+   * - 1
+     - The LEFs left out every mcon cut, so the router dropped its access mcon 0.015 um from a
+       cell's own mcon, where 0.19 um is needed (KLayout ct.2, Magic mcon.2), on CI of both slices,
+       X of ``buf_2`` and A1 of ``mux2i_1``.
+     - Every mcon of a cell, the rail contacts included, is written into its LEF as an obstruction
+       on the mcon layer. The 16-bit block routed from the views before this change fails the
+       routed check on mcon.2 (8 places in Magic) and ct.2 (4 in KLayout), and passes with it.
+     - Fixed. ``tests/test_cells.py::test_every_cut_is_under_a_lef_shape`` on every cell, and the
+       ``signoff run`` routed check of the 16-bit block.
+   * - 2
+     - The N-well stopped at the cell's side while a PMOS diffusion lies 0.15 um inside it, so at
+       the end of a row the 0.18 um N-well enclosure of the diffusion failed.
+     - The N-well of every cell runs 0.19 um past both sides, as the kit's cells carry it, rather
+       than end caps in the flow, so that the rule holds at any row end without another cell. The
+       extracted netlists keep their devices, and only the split of capacitance between VNB and
+       VPB moves.
+     - Fixed. ``tests/test_cells.py::test_nwell_encloses_every_pmos_diffusion_at_a_row_end`` on
+       every cell, and the ``signoff run`` drc and routed checks.

@@ -105,3 +105,42 @@ def test_widened_diffusion_at_the_start_of_a_run_stays_joined_to_its_gate(tmp_pa
     path = tmp_path / "buf_wide.gds"
     layout.draw(buf).gds(path)
     assert yield_deck.check(path) == []
+
+
+def lef_rects(text, layer):
+    """Every RECT under a LAYER statement of one layer, in pins and obstructions alike."""
+    found, current = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            found.append(tuple(round(float(v) * 1000) for v in words[1:5]))
+        elif words[:1] in (["END"], ["PORT"], ["OBS"]):
+            current = None if words[:1] == ["END"] else current
+    return found
+
+
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
+def test_every_cut_is_under_a_lef_shape(description, drawn):
+    drawing = drawn(description)
+    text = views.lef(description, drawing)
+    shapes = lef_rects(text, "mcon")
+    cuts = drawing.of("mcon")
+    assert cuts
+    for cut in cuts:
+        assert any(x0 <= cut.x0 and y0 <= cut.y0 and cut.x1 <= x1 and cut.y1 <= y1 for x0, y0, x1, y1 in shapes), (description.name, cut)
+
+
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
+def test_nwell_encloses_every_pmos_diffusion_at_a_row_end(description, drawn):
+    from unripple import template as t
+    drawing = drawn(description)
+    well = drawing.of("nwell")
+    assert len(well) == 1
+    enclosure = t.nm(t.ENCLOSURE["nwell_pdiff"])
+    # nothing abuts the cell: its own N-well must reach past every PMOS or N-tap diffusion by the kit's enclosure
+    for rect in drawing.of("diff") + drawing.of("tap"):
+        if rect.y0 >= t.nm(t.NWELL[0]):
+            assert well[0].x0 <= rect.x0 - enclosure and rect.x1 + enclosure <= well[0].x1, (description.name, rect)
+    assert well[0].x0 < 0 < drawing.width < well[0].x1

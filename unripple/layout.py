@@ -104,7 +104,8 @@ def frame(drawing, implants=True, npc=True):
         drawing.labels.append((net, "met1_label", width // 2, y))
 
     # draw the well and implants
-    drawing.add("nwell", Rect(0, t.nm(t.NWELL[0]), width, t.nm(t.NWELL[1])), "VPB")
+    over = t.nm(t.NWELL_OVERHANG)
+    drawing.add("nwell", Rect(-over, t.nm(t.NWELL[0]), width + over, t.nm(t.NWELL[1])), "VPB")
     if implants:
         over = t.nm(t.IMPLANT_OVERHANG)
         drawing.add("nsdm", Rect(0, -over, width, t.nm(t.NWELL[0])))

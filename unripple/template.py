@@ -21,6 +21,9 @@ RAIL_MCON_PITCH = 0.46
 
 # wells and device zones
 NWELL = (2.04, 4.27)
+# the N-well runs past both sides, as the kit's cells carry it, so that it encloses a PMOS
+# diffusion by 0.18 um at the end of a row where no cell abuts
+NWELL_OVERHANG = 0.19
 NMOS_ZONE = (0.40, 1.40)
 PMOS_ZONE = (2.60, 3.75)
 CHANNEL = (1.40, 2.60)

@@ -51,7 +51,7 @@ def lef(cell, drawing):
     lines += [f"MACRO {cell.name}", "  CLASS CORE " + ("WELLTAP " if cell.role == "tap" else "SPACER " if cell.role == "fill" else "") + ";",
               f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {width:.3f} BY {height:.3f} ;",
               "  SYMMETRY X Y ;", f"  SITE {t.SITE_NAME} ;"]
-    layer_names = {"li1": "li1", "met1": "met1"}
+    layer_names = {"li1": "li1", "mcon": "mcon", "met1": "met1"}
 
     supplies = {"VGND": ("GROUND", "met1"), "VNB": ("GROUND", "pwell"), "VPB": ("POWER", "nwell"), "VPWR": ("POWER", "met1")}
     for port in cell.ports:
@@ -67,11 +67,11 @@ def lef(cell, drawing):
                 lines += [f"        {_rect(r)}" for r in rects]
         lines += ["    END", f"  END {port}"]
 
-    # write the obstructions
+    # write the obstructions, with every cut, so that a router keeps its own cuts clear of them
     pins = set(cell.inputs) | set(cell.outputs)
     obs = []
-    for layer in ("li1", "met1"):
-        rects = [s.rect for s in drawing.shapes if s.layer == layer and s.net not in pins
+    for layer in ("li1", "mcon", "met1"):
+        rects = [s.rect for s in drawing.shapes if s.layer == layer and (layer == "mcon" or s.net not in pins)
                  and not (layer == "met1" and s.net in ("VGND", "VPWR") and s.rect.x0 == 0 and s.rect.x1 == drawing.width)]
         if rects:
             obs.append(f"    LAYER {layer_names[layer]} ;")

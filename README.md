@@ -38,7 +38,7 @@ The cells sit on the site `unripple12t` (CLASS CORE, SYMMETRY Y, 0.46 by 4.08 um
 | --- | --- |
 | VGND rail | met1 y = -0.24 to 0.24, li1 -0.085 to 0.085, one mcon a site at x = 0.23 + 0.46 i |
 | VPWR rail | met1 y = 3.84 to 4.32, li1 3.995 to 4.165, one mcon a site |
-| N-well | y = 2.04 to 4.27, over the full width |
+| N-well | y = 2.04 to 4.27, over the full width and 0.19 past each side, so that it encloses a PMOS diffusion by the kit's 0.18 um at the end of a row |
 | implants | nsdm y = -0.19 to 2.04, psdm 2.04 to 4.27, so rows that share a rail merge them |
 | NMOS zone | diffusion within y = 0.40 to 1.40, aligned to the rail side |
 | PMOS zone | diffusion within y = 2.60 to 3.75, aligned to the rail side |
@@ -67,7 +67,7 @@ From that description:
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
 3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `python -m unripple.build --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `python -m unripple.padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
-4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal under OBS) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
+4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal and every mcon cut under OBS, so that a router keeps its own cuts 0.19 um from them) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
 The GDS goes to `build/gds/` and is never committed. Every file is written to a temporary name in its folder and then renamed, so an interrupted build (Ctrl-C, exit 130) never leaves a half-written view. The build checks that it can write into `--views` and `--gds` before it draws anything.
 
@@ -145,6 +145,14 @@ Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose comm
 | `msb_carry_mux_dropped` | the top full adder drives the block's carry-out, with no MSB carry-out mux | carry-out wrong when C = 1 and S0 is all ones |
 | `mux_data_swapped` | A0 and A1 of every sum mux are swapped | equation (5) fails on every bit |
 
+## The routed block
+
+`make block` writes the 16-bit adder in its wrapper (`build/block/adder16.v`), places and routes it in OpenROAD with `flow/block.tcl`, merges the cells' GDS under the routing with `flow/merge_gds.py`, and measures the taps. The flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), the site and the library's LEFs. It makes the sky130hd routing tracks, rows of `unripple12t` at 40% utilisation, pins on met2 and met3, taps, met1 follow-pin rails on the cells' rails with met4 and met5 straps, global and detailed placement, fillers, global routing and detailed routing. It stops when detailed routing leaves a violation. The merge reads the DEF through the layer map of the sky130hd platform's KLayout technology file, which must be at `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt`. The `[routed]` section of `signoff/unripple.toml` points `signoff run` at `build/block/adder16.odb` and `adder16.gds`, and the routed check runs DRC with the kit's KLayout deck and with Magic, and LVS against the block's netlist.
+
+The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `python -m unripple.taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run.
+
+The N-well of every cell runs 0.19 um past both sides rather than stopping at the side, and the flow places no end caps. The kit's cells are drawn the same way, so a row needs no extra cell at either end, and the rule holds at every row end whatever cell the placer puts there.
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -177,6 +185,8 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
 | adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
+| the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `python -m unripple.taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
+| LEF cut obstructions and N-well edge | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, and each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour |
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
 | bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
 
