@@ -106,8 +106,8 @@ First review
      - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
      - medium
      - The count and its reason are reported beside the paper's.
-     - ``unripple/block.py`` counts 3,162 for the 64-bit adder (SN of the full adder is restored
-       from S by its own inverter, 30 devices a bit) and 782 for the 16-bit one, and the README
+     - ``unripple/block.py`` counts 3,290 for the 64-bit adder (SN of the full adder has an
+       inverter pair of its own on the sum node, 32 devices a bit) and 814 for the 16-bit one, and the README
        gives both beside the paper's 2,535.
        ``tests/test_block.py::test_transistor_counts_against_the_paper`` checks them cell by cell.
        The 64-bit adder itself is not placed or simulated yet (``plan:block:adder64``).
@@ -150,11 +150,14 @@ shortest simulation that would show it.
    * - 2
      - In a 28-device mirror adder SN is the mirror stage's own node and S is an inverter on it, so
        S's delay depends on the load on SN, which the S tables do not index.
-     - Fixed at the cause: SN is restored from S by an inverter of its own, so S drives a fixed
-       load inside the cell and each output's delay depends only on its own load. At tt, A rising
-       to S rising takes 0.1928 ns with 0.5 fF on SN and 0.1929 ns with 20 fF.
-     - Fixed. ``tests/test_characterise.py::test_full_adder_sum_delay_ignores_the_load_on_sn`` and
-       the ``signoff run`` arcs of ``fa_1``.
+     - SN was first restored from S by an inverter of its own, which kept a load on SN from the
+       sum node but let a load on S slow SN (A rising to SN rising took 0.41 ns with 0.5 fF on S
+       and 1.17 ns with 156.6 fF, tt, RC netlist). SN now follows the sum node through an
+       inverter pair of its own (32 devices, 26 sites), and with each output in turn at the
+       grid's least and largest load the delays of the other two move by 1% or less.
+     - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+       for every pair of outputs, ``::test_full_adder_sum_delay_ignores_the_load_on_sn``, and the
+       ``signoff run`` arcs of ``fa_1``.
    * - 3
      - Select arcs of ``mux2i_1`` are measured with ideal sources on the static pass-gate data
        pins, so the data driver's resistance is missing from the S to Y arc.
@@ -173,6 +176,40 @@ shortest simulation that would show it.
        reference slew and load, the driver netlist and the extraction tool's version, and the
        kit's reference results are keyed the same way.
      - Not built yet (``plan:sizing:loop``).
+
+Review of the RC and three-corner change
+----------------------------------------
+
+Two cases were worked against the change to RC netlists and a third corner. They keep the numbers
+that the plan's review gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - What was done
+     - Status and check
+   * - 12
+     - Three full-adder processes on a pool of two workers put two of them in series, and at the
+       cost of one transient then (a largest step of a tenth of the ramp over windows of 16 ns and
+       more) tt and ff alone took about 43 minutes on a loaded 2-core machine, against 20 minutes
+       for all of characterisation, before the RC netlists added their own cost (2.3 times at ss).
+     - The largest step is now a hundredth of each edge's window, which cut a full-adder
+       transient five times with delays within 0.2% and slews within 1.6% (1 ps). The three
+       outputs of the full adder share a transient, once SN had its own inverter pair (second
+       review, case 2), which takes its transients from 1,470 to 588 a corner. A sweep of more
+       than 200 transients is split into processes, so the pool ends together.
+     - The README's CI table gives the timed three-corner run. ``signoff run`` arcs at all three
+       corners, and the second-simulation tests at their old tolerances, for the changed
+       transient.
+   * - 15
+     - With ``parasitics = "rc"`` for every cell, Magic's resistance extraction is asked for on the
+       tap and fill cells, which have no MOS device and can make it fail.
+     - The tap and fill cells keep ``"c"`` in their own ``[[cell]]`` entries.
+     - ``tests/test_cells.py::test_cells_without_devices_keep_the_capacitance_extraction``, and
+       ``signoff extract`` in CI.
 
 Routing probe
 -------------

@@ -144,3 +144,16 @@ def test_nwell_encloses_every_pmos_diffusion_at_a_row_end(description, drawn):
         if rect.y0 >= t.nm(t.NWELL[0]):
             assert well[0].x0 <= rect.x0 - enclosure and rect.x1 + enclosure <= well[0].x1, (description.name, rect)
     assert well[0].x0 < 0 < drawing.width < well[0].x1
+
+
+def test_cells_without_devices_keep_the_capacitance_extraction():
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff/unripple.toml").read_text())
+    default = config["library"].get("parasitics", "c")
+    own = {entry["name"]: entry["parasitics"] for entry in config.get("cell", []) if "parasitics" in entry}
+    assert default == "rc"
+    for description in DESCRIPTIONS:
+        wanted = "rc" if description.devices else "c"
+        print(description.name, own.get(description.name, default), wanted)
+        assert own.get(description.name, default) == wanted, description.name

@@ -48,7 +48,7 @@ def extracted(name):
 
 def ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(ch.SPICEINIT)
     path = folder / "deck.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -233,7 +233,7 @@ def test_missing_log_and_netlist_fail(tmp_path):
 
 def test_corner_names_follow_the_kit():
     names = {c.name: c.lib_name for c in ch.corners(ROOT)}
-    assert names == {"tt": "unripple__tt_025C_1v80", "ss": "unripple__ss_100C_1v60"}
+    assert names == {"tt": "unripple__tt_025C_1v80", "ss": "unripple__ss_100C_1v60", "ff": "unripple__ff_n40C_1v95"}
     assert all(c.kit_lib().is_file() for c in ch.corners(ROOT))
 
 
@@ -374,17 +374,85 @@ def test_full_adder_sum_delay_ignores_the_load_on_sn(tmp_path):
     assert heavy == pytest.approx(light, rel=0.02)
 
 
-def test_every_run_sets_the_load_of_every_output():
+@pytest.fixture(scope="module")
+def fa_output_loads(tmp_path_factory):
+    deck = (CASES / "fa_1_output_loads.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_fa_1")))
+    out = ngspice(deck, tmp_path_factory.mktemp("fa_loads"))
+    found = {}
+    for line in re.findall(r"^LOAD (.*)$", out, re.M):
+        words = line.split()
+        loaded, load = words[0], words[1]
+        for output, value in zip(words[2::2], words[3::2]):
+            found.setdefault((loaded, output), {})[load] = float(value) * 1e9
+    return found
+
+
+@pytest.mark.parametrize("loaded,output", [("co", "s"), ("co", "sn"), ("s", "co"), ("s", "sn"), ("sn", "co"), ("sn", "s")])
+def test_full_adder_output_delay_ignores_another_output_load(fa_output_loads, loaded, output):
+    # the characteriser measures CO, S and SN in one transient, each at the grid's load
+    delays = fa_output_loads[loaded, output]
+    print(f"{output} with {loaded} at 0.5 fF and 156.565 fF: {delays} ns")
+    assert delays["156.565f"] == pytest.approx(delays["0.5f"], rel=0.02)
+
+
+def test_every_transient_sets_the_load_of_every_output():
     fa = cells.load("unripple_fa_1")
     grid = ([0.01, 0.1], [0.0005, 0.01])
     text = ch.deck(fa, TT, Path("fa.spice"), grid)
     blocks = text.split("\ntran ")[:-1]
-    plan = ch.runs(fa, TT, grid)
-    found = ch.arcs(fa)
+    plan = ch.transients(fa, TT, grid)
     assert len(blocks) == len(plan)
-    for block, (run_id, a, s, i, j) in zip(blocks, plan):
+    for block, transient in zip(blocks, plan):
         loads = dict(re.findall(r"alter cload_(\w+) = (\S+)", block.split("op\n")[-1].split("destroy all")[-1]))
-        assert set(loads) == {o.lower() for o in fa.outputs}, run_id
+        assert set(loads) == {o.lower() for o in fa.outputs}, transient
+        assert {o.lower() for o in transient.group} == {"co", "s", "sn"}
         for output, value in loads.items():
-            wanted = grid[1][j] if output == found[a].output.lower() else grid[1][0]
-            assert float(value) == pytest.approx(wanted * 1e-12), (run_id, output)
+            assert float(value) == pytest.approx(grid[1][transient.j] * 1e-12), (transient, output)
+
+
+def test_transients_serve_every_arc_point_once():
+    fa = cells.load("unripple_fa_1")
+    grid = ([0.01, 0.1], [0.0005, 0.01])
+    plan = ch.transients(fa, TT, grid)
+    served = [run for transient in plan for run in transient.runs]
+    found = ch.arcs(fa)
+    wanted = [(a, s, i, j) for a, arc in enumerate(found) for s in range(len(arc.states)) for i in range(2) for j in range(2)]
+    assert sorted((a, s, i, j) for _, a, s, i, j in served) == sorted(wanted)
+    # three pins in four side states each, at every grid point
+    assert len(plan) == 3 * 4 * 4
+    for transient in plan:
+        for _, a, s, _, _ in transient.runs:
+            assert found[a].pin == transient.pin and found[a].states[s] == transient.state
+            assert found[a].output in transient.group
+
+
+@pytest.mark.parametrize("size", [1, 7, 1000])
+def test_parts_cover_every_transient_once_in_order(size):
+    fa = cells.load("unripple_fa_1")
+    grid = ch.kit_grid(fa.kit, TT)
+    split = ch.parts(fa, TT, grid, size)
+    assert [t for part in split for t in part.transients] == ch.transients(fa, TT, grid)
+    assert all(len(part.transients) <= size for part in split)
+    assert [part.leakage for part in split] == [True] + [False] * (len(split) - 1)
+
+
+def test_energy_takes_off_the_load_of_every_output_that_rises():
+    # A rising with B and CI apart: CO and SN rise and S falls; A falling: S rises and CO and SN fall
+    fa = cells.load("unripple_fa_1")
+    grid = ([0.01], [0.01])
+    results, leaks = fake_runs(fa, grid, [1e-11, 1e-11])
+    figures = ch.tables(fa, TT, grid, results, leaks, reference=(0, 0))
+    leak = 1e-10 * ch.window(0.01, 0.01, fa.settle_ns)[1]
+    load = 0.01e-12 * TT.vdd ** 2
+    checked = 0
+    for arc, table in figures["arcs"]:
+        if (arc.pin, arc.output, arc.sense) == ("A", "CO", "positive_unate"):
+            # the pin's rising edge (qp1 = -1 fC) charges the loads of CO and SN
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(1e-15 * TT.vdd - leak - 2 * load)
+            checked += 1
+        if (arc.pin, arc.output, arc.sense) == ("A", "S", "negative_unate"):
+            # the pin's falling edge (qp2 = -10 fC) charges the load of S alone
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(1e-14 * TT.vdd - leak - load)
+            checked += 1
+    assert checked == 2

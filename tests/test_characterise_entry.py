@@ -66,7 +66,7 @@ def test_subset_run_keeps_every_other_cell_of_a_committed_liberty(tmp_path, caps
             if cell != "unripple_inv_1":
                 assert merged[cell] == committed[cell], cell
     assert sorted(p.name for p in (tmp_path / "verilog").iterdir()) == ["unripple_inv_1.v"]
-    assert re.search(r"^progress: \d+ of \d+ runs", out, re.M)
+    assert re.search(r"^progress: \d+ of \d+ arc points", out, re.M)
     assert "characterising 1 cells at tt, ss" in out
 
 
@@ -322,11 +322,12 @@ def test_progress_counts_runs_and_estimates_the_time_left(tmp_path):
         folder = tmp_path / f"job{k}"
         folder.mkdir()
         (folder / "char.out").write_text("noise\n" + "RUN a0s0i0j0 d1=1\n" * done)
-        jobs.append(ch.Job(inv, TT, None, None, None, folder, planned, started=time.time()))
+        part = ch.Part(k, 2, [ch.Transient("A", {}, 0, 0, [None], ("Y",)) for _ in range(planned)], k == 0)
+        jobs.append(ch.Job(inv, TT, None, None, None, folder, part, started=time.time()))
     line = ch.progress(jobs, time.time() - 10)
     print(line)
-    assert line.startswith("progress: 10 of 100 runs (10%), 0 of 2 cells and corners done, about 2 min left")
-    assert "unripple_inv_1 tt 10/40" in line
+    assert line.startswith("progress: 10 of 100 arc points (10%), 0 of 2 ngspice processes done, about 2 min left")
+    assert "unripple_inv_1 at tt, part 1 of 2 10/40" in line
     assert "no estimate yet" in ch.progress([jobs[1]], time.time())
 
 

@@ -58,6 +58,11 @@ class Cell:
     wide: list = dataclasses.field(default_factory=list)  # nets whose shared diffusion is widened to let li1 cross
     settle_ns: float = 3.0  # time an output is given to settle after an edge, beyond its load's share
     pads: list = None  # (y, x) in um of each gate group's contact, left to right, where the search is not left to the router
+    together: list = dataclasses.field(default_factory=list)  # groups of outputs whose delays ignore each other's loads
+
+    def group_of(self, output):
+        """The outputs that one transient measures together with output, each at the grid's load."""
+        return next((tuple(group) for group in self.together if output in group), (output,))
 
     @property
     def ports(self):
@@ -91,6 +96,7 @@ class Cell:
         self._check_devices()
         self._check_nets()
         self._check_functions()
+        self._check_together()
         if self.devices:
             self.fingers()
             self._check_switching()
@@ -191,6 +197,18 @@ class Cell:
         if others:
             raise CellError(f"{self.name}: the {what} {text!r} names {', '.join(others)}, which is not an input")
         return tree
+
+    def _check_together(self):
+        seen = set()
+        for group in self.together:
+            if not isinstance(group, (list, tuple)) or len(group) < 2:
+                raise CellError(f"{self.name}: together holds {group!r}, not a list of two or more outputs")
+            for output in group:
+                if output not in self.outputs:
+                    raise CellError(f"{self.name}: together names {output!r}, which is not an output")
+                if output in seen:
+                    raise CellError(f"{self.name}: together names {output} in two groups")
+                seen.add(output)
 
     def _check_functions(self):
         for pin, function in self.outputs.items():

@@ -33,6 +33,12 @@ CONFIG = "signoff/unripple.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TYPICAL = "tt"
 PROGRESS_SECONDS = 30
+# One thread a run, because ngspice starts more by default, which stalls a full pool. The kit's own
+# ngspice set-up selects the HSPICE compatibility mode, which moves a delay by up to 5% at a large load,
+# so every run selects it too.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+MAX_STEP_SHARE = 100  # the largest time step, as a share of an edge's window
+TRANSIENTS_PER_PROCESS = 200  # a larger sweep is split over several ngspice processes, each paying its own model load
 MODEL_FILES = [
     "continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
@@ -245,21 +251,70 @@ def window(slew, load, settle=3.0):
 
 
 def runs(cell, corner, grid):
-    """Every transient of a cell at a corner: (id, arc index, state index, i, j)."""
+    """Every measured arc point of a cell at a corner: (id, arc index, state index, i, j)."""
+    return [run for transient in transients(cell, corner, grid) for run in transient.runs]
+
+
+@dataclasses.dataclass
+class Transient:
+    """One simulation: a pin toggled in one side state at one grid point, measuring every arc that it serves."""
+    pin: str
+    state: dict
+    i: int
+    j: int
+    runs: list  # (id, arc index, state index, i, j) of each arc that the transient measures
+    group: tuple  # the outputs at the grid's load; every other output carries the grid's least load
+
+
+def transients(cell, corner, grid):
+    """Every transient of a cell at a corner, one for each input pin, side state, group of outputs and grid point.
+
+    Arcs of one pin and side state share a transient where the description puts their outputs together,
+    because each one's delay ignores the others' loads. The outputs of the group carry the grid's load and
+    every other output the grid's least load.
+    """
     index_1, index_2 = grid
-    plan = []
+    served = {}
     for a, arc in enumerate(arcs(cell)):
-        for s, _ in enumerate(arc.states):
-            for i in range(len(index_1)):
-                for j in range(len(index_2)):
-                    plan.append((f"a{a}s{s}i{i}j{j}", a, s, i, j))
+        for s, state in enumerate(arc.states):
+            served.setdefault((arc.pin, tuple(state.items()), cell.group_of(arc.output)), []).append((a, s))
+    plan = []
+    for (pin, state, group), arcs_served in served.items():
+        for i in range(len(index_1)):
+            for j in range(len(index_2)):
+                plan.append(Transient(pin, dict(state), i, j, [(f"a{a}s{s}i{i}j{j}", a, s, i, j) for a, s in arcs_served], group))
     return plan
 
 
-def deck(cell, corner, netlist, grid, ports=None):
+@dataclasses.dataclass
+class Part:
+    index: int
+    count: int
+    transients: list
+    leakage: bool
+
+    @property
+    def runs(self):
+        return [run for transient in self.transients for run in transient.runs]
+
+
+def parts(cell, corner, grid, size=TRANSIENTS_PER_PROCESS):
+    """The transients of a cell at a corner split into parts of at most size transients each, in order.
+
+    The first part holds the leakage states.
+    """
+    plan = transients(cell, corner, grid)
+    count = max(1, math.ceil(len(plan) / size))
+    share = math.ceil(len(plan) / count) if plan else 0
+    return [Part(k, count, plan[k * share:(k + 1) * share], k == 0) for k in range(count)]
+
+
+def deck(cell, corner, netlist, grid, ports=None, part=None):
     """One ngspice deck that steps through every arc, side state and grid point, and every leakage state.
 
     ports: the order of the netlist's .subckt line; each port is joined to the node of its own name.
+    part: a Part of the runs, where the sweep is split over several processes; only the first holds the
+    leakage states.
     """
     vdd = corner.vdd
     index_1, index_2 = grid
@@ -277,52 +332,61 @@ def deck(cell, corner, netlist, grid, ports=None):
     lines += [".control", "set wr_singlescale"]
 
     # step through the leakage states
-    for k, state in enumerate(states(cell)):
+    for k, state in enumerate(states(cell) if part is None or part.leakage else []):
         for pin, value in state.items():
             lines.append(f"alter @v{pin.lower()}[pwl] = {_pwl([(0, value * vdd), (1, value * vdd)])}")
         # leakage is the power that every source delivers, inputs included
         delivered = " + ".join([f"i(vvpwr) * {vdd:g}", f"i(vvpb) * {vdd:g}"] + [f"i(v{p.lower()}) * {v * vdd:g}" for p, v in state.items() if v])
         lines += ["op", f"let leak = -({delivered})", f'echo "LEAK {k} leak=$&leak"', "destroy all"]
 
-    # step through the arcs
-    for run_id, a, s, i, j in runs(cell, corner, grid):
-        arc, state = found[a], found[a].states[s]
-        pin, out = arc.pin.lower(), arc.output.lower()
-        ramp, span = window(index_1[i], index_2[j], cell.settle_ns)
+    # step through the transients
+    chosen = transients(cell, corner, grid) if part is None else part.transients
+    half, low, high = THRESHOLD["delay"] * vdd, THRESHOLD["low"] * vdd, THRESHOLD["high"] * vdd
+    for transient in chosen:
+        pin, partner = transient.pin.lower(), found[transient.runs[0][1]].partner
+        ramp, span = window(index_1[transient.i], index_2[transient.j], cell.settle_ns)
         t0, t1 = START, START + span
         end = t1 + span
-        for other, value in state.items():
+        for other, value in transient.state.items():
             lines.append(f"alter @v{other.lower()}[pwl] = {_pwl([(0, value * vdd), (1, value * vdd)])}")
         lines.append(f"alter @v{pin}[pwl] = {_pwl([(0, 0), (t0, 0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0)])}")
-        if arc.partner:
-            lines.append(f"alter @v{arc.partner.lower()}[pwl] = {_pwl([(0, vdd), (t0, vdd), (t0 + ramp, 0), (t1, 0), (t1 + ramp, vdd)])}")
-        # the arc's output carries the grid's load and every other output the grid's least load
-        for other in cell.outputs:
-            load = index_2[j] if other == arc.output else index_2[0]
-            lines.append(f"alter cload_{other.lower()} = {load * 1e-12:.6e}")
-        lines.append(f"tran {ramp / 50:.4e} {end + 10e-12:.6e} 0 {max(min(ramp / 10, span / 400), 0.5e-12):.4e}")
-        up = arc.sense == "positive_unate"
-        first, second = ("rise", "fall") if up else ("fall", "rise")
-        half, low, high = THRESHOLD["delay"] * vdd, THRESHOLD["low"] * vdd, THRESHOLD["high"] * vdd
-        measures = {
-            "d1": f"trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first}=1",
-            "d2": f"trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second}=1",
-            "s1": (f"trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1" if up
-                   else f"trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1"),
-            "s2": (f"trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1" if up
-                   else f"trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1"),
+        if partner:
+            lines.append(f"alter @v{partner.lower()}[pwl] = {_pwl([(0, vdd), (t0, vdd), (t0 + ramp, 0), (t1, 0), (t1 + ramp, vdd)])}")
+        for output in cell.outputs:
+            load = index_2[transient.j] if output in transient.group else index_2[0]
+            lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
+        # The maximum step only bounds the quiet stretches, because breakpoints and the truncation error
+        # set the step on the edges; a hundredth of the window cut the full adder's cost five times
+        # against a tenth of the ramp, with delays within 0.2% and slews within 1.6% (1 ps).
+        lines.append(f"tran {ramp / 50:.4e} {end + 10e-12:.6e} 0 {span / MAX_STEP_SHARE:.4e}")
+        shared = {
             "qp1": f"integ i(vvpwr) from={t0:.6e} to={t1:.6e}",
             "qb1": f"integ i(vvpb) from={t0:.6e} to={t1:.6e}",
             "qp2": f"integ i(vvpwr) from={t1:.6e} to={end:.6e}",
             "qb2": f"integ i(vvpb) from={t1:.6e} to={end:.6e}",
             "qi1": f"integ i(v{pin}) from={t0:.6e} to={t1:.6e}",
             "qi2": f"integ i(v{pin}) from={t1:.6e} to={end:.6e}",
-            "v1": f"find v({out}) at={t1:.6e}",
-            "v2": f"find v({out}) at={end:.6e}",
         }
-        lines += [f"meas tran {name} {text}" for name, text in measures.items()]
-        values = " ".join(f"{name}=$&{name}" for name in measures)
-        lines += [f'echo "RUN {run_id} {values}"', "destroy all"]
+        lines += [f"meas tran {name} {text}" for name, text in shared.items()]
+        for k, (run_id, a, _, _, _) in enumerate(transient.runs):
+            arc = found[a]
+            out = arc.output.lower()
+            up = arc.sense == "positive_unate"
+            first, second = ("rise", "fall") if up else ("fall", "rise")
+            measures = {
+                "d1": f"trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first}=1",
+                "d2": f"trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second}=1",
+                "s1": (f"trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1" if up
+                       else f"trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1"),
+                "s2": (f"trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1" if up
+                       else f"trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1"),
+                "v1": f"find v({out}) at={t1:.6e}",
+                "v2": f"find v({out}) at={end:.6e}",
+            }
+            lines += [f"meas tran {name}_{k} {text}" for name, text in measures.items()]
+            values = " ".join([f"{name}=$&{name}_{k}" for name in measures] + [f"{name}=$&{name}" for name in shared])
+            lines.append(f'echo "RUN {run_id} {values}"')
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -354,7 +418,7 @@ def parse(path, expected_runs, expected_leaks):
                 raise CharacteriseError(f"{path}:{number}: measurement {name} of {key} is missing or garbled ({text!r})") from None
             if not math.isfinite(values[name]):
                 raise CharacteriseError(f"{path}:{number}: measurement {name} of {key} is not finite")
-        (results if kind == "RUN" else leaks)[key] = (values, number)
+        (results if kind == "RUN" else leaks)[key] = (values, f"{path}:{number}")
     for key in expected_runs:
         if key not in results:
             raise CharacteriseError(f"{path}: run {key} reported nothing")
@@ -377,8 +441,8 @@ def ngspice_error(log):
     return f"{log}: no error line; its last line reads {last!r}"
 
 
-def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None):
-    """Run one cell at one corner in its own folder; returns the parsed results."""
+def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=None):
+    """Run one cell at one corner, or a part of its runs, in its own folder; returns the parsed results."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: extracted netlist is missing (run signoff extract first)")
@@ -389,10 +453,9 @@ def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None):
             raise CharacteriseError(str(error)) from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # one thread a run: ngspice starts more by default, which stalls a full pool
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / "char.sp"
-    deck_path.write_text(deck(cell, corner, netlist, grid, ports))
+    deck_path.write_text(deck(cell, corner, netlist, grid, ports, part))
     log = folder / "char.out"
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     command = ["ngspice", "-b", deck_path.name]
@@ -406,8 +469,8 @@ def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None):
         raise CharacteriseError("ngspice is not on PATH") from None
     if code != 0:
         raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {ngspice_error(log)}")
-    expected = [r[0] for r in runs(cell, corner, grid)]
-    leakage_states = [str(k) for k, _ in enumerate(states(cell))]
+    expected = [r[0] for r in (runs(cell, corner, grid) if part is None else part.runs)]
+    leakage_states = [str(k) for k, _ in enumerate(states(cell))] if part is None or part.leakage else []
     return parse(log, expected, leakage_states)
 
 
@@ -428,6 +491,7 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
     index_1, index_2 = grid
     reference = reference or reference_point(index_1, index_2)
     found = arcs(cell)
+    functions = {o: logic.parse(f) for o, f in cell.outputs.items()}
     leakage = {}
     for k, state in enumerate(states(cell)):
         leakage[k] = (state, leaks[str(k)][0]["leak"])
@@ -444,21 +508,26 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
                     values, number = results[key]
                     ramp, span = window(index_1[i], index_2[j], cell.settle_ns)
                     with_pin = lambda value: {**state, arc.pin: value, **({arc.partner: 1 - value} if arc.partner else {})}
-                    out_high = logic.evaluate(logic.parse(cell.outputs[arc.output]), with_pin(1))
+                    out_high = logic.evaluate(functions[arc.output], with_pin(1))
                     for name, target in (("v1", out_high), ("v2", 1 - out_high)):
                         if abs(values[name] - target * vdd) > SETTLE * vdd:
-                            raise CharacteriseError(f"{log}:{number}: {arc.output} did not settle within {span * 1e9:.1f} ns in run {key}")
+                            where = number if isinstance(number, str) else f"{log}:{number}"
+                            raise CharacteriseError(f"{where}: {arc.output} did not settle within {span * 1e9:.1f} ns in run {key}")
                     first = (values["d1"], values["s1"])
                     second = (values["d2"], values["s2"])
                     (rises if up else falls).append(first)
                     (falls if up else rises).append(second)
                     end_state = lambda pin_value: next(k for k, (st, _) in leakage.items() if st == with_pin(pin_value))
-                    load_energy = index_2[j] * 1e-12 * vdd * vdd
+                    # the supplies charge the load of every output that rises, at the load it carried in the run
+                    group = cell.group_of(arc.output)
+                    loads = {o: index_2[j] if o in group else index_2[0] for o in cell.outputs}
+                    levels = {value: {o: logic.evaluate(functions[o], with_pin(value)) for o in cell.outputs} for value in (0, 1)}
                     for edge, charge, pin_value in (("1", values["qp1"] + values["qb1"], 1), ("2", values["qp2"] + values["qb2"], 0)):
                         supplied = -charge * vdd - leakage[end_state(pin_value)][1] * span
+                        for o in cell.outputs:
+                            if levels[pin_value][o] and not levels[1 - pin_value][o]:
+                                supplied -= loads[o] * 1e-12 * vdd * vdd
                         output_rises = (edge == "1") == up
-                        if output_rises:
-                            supplied -= load_energy
                         energy["rise" if output_rises else "fall"].append(supplied)
                     if (i, j) == reference:
                         charges[arc.pin]["rise"].append(abs(values["qi1"]) / vdd)
@@ -533,9 +602,18 @@ class Job:
     netlist: Path
     ports: list
     folder: Path
-    planned: int
+    part: Part
     started: float = None
     finished: bool = False
+
+    @property
+    def planned(self):
+        return len(self.part.runs)
+
+    @property
+    def label(self):
+        where = f"{self.cell.name} at {self.corner.name}"
+        return where if self.part.count == 1 else f"{where}, part {self.part.index + 1} of {self.part.count}"
 
     def done(self):
         """Transients finished so far, from the log as ngspice writes it."""
@@ -571,9 +649,11 @@ def prepare(names, root, out, extracted, runs_folder, config):
     for corner in found:
         for cell in chosen:
             grid = kit_grid(cell.kit, corner)
-            folder = root / runs_folder / corner.name / cell.name
-            jobs.append(Job(cell, corner, grid, root / extracted / f"{cell.name}.spice", ports[cell.name], folder,
-                            len(runs(cell, corner, grid))))
+            for part in parts(cell, corner, grid):
+                folder = root / runs_folder / corner.name / cell.name
+                if part.count > 1:
+                    folder = folder / f"part{part.index + 1}"
+                jobs.append(Job(cell, corner, grid, root / extracted / f"{cell.name}.spice", ports[cell.name], folder, part))
     for folder in (out / "lib", out / "verilog", root / runs_folder):
         writable(folder)
     for corner in found:
@@ -588,7 +668,7 @@ def prepare(names, root, out, extracted, runs_folder, config):
 
 def _job(job, pool):
     job.started = time.time()
-    results, leaks = simulate(job.cell, job.corner, job.netlist, job.grid, job.folder, pool, job.ports)
+    results, leaks = simulate(job.cell, job.corner, job.netlist, job.grid, job.folder, pool, job.ports, job.part)
     job.finished = True
     return results, leaks, time.time() - job.started
 
@@ -596,11 +676,11 @@ def _job(job, pool):
 def progress(jobs, began):
     planned = sum(j.planned for j in jobs)
     done = sum(j.done() for j in jobs)
-    running = [f"{j.cell.name} {j.corner.name} {j.done()}/{j.planned}" for j in jobs if j.started and not j.finished]
+    running = [f"{j.label} {j.done()}/{j.planned}" for j in jobs if j.started and not j.finished]
     elapsed = time.time() - began
     left = f"about {elapsed * (planned - done) / done / 60:.0f} min left" if done else "no estimate yet"
     finished = sum(j.finished for j in jobs)
-    return (f"progress: {done} of {planned} runs ({100 * done / planned:.0f}%), {finished} of {len(jobs)} cells and corners done, "
+    return (f"progress: {done} of {planned} arc points ({100 * done / planned:.0f}%), {finished} of {len(jobs)} ngspice processes done, "
             f"{left}; running {', '.join(running) or 'nothing'}")
 
 
@@ -610,7 +690,7 @@ def simulate_all(jobs, workers, progress_seconds=PROGRESS_SECONDS):
     order = sorted(jobs, key=lambda job: -job.planned)
     pool = runner.Pool(workers)
     began = last = time.time()
-    done = {}
+    done, count = {}, 0
     try:
         futures = {pool.submit(_job, job, pool): job for job in order}
         waiting = set(futures)
@@ -619,9 +699,11 @@ def simulate_all(jobs, workers, progress_seconds=PROGRESS_SECONDS):
             for future in finished:
                 job = futures[future]
                 results, leaks, seconds = future.result()
-                done[job.cell.name, job.corner.name] = (results, leaks)
-                print(f"characterised {job.cell.name} at {job.corner.name}: {job.planned} runs in {seconds:.1f} s "
-                      f"({len(done)} of {len(jobs)})", flush=True)
+                merged = done.setdefault((job.cell.name, job.corner.name), ({}, {}))
+                merged[0].update(results)
+                merged[1].update(leaks)
+                count += 1
+                print(f"characterised {job.label}: {len(job.part.transients)} transients in {seconds:.1f} s ({count} of {len(jobs)})", flush=True)
             if waiting and time.time() - last >= progress_seconds:
                 print(progress(jobs, began), flush=True)
                 last = time.time()
@@ -642,8 +724,9 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
     found, jobs, areas = prepare(names, root, out, extracted, runs_folder, config)
     chosen = list(dict.fromkeys(job.cell.name for job in jobs))
     planned = sum(job.planned for job in jobs)
-    print(f"characterising {len(chosen)} cells at {', '.join(c.name for c in found)}: {len(jobs)} ngspice runs of "
-          f"{planned} transients on {count} workers", flush=True)
+    simulated = sum(len(job.part.transients) for job in jobs)
+    print(f"characterising {len(chosen)} cells at {', '.join(c.name for c in found)}: {len(jobs)} ngspice processes, "
+          f"{simulated} transients for {planned} arc points, on {count} workers", flush=True)
     done = simulate_all(jobs, count, progress_seconds)
 
     # turn the runs into views
@@ -651,10 +734,10 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
     for corner in found:
         entries, blocks = [], {}
         for job in jobs:
-            if job.corner != corner:
+            if job.corner != corner or job.part.index:
                 continue
             results, leaks = done[job.cell.name, corner.name]
-            figures = tables(job.cell, corner, job.grid, results, leaks, job.folder / "char.out")
+            figures = tables(job.cell, corner, job.grid, results, leaks)
             entries.append((job.cell, areas[job.cell.name], job.grid, figures))
             blocks[job.cell.name] = liberty.cell_block(job.cell, areas[job.cell.name], job.grid, figures, corner.vdd)
         path = out / "lib" / f"{corner.lib_name}.lib"
@@ -667,7 +750,7 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
         written[corner.name] = entries
     typical = liberty.specify(written[TYPICAL])
     for job in jobs:
-        if job.corner.name == TYPICAL:
+        if job.corner.name == TYPICAL and not job.part.index:
             texts[out / "verilog" / f"{job.cell.name}.v"] = views.verilog(job.cell, typical.get(job.cell.name))
 
     # write every view, with Ctrl-C held off until the last one is whole

@@ -14,9 +14,9 @@ module unripple_addoneh_1 (Y, A, AN, CI);
 `endif
   assign Y = (A & ~CI);
   specify
-    (A => Y) = (0.1136, 0.1132);
-    (AN => Y) = (0.1136, 0.1132);
-    (CI => Y) = (0.1068, 0.0926);
+    (A => Y) = (0.1239, 0.1217);
+    (AN => Y) = (0.1239, 0.1217);
+    (CI => Y) = (0.1168, 0.1025);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,9 @@ module unripple_addonel_1 (Y, A, AN, CI);
 `endif
   assign Y = ~(A & CI);
   specify
-    (A => Y) = (0.1142, 0.1044);
-    (AN => Y) = (0.1142, 0.1044);
-    (CI => Y) = (0.1054, 0.0917);
+    (A => Y) = (0.1263, 0.1152);
+    (AN => Y) = (0.1263, 0.1152);
+    (CI => Y) = (0.1177, 0.1017);
   endspecify
 endmodule
 `endcelldefine

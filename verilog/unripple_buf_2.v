@@ -12,7 +12,7 @@ module unripple_buf_2 (X, A);
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1070, 0.1173);
+    (A => X) = (0.1186, 0.1277);
   endspecify
 endmodule
 `endcelldefine

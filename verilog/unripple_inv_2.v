@@ -12,7 +12,7 @@ module unripple_inv_2 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0671, 0.0482);
+    (A => Y) = (0.0753, 0.0517);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module unripple_inv_4 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0544, 0.0405);
+    (A => Y) = (0.0628, 0.0458);
   endspecify
 endmodule
 `endcelldefine

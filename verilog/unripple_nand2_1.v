@@ -13,8 +13,8 @@ module unripple_nand2_1 (Y, A, B);
 `endif
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.0871, 0.0841);
-    (B => Y) = (0.0935, 0.0867);
+    (A => Y) = (0.0962, 0.0893);
+    (B => Y) = (0.1033, 0.0926);
   endspecify
 endmodule
 `endcelldefine

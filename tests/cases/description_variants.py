@@ -29,5 +29,8 @@ VARIANTS = {
     "start on no net": ("unripple_inv_1", {"start": {"hold": "0"}}, "start names hold, which no device touches"),
     "wide on no net": ("unripple_inv_1", {"wide": ["n9"]}, "wide names n9, which no device touches"),
     "unreadable function": ("unripple_inv_1", {"outputs": {"Y": "!(A"}}, "the function of Y cannot be read"),
+    "together on no output": ("unripple_fa_1", {"together": [["CO", "X"]]}, "together names 'X', which is not an output"),
+    "together twice": ("unripple_fa_1", {"together": [["CO", "S"], ["S", "SN"]]}, "together names S in two groups"),
+    "together alone": ("unripple_fa_1", {"together": [["CO"]]}, "not a list of two or more outputs"),
     "tie without its start": ("unripple_tiehi_1", {"start": {}}, "output HI is floating"),
 }

@@ -12,7 +12,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_buf_2` | X = A | 6 (second stage in 2 fingers) | 6 | `sky130_fd_sc_hd__buf_2` |
 | `unripple_nand2_1` | Y = !(A & B), the select buffer | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
 | `unripple_mux2i_1` | Y = !(S ? A1 : A0), transmission gates, select inverter, output inverter | 8 | 9 | `sky130_fd_sc_hd__mux2i_1` |
-| `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 30 | 25 | `sky130_fd_sc_hd__fa_1` |
+| `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 32 | 26 | `sky130_fd_sc_hd__fa_1` |
 | `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2_1` |
 | `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1` |
 | `unripple_tielo_1` | LO = 0 through an NMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
@@ -24,7 +24,7 @@ The add-one slices take the sum bit on A and its complement on AN, which the sig
 
 The mux's two transmission gates are drawn crossed: the NMOS of one gate and the PMOS of the other share a gate column on the same select phase, so no gate column is split, and A0 and A1 change sides between the NMOS and PMOS rows. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
-The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S, and SN is restored from S by an inverter of its own, so a load on SN never reaches the sum node (30 devices). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 25 --seed 8` finds them, and the router wires the nets from there.
+The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1% or less (tt, RC netlist). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
 The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
@@ -85,16 +85,21 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 
 ## Characterisation
 
-`unripple/characterise.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the sign-off configuration (`signoff/unripple.toml` and the limits file that it includes):
+`unripple/characterise.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the sign-off configuration (`signoff/unripple.toml` and the limits file that it includes). The configuration sets `parasitics = "rc"`, so every cell with devices is extracted and characterised with its wire resistance as well as its capacitance. The tap and fill cells keep the capacitance alone, because Magic's resistance extraction can fail on a cell without a MOS device.
 
 | corner | process | VDD | temperature | Liberty file |
 | --- | --- | --- | --- | --- |
 | tt | tt | 1.80 V | 25 C | `lib/unripple__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/unripple__ss_100C_1v60.lib` |
+| ff | ff | 1.95 V | -40 C | `lib/unripple__ff_n40C_1v95.lib` |
 
-Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load. A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the load's CV<sup>2</sup> on an edge where a supply charges the load.
+The ff corner is a `[[corner]]` of `signoff/unripple.toml` with its process, voltage and temperature, because the locked limits file holds tt and ss only.
 
-Each cell at each corner is one ngspice process with one thread (a `.spiceinit` with `set num_threads=1` in its run folder, `build/char/CORNER/CELL`). Its deck steps through the leakage states and then every arc, side state and grid point in one `.control` block, and a pool runs as many of them at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the transients done of those planned, the cells at work and an estimate of the time left.
+Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the CV<sup>2</sup> of every output that rises on that edge, at the load that it carried.
+
+Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
+
+Every transient ends each edge's window after the input ramp plus a settling time (3 ns, or 8 ns for `unripple_fa_1`) plus 60 ns a pF of load, and its largest time step is a hundredth of that window. Breakpoints at the ramp's corners and ngspice's truncation error (`reltol=1e-4`) set the step on the edges themselves. Against a largest step of a tenth of the ramp, this took the cost of a full adder transient down five times at ss, with delays within 0.2% and slews within 1.6% (1 ps at the fastest point), measured on 98 of its transients from the RC netlist.
 
 Before the first simulation, the run reads the whole configuration and checks every input. It stops with the file and the cause where:
 
@@ -108,7 +113,7 @@ The netlist's ports are joined to the bench by name, in the order of its `.subck
 
 The Liberty and Verilog files are written only when every corner is complete, each whole or not at all. A run on some cells keeps every other cell of a Liberty file that is already there, so `python -m unripple.characterise unripple_inv_1` updates that cell in the committed files and leaves the rest as they were. A file written for other conditions (or by another version of the characteriser) is merged only when the run characterises every cell that it holds.
 
-The Verilog model of each cell has a `specify` block whose delays are the tt Liberty's values at the reference point, which is the nearest kit cell's third input transition and fourth load (0.0531 ns at tt and 0.0794 ns at ss).
+The Verilog model of each cell has a `specify` block whose delays are the tt Liberty's values at the reference point, which is the nearest kit cell's third input transition and fourth load (0.0531 ns at tt and ff, and 0.0794 ns at ss).
 
 ## The add-one adder
 
@@ -131,10 +136,10 @@ The routed block is the adder in a wrapper that drives it as the paper's testben
 
 | adder | full adders | muxes | NAND2 | slices | inverters | tie cells | transistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 782 |
-| 64 bits, blocks 2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8 | 64 | 72 | 72 | 52 | 39 | 20 | 3,162 |
+| 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 814 |
+| 64 bits, blocks 2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8 | 64 | 72 | 72 | 52 | 39 | 20 | 3,290 |
 
-The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,162, because its full adder (30 devices) restores S and CO with inverters and restores SN from S with an inverter of its own, its mux restores its output and has its own select inverter (8 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
+The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,290, because its full adder (32 devices) restores S and CO with inverters and drives SN from the sum node through an inverter pair of its own, its mux restores its output and has its own select inverter (8 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
 
 `python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `python -m unripple.model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
 
