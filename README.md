@@ -206,16 +206,16 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 ## CI
 
-`.ci/run` installs what it uses, draws every cell, writes every view from source, runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
+`.ci/run` installs what it uses, draws every cell, writes every view from source, places and routes the 16-bit adder, runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 3 min | 24 s |
-| extract every cell | 2 min | 4 s |
-| characterise at tt and ss | 20 min | 17 min 25 s |
-| block netlist, place and route, GDS | 6 min | not built yet |
-| tests and yield deck | 6 min | 70 s |
-| `signoff run` | 20 min | 35 s |
-| whole run | 60 min | 19 min 38 s |
+| install and draw every cell | 3 min | 37 s |
+| extract every cell | 2 min | 12 s |
+| characterise at tt, ss and ff from RC netlists | 20 min | 7 min 45 s |
+| block netlist, place and route, GDS | 6 min | 18 s |
+| tests and yield deck | 6 min | 3 min 17 s |
+| `signoff run` | 20 min | 1 min 33 s |
+| whole run | 60 min | 13 min 42 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 6eba278, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-19. The characterisation budget was 15 minutes on the assumption of 0.4 s or less a point of the `fa_1` sweep at ss. That run timed `unripple_fa_1` at 870 s at tt and 977 s at ss for its 1,470 runs a corner (0.66 s a run at ss, each run two edges), so the budget is now 20 minutes, and the sign-off's is 20 minutes in place of 25. The characteriser starts the cells with the most runs first, so the full adder's two corners run side by side while the other cells share what is left. Before that, `unripple_nand2_1` (2 arcs, 49 points each) took 9.4 s for both corners with 2 workers on 2 cores.
+The measured column is from `.ci/run` on a fresh clone of main at commit 81f1f11, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while other work ran on the machine's other cores. This machine was slower than the one of the earlier timed run: with the old characteriser (a largest step of a tenth of the ramp, one process a cell and corner, C-only netlists at tt and ss), the whole 2-core `.ci/run` at commit 3cc8b95 took 33.5 minutes on it that day, against 19 minutes 38 s on the earlier machine. The full adder now takes 588 transients a corner (its three outputs in one transient) in three processes, and each transient costs about a fifth of what it did.
