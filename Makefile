@@ -9,7 +9,7 @@ BLOCK ?= build/block
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 KLAYOUT_TECH ?= $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
 
-.PHONY: library install draw extract characterise views netlist model block report test yield signoff check clean
+.PHONY: library install draw extract characterise views netlist model block timing report test yield signoff check clean
 
 # install the package, draw every cell, extract it and characterise it, with every view
 library: install draw extract characterise
@@ -43,11 +43,20 @@ block: netlist
 	$(PYTHON) flow/merge_gds.py $(BLOCK)/adder16.def $(BLOCK)/adder16.gds --design adder16 --tech $(KLAYOUT_TECH) \
 		--lef $(TECH_LEF) lef/unripple12t.lef lef/unripple_*.lef --gds $(GDS)/*.gds
 	$(PYTHON) -m unripple.taps $(BLOCK)/adder16.def
+	for rules in min nom max; do \
+		BLOCK_DESIGN=adder16 BLOCK_OUT=$(BLOCK) RCX_RULES=$$rules openroad -exit -no_init flow/parasitics.tcl || exit 1; \
+	done
 
-# write reports/adder16.md again from the last block run
+# STA of the routed block at every corner against ngspice of the same paths
+timing:
+	$(PYTHON) -m unripple.timing --out $(BLOCK)/timing --workers $(JOBS)
+
+# write reports/adder16.md again from the last block and timing runs
 report:
 	$(PYTHON) -m unripple.blockreport $(BLOCK)/adder16.def --out reports/adder16.md \
-		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
+		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)" \
+		--timing $(BLOCK)/timing/timing.json \
+		--timing-run "\`make timing\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
 
 # the switch-level model of the adder over every input of widths 1 to 10
 model:

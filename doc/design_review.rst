@@ -106,8 +106,9 @@ First review
      - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
      - medium
      - The count and its reason are reported beside the paper's.
-     - ``unripple/block.py`` counts 3,290 for the 64-bit adder (SN of the full adder has an
-       inverter pair of its own on the sum node, 32 devices a bit) and 814 for the 16-bit one, and the README
+     - ``unripple/block.py`` counts 3,434 for the 64-bit adder (SN of the full adder has an
+       inverter pair of its own on the sum node, 32 devices a bit, and the mux has an inverter on each
+       data pin, 10 devices) and 850 for the 16-bit one, and the README
        gives both beside the paper's 2,535.
        ``tests/test_block.py::test_transistor_counts_against_the_paper`` checks them cell by cell.
        The 64-bit adder itself is not placed or simulated yet (``plan:block:adder64``).
@@ -162,13 +163,25 @@ shortest simulation that would show it.
      - Select arcs of ``mux2i_1`` are measured with ideal sources on the static pass-gate data
        pins, so the data driver's resistance is missing from the S to Y arc.
      - Shown by simulation at tt at the reference point: with A1 held high through ``inv_1`` in
-       place of an ideal source, S rising to Y falling takes 0.145 ns against the table's 0.109 ns.
-       The characteriser and ``signoff run`` both measure with ideal sources, so a table built
-       with a driver would fail the arcs check while the block stays as optimistic.
-     - Still open and listed:
-       ``tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin`` is an
-       expected failure. The block's STA against ngspice (``plan:block:adder16_timing``) must run a
-       path through a select arc with its real data drivers.
+       place of an ideal source, S rising to Y falling took 0.145 ns against the table's 0.109 ns.
+       A mux of two clocked inverters (data devices at the rails) then held the driven-pin case,
+       but the node between the devices of the inverter that is off floats, and after it had been
+       discharged the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns
+       and 13.3 fF). Block-level figures of these two muxes are not quoted: the first ngspice deck
+       of ``unripple.timing`` counted every coupling capacitor twice, since SPEF lists it under
+       both nets, and that is mended and tested. Fixed at the cause: each data pin drives only the gates of its own inverter, whose output
+       reaches Y through a transmission gate (10 devices, 13 sites), and every inner node is driven
+       at all times (67.79 ps driven against 67.87 ps ideal, and every select arc the same after
+       any of three histories).
+     - Fixed. ``tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin``,
+       ``::test_mux_select_arc_holds_after_any_history`` (four select arcs, three histories),
+       ``python -m unripple.timing`` in CI (STA against ngspice on every block's carry-in to
+       carry-out, P-ready path and slowest true path at tt, ss and ff), and the ``signoff run``
+       arcs of ``mux2i_1``. The same question asked of the slices' A to Y arc, whose CI is held by
+       the previous slice, is a listed miss: A opening the gate onto a high CI (``addonel_1``) takes
+       0.152 ns against the table's 0.115 ns with CI held by ``inv_1``, and onto a low CI
+       (``addoneh_1``) 0.144 ns against 0.124 ns (``test_slice_a_arc_with_a_driven_ci``,
+       ``plan:miss:slice_a_arc_driven``).
    * - 4
      - A sizing result's key leaves out the bench and measurement source, the reference point and
        the driver netlist, so a corrected bench reuses old figures beside new ones.
@@ -180,8 +193,8 @@ shortest simulation that would show it.
 Review of the RC and three-corner change
 ----------------------------------------
 
-Two cases were worked against the change to RC netlists and a third corner. They keep the numbers
-that the plan's review gives them.
+Three cases were worked against the change to RC netlists and a third corner, and against the
+timing of the routed block. They keep the numbers that the plan's review gives them.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +217,15 @@ that the plan's review gives them.
      - The README's CI table gives the timed three-corner run. ``signoff run`` arcs at all three
        corners, and the second-simulation tests at their old tolerances, for the changed
        transient.
+   * - 13
+     - SN of ``fa_1`` was an inverter on the S pin's net, so the load on S (a mux data pin and a
+       slice's A) moved SN by 9 to 14% of the arc, and no table can index another output's load.
+     - SN follows the sum node through an inverter pair of its own (32 devices). With each output
+       in turn at the grid's least and largest load, the delays of the other two move by 1% or
+       less (tt, RC netlist). The full adder is the library's only cell with more than one output.
+     - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+       on every ordered pair of outputs, at the grid's least and largest load within 2%, and the
+       ``signoff run`` arcs of ``fa_1``.
    * - 15
      - With ``parasitics = "rc"`` for every cell, Magic's resistance extraction is asked for on the
        tap and fill cells, which have no MOS device and can make it fail.

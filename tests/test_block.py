@@ -21,9 +21,9 @@ def test_transistor_counts_against_the_paper():
     sixteen = block.transistors(block.adder(block.ADDER16, "adder16"))
     sixty_four = block.transistors(block.adder(block.ADDER64, "adder64"))
     print(f"16-bit {sixteen}, 64-bit {sixty_four}, the paper's 64-bit {block.PAPER_TRANSISTORS_64}")
-    # 64 full adders of 32, 72 muxes of 8, 72 NAND2 of 4, 52 slices of 5, 39 inverters and 20 tie cells of 2
-    assert sixty_four == 64 * 32 + 72 * 8 + 72 * 4 + 52 * 5 + 39 * 2 + 20 * 2 == 3290
-    assert sixteen == 16 * 32 + 18 * 8 + 18 * 4 + 10 * 5 + 10 * 2 + 8 * 2 == 814
+    # 64 full adders of 32, 72 muxes of 10, 72 NAND2 of 4, 52 slices of 5, 39 inverters and 20 tie cells of 2
+    assert sixty_four == 64 * 32 + 72 * 10 + 72 * 4 + 52 * 5 + 39 * 2 + 20 * 2 == 3434
+    assert sixteen == 16 * 32 + 18 * 10 + 18 * 4 + 10 * 5 + 10 * 2 + 8 * 2 == 850
 
 
 def test_wrapper_uses_every_row_cell_of_the_configuration():

@@ -59,3 +59,25 @@ def test_openroad_wire_file_that_cannot_be_read_fails(tmp_path):
     (tmp_path / "bad.csv").write_text("tool net total_wl #pins\ndrt: a[0] twenty 2\n")
     with pytest.raises(blockreport.ReportError, match="bad.csv:2: unparsed line"):
         blockreport.openroad_wire(tmp_path / "bad.csv")
+
+
+def test_timing_section_from_a_result(tmp_path):
+    lines = blockreport.timing_section(ROOT / "tests/cases/timing/result.json", "a named timing run")
+    text = "\n".join(lines)
+    print(text)
+    assert "These figures come from a named timing run." in text
+    assert "| tt | block 1 C to CO | `b0_fa_1/CO` | `b1_mux_co/Y` | rise | 300.0 | 320.0 | -6.2% |" in text
+    assert "| tt | 1 | 1200 | 800 | +400 | 750 |" in text
+
+
+NO_TRUE_P = '{"compared": [], "balance": {"tt": {"1": {"ready_ns": 1.2, "carry_in_ns": 0.8}}}}'
+
+
+@pytest.mark.parametrize("text,cause", [(None, "missing"), ("{}", "not a timing result"), ("[1, 2", "not a timing result"),
+                                        (NO_TRUE_P, "not a timing result")])
+def test_timing_result_that_cannot_be_read_fails(tmp_path, text, cause):
+    path = tmp_path / "timing.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(blockreport.ReportError, match=cause):
+        blockreport.timing_section(path, "run")

@@ -278,13 +278,14 @@ def test_mux_data_arcs_match_a_second_simulation(mux_deck):
         assert table_rise == pytest.approx(rise, rel=0.02)
 
 
-def test_mux_data_capacitance_is_the_largest_over_the_select_levels(mux_deck):
+def test_mux_data_capacitance_is_the_same_at_either_select_level(mux_deck):
+    # a data pin drives only the gates of its clocked inverter, so its charge does not follow the select
     out = mux_deck
     charge = {float(level): abs(float(q)) / 1.8 * 1e12 for level, q in re.findall(r"^CHARGE (\S+) (\S+)$", out, re.M)}
     lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
     rise = pin_value(lib, "unripple_mux2i_1", "A0", "rise_capacitance")
     print(f"A0 rising: {charge} pF by select level, Liberty {rise:.6f} pF")
-    assert charge[0.0] > 2 * charge[1.8]
+    assert charge[0.0] == pytest.approx(charge[1.8], rel=0.1)
     assert rise == pytest.approx(max(charge.values()), rel=0.02)
 
 
@@ -331,9 +332,8 @@ def test_slice_pass_node_reaches_the_rails_at_ss(tmp_path):
             assert abs(found[k] - wanted) <= 0.1 * ss.vdd
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the select arcs are measured with the static data pins on ideal sources, "
-                   "so a weak driver on A1 slows S to Y beyond the table (second review, case 3)")
 def test_mux_select_arc_holds_with_a_driven_data_pin(tmp_path):
+    # second review, case 3: the data pins drive only gates, so the select arc holds with a real driver
     deck = (CASES / "mux2i_1_driven_select.sp").read_text()
     deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_mux2i_1")))
     deck = deck.replace("{DRIVER}", str(extracted("unripple_inv_1")))
@@ -344,6 +344,79 @@ def test_mux_select_arc_holds_with_a_driven_data_pin(tmp_path):
     print(f"S to Y fall: table {table:.5f} ns, ideal A1 {ideal:.5f} ns, A1 from unripple_inv_1 {driven:.5f} ns")
     assert table == pytest.approx(ideal, rel=0.02)
     assert table == pytest.approx(driven, rel=0.05)
+
+
+def sense_table_value(lib, cell, related, sense, key, i, j):
+    """One entry of the table of the arc from related with the given timing sense."""
+    text = lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find('cell ("', start + 1)
+    for group in re.finditer(r'timing \(\) \{\s*related_pin : "([^"]*)";\s*timing_sense : "([^"]*)";', text[start:end if end > 0 else None]):
+        if group[1] == related and group[2] == sense:
+            table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[start + group.end():], re.S)
+            return float(re.findall(r'"([^"]*)"', table[1])[i].split(",")[j])
+    raise AssertionError(f"{cell} has no {sense} arc from {related}")
+
+
+@pytest.fixture(scope="module")
+def mux_histories(tmp_path_factory):
+    deck = (CASES / "mux2i_1_select_history.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_mux2i_1")))
+    out = ngspice(deck, tmp_path_factory.mktemp("mux_history"))
+    found = {}
+    for a0, a1, edge, output, history, value in re.findall(r"^ARC A0=(\d) A1=(\d) S (\w+) Y (\w+) (\w+) (\S+)$", out, re.M):
+        found.setdefault((a0, a1, edge, output), {})[history] = float(value) * 1e9
+    return found
+
+
+# (A0, A1, S edge, Y edge) and the arc of the table that holds it
+MUX_SELECT_ARCS = [(("0", "1", "rise", "fall"), "negative_unate", "cell_fall"), (("0", "1", "fall", "rise"), "negative_unate", "cell_rise"),
+                   (("1", "0", "rise", "rise"), "positive_unate", "cell_rise"), (("1", "0", "fall", "fall"), "positive_unate", "cell_fall")]
+
+
+@pytest.mark.parametrize("case,sense,key", MUX_SELECT_ARCS, ids=["rise-fall", "fall-rise", "rise-rise", "fall-fall"])
+def test_mux_select_arc_holds_after_any_history(mux_histories, case, sense, key):
+    # a select edge 4 ns after the opposite one (as the characteriser runs it), the first edge after the
+    # operating point, and an edge after the deselected data pin pulsed: an inner node left floating by an
+    # earlier edge would tell them apart
+    delays = mux_histories[case]
+    table = sense_table_value(ROOT / "lib/unripple__tt_025C_1v80.lib", "unripple_mux2i_1", "S", sense, key, 2, 3)
+    print(f"A0={case[0]} A1={case[1]} S {case[2]} to Y {case[3]}: table {table:.5f} ns, simulated {delays}")
+    assert sorted(delays) == ["op", "q", "t"]
+    for history, delay in delays.items():
+        assert delay == pytest.approx(table, rel=0.02), history
+
+
+@pytest.fixture(scope="module")
+def slice_driven_ci(tmp_path_factory):
+    deck = (CASES / "addone_driven_ci.sp").read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{ADDONEL}", str(extracted("unripple_addonel_1")))
+    deck = deck.replace("{ADDONEH}", str(extracted("unripple_addoneh_1"))).replace("{DRIVER}", str(extracted("unripple_inv_1")))
+    out = ngspice(deck, tmp_path_factory.mktemp("slice_driven_ci"))
+    names = ["lfall", "lrise", "hrise", "hfall"]
+    ideal = dict(zip(names, (float(v) * 1e9 for v in re.search(r"^IDEAL (\S+) (\S+) (\S+) (\S+)$", out, re.M).groups())))
+    driven = dict(zip(names, (float(v) * 1e9 for v in re.search(r"^DRIVEN (\S+) (\S+) (\S+) (\S+)$", out, re.M).groups())))
+    return ideal, driven
+
+
+SLICE_DRIVEN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a slice's A to Y arc, with CI held by the previous "
+                                      "slice's inverter instead of a source, is up to a third slower than its table")
+
+
+@pytest.mark.parametrize("cell,edge,sense,key", [
+    ("unripple_addonel_1", "lfall", "negative_unate", "cell_fall"), ("unripple_addonel_1", "lrise", "negative_unate", "cell_rise"),
+    ("unripple_addoneh_1", "hrise", "positive_unate", "cell_rise"), ("unripple_addoneh_1", "hfall", "positive_unate", "cell_fall")],
+    ids=["addonel-fall", "addonel-rise", "addoneh-rise", "addoneh-fall"])
+def test_slice_a_arc_with_a_driven_ci(slice_driven_ci, cell, edge, sense, key, request):
+    # the review's question of the slices: CI is held in the block by the previous slice's output inverter,
+    # which must charge the pass node when A opens the gate onto a high CI (addonel) or discharge it onto a low CI (addoneh)
+    if edge in ("lfall", "hrise"):
+        request.applymarker(SLICE_DRIVEN_MISS)
+    ideal, driven = slice_driven_ci
+    table = sense_table_value(ROOT / "lib/unripple__tt_025C_1v80.lib", cell, "A", sense, key, 2, 3)
+    print(f"{cell} A to Y ({edge}): table {table:.5f} ns, ideal CI {ideal[edge]:.5f} ns, CI from unripple_inv_1 {driven[edge]:.5f} ns")
+    assert table == pytest.approx(ideal[edge], rel=0.02)
+    assert table == pytest.approx(driven[edge], rel=0.05)
 
 
 @pytest.mark.parametrize("order", [(1e-11, 4e-11), (4e-11, 1e-11)])

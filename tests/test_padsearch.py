@@ -16,8 +16,8 @@ def test_search_finds_pads_that_route():
 
 
 def test_search_gives_up_after_its_limit():
-    # at eight sites the mux's data inputs find no way across each other
-    assert padsearch.search("unripple_mux2i_1", 8, seed=1, limit=3) is None
+    # at ten sites, the least for its diffusion, the mux's two select phases find no way across each other
+    assert padsearch.search("unripple_mux2i_1", 10, seed=1, limit=3) is None
 
 
 def test_search_refuses_a_width_below_the_diffusion():

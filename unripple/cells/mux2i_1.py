@@ -1,28 +1,37 @@
-"""Two-input inverting mux with transmission gates"""
+"""Two-input inverting mux: an inverter on each data pin in front of its transmission gate"""
 
 from unripple.cell import Cell, Device
 
-# The transmission gates pass A0 or A1 onto the inner node X, and the output inverter restores X onto
-# Y. The NMOS of one gate and the PMOS of the other share a gate column on the same select phase, so
-# no column is split, and A0 and A1 cross between the rows. The router needs a ninth site for that
-# crossing, so the cell starts there.
+# Each data pin drives only the gates of its own inverter, so a select edge never draws charge from the
+# cell that holds a data pin. Every inner node is driven at all times (the select's complement, the two
+# inverters' outputs, and Y through the one gate that is on), so no arc depends on a node left floating
+# by an earlier edge. The two transmission gates share the middle gate columns, each split between the
+# select phases, and the widened diffusion of a0n, Y and a1n gives the channel room for the crossing.
 CELL = Cell(
     name="unripple_mux2i_1",
     inputs=["A0", "A1", "S"],
     outputs={"Y": "!((S & A1) | (!S & A0))"},
     sizes={"wn": 0.65, "wp": 1.00},
     devices=[
-        Device("MNS", "nfet", d="SN", g="S", s="VGND", w="wn"),
-        Device("MPS", "pfet", d="SN", g="S", s="VPWR", w="wp"),
-        Device("MNY", "nfet", d="Y", g="X", s="VGND", w="wn"),
-        Device("MPY", "pfet", d="Y", g="X", s="VPWR", w="wp"),
-        Device("MN0", "nfet", d="X", g="SN", s="A0", w="wn"),
-        Device("MP0", "pfet", d="X", g="S", s="A0", w="wp"),
-        Device("MN1", "nfet", d="A1", g="S", s="X", w="wn"),
-        Device("MP1", "pfet", d="X", g="SN", s="A1", w="wp"),
+        Device("MNS", "nfet", d="sn", g="S", s="VGND", w="wn"),
+        Device("MPS", "pfet", d="sn", g="S", s="VPWR", w="wp"),
+        Device("MN0", "nfet", d="a0n", g="A0", s="VGND", w="wn"),
+        Device("MP0", "pfet", d="a0n", g="A0", s="VPWR", w="wp"),
+        Device("MN1", "nfet", d="a1n", g="A1", s="VGND", w="wn"),
+        Device("MP1", "pfet", d="a1n", g="A1", s="VPWR", w="wp"),
+        # a0n's transmission gate, on while S is low
+        Device("MNT0", "nfet", d="Y", g="sn", s="a0n", w="wn"),
+        Device("MPT0", "pfet", d="Y", g="S", s="a0n", w="wp"),
+        # a1n's transmission gate, on while S is high
+        Device("MNT1", "nfet", d="Y", g="S", s="a1n", w="wn"),
+        Device("MPT1", "pfet", d="Y", g="sn", s="a1n", w="wp"),
     ],
-    nmos_order=["MNY", "MNS", "MN0", "MN1"],
-    pmos_order=["MPY", "MPS", "MP1", "MP0"],
+    nmos_order=["MNS", "MN0", "MNT0", "MNT1", "MN1"],
+    pmos_order=["MPS", "MP0", "MPT0", "MPT1", "MP1"],
     kit="sky130_fd_sc_hd__mux2i_1",
-    sites=9,
+    wide=["a0n", "Y", "a1n"],
+    # The contacts of the seven gate groups, as `python -m unripple.padsearch unripple_mux2i_1 --sites 13
+    # --seed 1` finds them at 13 sites (the least width at which it routes); the router wires the nets from there.
+    sites=13,
+    pads=[(2.280, 0.275), (1.800, 0.965), (1.715, 1.655), (2.280, 1.655), (1.715, 3.035), (2.280, 2.575), (2.280, 3.725)],
 )

@@ -1,0 +1,171 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from unripple import block
+from unripple import characterise as ch
+from unripple import model
+from unripple import spef
+from unripple import timing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/timing"
+TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+
+
+def test_spef_spells_out_the_name_map_and_units():
+    nets = spef.read(CASES / "small.spef")
+    assert sorted(nets) == ["a", "y"]
+    a = nets["a"]
+    assert a.pins == [(None, "a"), ("x1", "A")]
+    # femtofarads are compared with no absolute tolerance, which would otherwise swallow them whole
+    fF = lambda value: pytest.approx(value * 1e-15, rel=1e-9, abs=0)
+    assert a.total == fF(3.2)
+    assert a.grounded == [("a", fF(1.0)), ("a:1", fF(1.5)), ("x1:A", fF(0.5))]
+    assert a.coupled == [("x1:A", "y:1", fF(0.2))]
+    assert a.resistors == [("a", "a:1", 10.0), ("a:1", "x1:A", 20.0)]
+    # the grounded and coupled capacitance add up to the net's total
+    assert sum(c for _, c in a.grounded) + sum(c for _, _, c in a.coupled) == pytest.approx(a.total, rel=1e-9, abs=0)
+    assert nets["y"].pins == [("x1", "Y"), ("x2", "A"), (None, "y")]
+
+
+@pytest.mark.parametrize("case,cause", [("absent.spef", "missing"), ("cut.spef", "has no \\*END"),
+                                        ("unknown_name.spef", "\\*9 is not in the name map")])
+def test_missing_or_garbled_spef_fails(case, cause):
+    with pytest.raises(spef.SpefError, match=cause):
+        spef.read(CASES / case)
+
+
+def test_spice_node_names_are_one_to_one():
+    names = ["a[0]:1", "a_0_:1", "a_0__1", "x1:A", "x1_A"]
+    assert len({spef.node_name(n) for n in names}) == len(names)
+    assert all(re.fullmatch(r"w_[A-Za-z0-9_]+", spef.node_name(n)) for n in names)
+
+
+def test_sta_log_gives_each_query_its_paths_worst_first():
+    found = timing.parse_sta((CASES / "sta_two.out").read_text())
+    assert sorted(found) == ["first", "second"]
+    first = found["first"][0]
+    assert [p.pin for p in first.points] == ["a", "x1/A", "x1/Y", "x2/A", "x2/Y", "y"]
+    assert first.end.arrival == pytest.approx(0.0703) and first.at("x1/Y").edge == "f"
+    assert len(found["second"]) == 2 and found["second"][0].end.arrival == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("case,cause", [("sta_cut.out", "stops before its last query"), ("sta_nopath.out", "found no path")])
+def test_sta_log_that_is_cut_or_empty_fails(case, cause):
+    with pytest.raises(timing.TimingError, match=cause):
+        timing.parse_sta((CASES / case).read_text())
+
+
+def test_error_sign_and_size():
+    assert timing.error(0.9, 1.0) == pytest.approx(-0.1)
+    assert timing.error(1.1, 1.0) == pytest.approx(0.1)
+    with pytest.raises(timing.TimingError):
+        timing.error(1.0, 0.0)
+
+
+def test_sta_at_a_grid_point_equals_the_table_entry(tmp_path):
+    # a hand reading of the Liberty table: at the reference slew and load STA interpolates nothing
+    lib = ROOT / "lib" / f"{TT.lib_name}.lib"
+    grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", TT)
+    i, j = ch.reference_point(*grid)
+    text = lib.read_text()
+    start = text.index('cell ("unripple_buf_2")')
+    table = re.search(r'cell_rise \("[^"]*"\) \{.*?values\((.*?)\);', text[start:], re.S)
+    wanted = float(re.findall(r'"([^"]*)"', table[1])[i].split(",")[j])
+    script = "\n".join([f"read_liberty {lib}", f"read_verilog {CASES / 'one_buffer.v'}", "link_design one_buffer",
+                        "create_clock -name virtual -period 100", "set_input_delay 0 -clock virtual [all_inputs]",
+                        "set_output_delay 0 -clock virtual [all_outputs]", f"set_input_transition {grid[0][i]} [all_inputs]",
+                        f"set_load {grid[1][j]} [all_outputs]", 'puts "QUERY rise"',
+                        "report_checks -rise_to [get_ports x] -fields {input_pins} -digits 5", 'puts "QUERY end"', "exit", ""])
+    path = tmp_path / "sta.tcl"
+    path.write_text(script)
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True).stdout
+    found = timing.parse_sta(out)["rise"][0]
+    print(out[-1500:], wanted)
+    assert found.at("u/X").arrival == pytest.approx(wanted, abs=2e-5)
+
+
+def test_deck_delay_matches_sta_on_one_buffer_with_wires(tmp_path):
+    # a second simulation of the check's own kind: STA and the deck on one buf_2 between two short routed
+    # wires, where STA reads the table that the characteriser wrote from a lone cell
+    netlist = block.Netlist("one_buffer", {"a": 0}, {"x": 0})
+    netlist.add("u", "buf_2", A="a", X="x")
+    spef_path = CASES / "one_buffer.spef"
+    grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", TT)
+    slew = grid[0][ch.reference_point(*grid)[0]]
+    asked = [("rise", "-rise_to [get_ports x]", []), ("fall", "-fall_to [get_ports x]", [])]
+    paths = timing.run_sta(timing.sta_script(TT, ROOT, CASES / "one_buffer.v", "one_buffer", spef_path, slew, asked), tmp_path / "sta")
+    deck = timing.spice_deck(netlist, spef.read(spef_path), TT, ROOT, "build/extracted", {}, "a",
+                             [("buf", spef.node_name("a"), spef.node_name("x"), "r", "r")], slew, 2.0)
+    measured = timing.run_spice(deck, tmp_path / "spice")
+    for label, edge in (("rise", "r"), ("fall", "f")):
+        sta = paths[label][0].end.arrival
+        print(f"a to x, x {label}: STA {sta * 1000:.2f} ps, ngspice {measured['buf', edge] * 1000:.2f} ps")
+        assert sta == pytest.approx(measured["buf", edge], rel=0.03)
+
+
+@pytest.fixture(scope="module")
+def adder():
+    netlist = block.adder(block.ADDER16, "adder16", wrapped=True)
+    return netlist, model.Model(netlist)
+
+
+def test_carry_paths_name_every_block_driver(adder):
+    netlist, _ = adder
+    assert timing.carry_paths(netlist) == [(1, "b0_fa_1/CO", "b1_mux_co/Y"), (2, "b1_mux_co/Y", "b2_mux_co/Y"),
+                                           (3, "b2_mux_co/Y", "b3_mux_co/Y"), (4, "b3_mux_co/Y", "b4_mux_co/Y")]
+
+
+def test_sensitised_vector_carries_the_edge_along_the_chain(adder):
+    netlist, switches = adder
+    chain = ["b1_cin", "b2_cin", "b3_cin", "b4_cin", "co_core"]
+    vector, senses = timing.sensitise(switches, "ci", chain, count=50)
+    assert senses == {net: "r" for net in chain}
+    for level in (0, 1):
+        values = {bit: np.array([value], dtype=np.uint8) for bit, value in vector.items()}
+        values["ci"] = np.array([level], dtype=np.uint8)
+        nets = switches.run(values)
+        assert all(int(nets[net][0]) == level for net in chain)
+
+
+def test_false_path_finds_no_vector_within_its_count(adder):
+    # b[2] through its own full adder's carry and the block's P cannot move the carry-out: the sum of the
+    # block's S0 and one is the same whichever way b[2] goes
+    _, switches = adder
+    with pytest.raises(timing.TimingError, match="no vector in 200 tries"):
+        timing.sensitise(switches, "b[2]", ["b_buf_2", "b1_c_0", "b1_s0n_1", "b1_zs_1", "b1_p_1", "b1_selnco", "b2_cin"], count=200)
+
+
+def test_deck_puts_every_wire_element_and_pin_node(tmp_path):
+    netlist = block.Netlist("case", {"a": 0}, {"y": 0})
+    netlist.add("x1", "inv_1", A="a", Y="y")
+    netlist.add("x2", "inv_1", A="y", Y="z")
+    nets = spef.read(CASES / "small.spef")
+    deck = timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", [("p", spef.node_name("a"), spef.node_name("x2:Y") , "r", "r")],
+                             0.05, 1.0)
+    print(deck[-2500:])
+    assert f"xx1 {spef.node_name('x1:A')} 0 0 vdd vdd {spef.node_name('x1:Y')} unripple_inv_1" in deck
+    resistors = re.findall(r"^rw\d+ (\S+) (\S+) (\S+)$", deck, re.M)
+    assert (spef.node_name("a:1"), spef.node_name("x1:A"), "20") in resistors and len(resistors) == 5
+    grounded = re.findall(r"^cw\d+ (\S+) 0 (\S+)$", deck, re.M)
+    coupled = re.findall(r"^cw\d+ (\S+) (w_\S+) (\S+)$", deck, re.M)
+    # the coupling capacitor that both nets list is in the deck once: 4.6 fF grounded and 0.2 fF coupled
+    assert coupled == [(spef.node_name("x1:A"), spef.node_name("y:1"), "2e-16")]
+    assert sum(float(c) for _, c in grounded) + sum(float(c) for _, _, c in coupled) == pytest.approx(4.8e-15, rel=1e-6, abs=0)
+
+
+def test_deck_stops_where_the_two_nets_disagree_on_a_coupling_capacitor(tmp_path):
+    netlist = block.Netlist("case", {"a": 0}, {"y": 0})
+    netlist.add("x1", "inv_1", A="a", Y="y")
+    netlist.add("x2", "inv_1", A="y", Y="z")
+    text = (CASES / "small.spef").read_text().replace("3 *2:1 *3:A 0.2", "3 *2:1 *3:A 0.3")
+    (tmp_path / "disagree.spef").write_text(text)
+    nets = spef.read(tmp_path / "disagree.spef")
+    with pytest.raises(timing.TimingError, match="coupling capacitor between x1:A and y:1"):
+        timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", [("p", spef.node_name("a"), spef.node_name("x2:Y"), "r", "r")],
+                          0.05, 1.0)

@@ -11,7 +11,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_inv_4` | Y = !A | 8 (4 fingers each) | 6 | `sky130_fd_sc_hd__inv_4` |
 | `unripple_buf_2` | X = A | 6 (second stage in 2 fingers) | 6 | `sky130_fd_sc_hd__buf_2` |
 | `unripple_nand2_1` | Y = !(A & B), the select buffer | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
-| `unripple_mux2i_1` | Y = !(S ? A1 : A0), transmission gates, select inverter, output inverter | 8 | 9 | `sky130_fd_sc_hd__mux2i_1` |
+| `unripple_mux2i_1` | Y = !(S ? A1 : A0), an inverter on each data pin in front of its transmission gate, and a select inverter | 10 | 13 | `sky130_fd_sc_hd__mux2i_1` |
 | `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 32 | 26 | `sky130_fd_sc_hd__fa_1` |
 | `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2_1` |
 | `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1` |
@@ -22,7 +22,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 
 The add-one slices take the sum bit on A and its complement on AN, which the sign-off configuration declares as a legal pair (`legal = "A ^ AN"`). Their pass node X stays inside the cell, so no outside load hangs on it, and the cells bring out only the restored Y. Where the block needs P after an `addonel`, it takes it from an `unripple_inv_1` on Y.
 
-The mux's two transmission gates are drawn crossed: the NMOS of one gate and the PMOS of the other share a gate column on the same select phase, so no gate column is split, and A0 and A1 change sides between the NMOS and PMOS rows. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
+Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 67.79 ps against 67.87 ps (tt, RC netlist, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes failed in the block. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node had been discharged, as it is after the operating point or after the deselected data pin pulses. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but every select arc is a third slower (S falling to Y rising 160 ps against 115 ps at the reference point). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
 The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1% or less (tt, RC netlist). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
@@ -136,10 +136,10 @@ The routed block is the adder in a wrapper that drives it as the paper's testben
 
 | adder | full adders | muxes | NAND2 | slices | inverters | tie cells | transistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 814 |
-| 64 bits, blocks 2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8 | 64 | 72 | 72 | 52 | 39 | 20 | 3,290 |
+| 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 850 |
+| 64 bits, blocks 2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8 | 64 | 72 | 72 | 52 | 39 | 20 | 3,434 |
 
-The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,290, because its full adder (32 devices) restores S and CO with inverters and drives SN from the sum node through an inverter pair of its own, its mux restores its output and has its own select inverter (8 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
+The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,434, because its full adder (32 devices) restores S and CO with inverters and drives SN from the sum node through an inverter pair of its own, its mux puts an inverter on each data pin and has its own select inverter (10 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
 
 `python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `python -m unripple.model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
 
@@ -158,6 +158,22 @@ The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Ro
 
 The N-well of every cell runs 0.19 um past both sides rather than stopping at the side, and the flow places no end caps. The kit's cells are drawn the same way, so a row needs no extra cell at either end, and the rule holds at every row end whatever cell the placer puts there.
 
+### Timing
+
+`make timing` runs `python -m unripple.timing`, which times the routed adder in OpenSTA (`sta`) at tt, ss and ff and simulates the same paths again in ngspice. `make block` writes the routed wires' parasitics with OpenRCX (`flow/parasitics.tcl`) from the kit's own rules in `libs.tech/openlane`, `nom` for tt, `max` for ss and `min` for ff, and STA reads the SPEF of each corner with the library's Liberty. Every input starts at time 0 of a virtual clock with the input transition of `sky130_fd_sc_hd__buf_2`'s reference point at that corner, and every output carries 5 fF.
+
+It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. The ngspice deck is the block from the cells' RC netlists, with the routed wires' resistors and capacitors from the SPEF (each coupling capacitor once, though SPEF lists it under both nets), the wrapper's own `buf_2` drivers and output inverters, every other input held by a source through its buffer, and 5 fF on every output. It measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. The carry chain runs in one deck per corner with ci toggling, and the P-ready paths of all blocks in another, with their starts toggling together (each block's P follows only its own operand bits, and the model checks the merged vector on every path).
+
+STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
+
+In `make timing` on the uncommitted tree of 2026-12-20 with the 13-site mux (6 workers on the machine's 8 cores), all 39 comparisons were within 10%: the slowest true path within -1.2% to +2.2%, the carry-in to carry-out within +0.7% to -5.4% (ss, block 4, falling), and the P-ready paths within -2.0% to +3.6%. `reports/adder16.md` gives every figure of the committed run.
+
+Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+318 ps at tt), and blocks 2 to 4 wait for the carry-in (-32, -43 and -320 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at tt and ff, and from b[0] to s[11] at ss. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
+
+### The add-one block as a bench of the specification
+
+`benches/addone_block.sp` is the width-5 add-one block of the routed wrapper, written by `python -m unripple.block --bench benches/addone_block.sp`: every operand and carry bit through `unripple_buf_2`, every output through `unripple_inv_2` into `unripple_inv_4`, and 16 vectors of 3.6 ns, which hold every carry-select case (C toggling with S0 all ones, and with its first zero at each position) and a seeded set of others. `signoff run` fills in each cell's extracted netlist and runs it at every corner and in 10 mismatch samples at tt. It prints `errors`, the outputs that are wrong at the end of a vector, and `carry_ps`, the slowest ci to co where ci alone changes with S0 all ones. The rows `addone_block_errors` (max 0 at every corner), `addone_block_mismatch` (max 0 in 10 samples at tt) and `addone_block_carry` (a stretch row) are in `signoff/unripple.toml`.
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -166,7 +182,7 @@ To install the package, draw every cell, extract it with `signoff extract` and c
 
     make library
 
-Characterisation is the long part. It took 17 min 25 s on 2 cores in the timed CI run (see CI below), nearly all of it in `unripple_fa_1`. `JOBS` sets the ngspice workers, the cores of `signoff extract` and `signoff run` (default: the cores that the process may use, as `nproc` reports them), as in `make library JOBS=2`.
+Characterisation is the long part of `make library`, nearly all of it in `unripple_fa_1`; the CI table below gives its time on 2 cores. `JOBS` sets the ngspice workers, the cores of `signoff extract` and `signoff run` (default: the cores that the process may use, as `nproc` reports them), as in `make library JOBS=2`.
 
 The module commands (`python -m unripple.build` and `python -m unripple.characterise`) write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
 
@@ -202,11 +218,11 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | test | what it shows |
 | --- | --- |
 | `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
-| `tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin` (`plan:miss:mux_select_arc_driven`) | The select arcs of `unripple_mux2i_1` are measured with A0 and A1 on ideal sources, as `signoff run` measures them too. With A1 held high through `unripple_inv_1` instead, S rising to Y falling takes 0.145 ns against the table's 0.109 ns at the reference point (tt), because A1's driver must charge the inner node through the transmission gate. STA of a block therefore reads the select arcs optimistically where a weak output drives a data pin. |
+| `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.152 ns against the table's 0.115 ns, and A rising to Y rising of `unripple_addoneh_1` 0.144 ns against 0.124 ns, at the reference point (tt). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.5%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -2.0% to +3.6% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
 
 ## CI
 
-`.ci/run` installs what it uses, draws every cell, writes every view from source, places and routes the 16-bit adder, runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
+`.ci/run` installs what it uses, draws every cell, writes every view from source, places and routes the 16-bit adder, checks its STA against ngspice (`make timing`), runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
@@ -214,6 +230,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | extract every cell | 2 min | 12 s |
 | characterise at tt, ss and ff from RC netlists | 20 min | 7 min 45 s |
 | block netlist, place and route, GDS | 6 min | 18 s |
+| block timing, STA against ngspice at tt, ss and ff | 30 min | not yet timed in CI |
 | tests and yield deck | 6 min | 3 min 17 s |
 | `signoff run` | 20 min | 1 min 33 s |
 | whole run | 60 min | 13 min 42 s |
