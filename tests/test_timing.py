@@ -68,6 +68,42 @@ def test_error_sign_and_size():
         timing.error(1.0, 0.0)
 
 
+@pytest.mark.parametrize("sta,spice,ok", [(1.0999, 1.0, True), (1.1001, 1.0, False), (0.9001, 1.0, True), (0.8999, 1.0, False)])
+def test_tolerance_holds_to_ten_percent_either_way(sta, spice, ok):
+    row = timing.Compared("tt", "case", "a", "y", "r", sta, spice)
+    assert timing.within(row) is ok
+
+
+def fake_path(start, delay, end="y"):
+    return timing.Path_([timing.Point(start, "r", 0.0), timing.Point(end, "r", delay)])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_slowest_true_path_in_any_order(monkeypatch, order):
+    # the slowest path (from c) is false; of the two true ones the slower (from b) is taken, in any order
+    paths = [fake_path("a", 1.0), fake_path("b", 2.0), fake_path("c", 3.0)]
+
+    def carried(_, start, nets, want=None):
+        if start == "c":
+            raise timing.TimingError("no vector")
+        return {"vector of": start}, {}
+
+    monkeypatch.setattr(timing, "sensitise", carried)
+    monkeypatch.setattr(timing, "path_edges", lambda netlist, path, through=None: {})
+    found, (vector, _) = timing.slowest_true([paths[i] for i in order], lambda path: path.end.pin, None, None, "of the case")
+    assert found.start.pin == "b" and vector == {"vector of": "b"}
+
+
+def test_no_true_path_fails(monkeypatch):
+    def never(*args, **kwargs):
+        raise timing.TimingError("no vector")
+
+    monkeypatch.setattr(timing, "sensitise", never)
+    monkeypatch.setattr(timing, "path_edges", lambda netlist, path, through=None: {})
+    with pytest.raises(timing.TimingError, match="none of STA's 2 slowest paths of the case"):
+        timing.slowest_true([fake_path("a", 1.0), fake_path("b", 2.0)], lambda path: path.end.pin, None, None, "of the case")
+
+
 def test_sta_at_a_grid_point_equals_the_table_entry(tmp_path):
     # a hand reading of the Liberty table: at the reference slew and load STA interpolates nothing
     lib = ROOT / "lib" / f"{TT.lib_name}.lib"

@@ -407,7 +407,8 @@ class Plan:
 
 
 def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extracted"):
-    """STA at one corner, and decks for its slowest true path and every block's carry-in to carry-out."""
+    """STA at one corner, and decks for its slowest true path, every block's slowest true path into P and
+    every block's carry-in to carry-out."""
     design = netlist.name
     grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", corner)
     slew = grid[0][ch.reference_point(*grid)[0]]
@@ -417,43 +418,24 @@ def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extra
     paths = run_sta(sta_script(corner, root.resolve(), (root / "build/block" / f"{design}.v").resolve(), design,
                                Path(spef_path).resolve(), slew, asked), folder / "sta")
 
-    # the slowest true path: of each input's slowest STA paths, the first that a vector on the switch-level
-    # model carries, and the slowest of those over the inputs
-    listed = sorted((path for label, _, _ in asked if label.startswith("from ") for path in paths[label]),
-                    key=lambda path: -(path.end.arrival - path.start.arrival))
-    worst, vector, senses = None, None, None
-    for path in listed:
-        want = path_edges(netlist, path)
-        try:
-            vector, senses = sensitise(switches, path.start.pin, list(want), want=want)
-        except TimingError:
-            continue
-        worst = path
-        break
-    if worst is None:
-        raise TimingError(f"none of STA's {len(listed)} slowest paths is carried edge for edge by a vector of the model")
+    # the slowest true path: of each input's slowest STA paths, the slowest that a vector on the switch-level
+    # model carries edge for edge
+    listed = [path for label, _, _ in asked if label.startswith("from ") for path in paths[label]]
+    worst, (vector, _) = slowest_true(listed, lambda path: path.end.pin, switches, netlist, "of the inputs")
+    listed = sorted(listed, key=lambda path: -(path.end.arrival - path.start.arrival))
     slowest_ns = listed[0].end.arrival - listed[0].start.arrival
     pairs = [("worst", spef.node_name(worst.start.pin), spef.node_name(worst.end.pin), worst.start.edge, worst.end.edge)]
     edge_ns = EDGE_MARGIN * slowest_ns + 0.5
     decks = {"worst": spice_deck(netlist, nets, corner, root, extracted, vector, worst.start.pin, pairs, slew, edge_ns)}
 
-    # every block's S0 and P ready: STA's slowest path into the P pin of its carry-out NAND, edge for edge, with
-    # the starts of all blocks switching together (each block's P follows only that block's own inputs)
+    # every block's P ready: the slowest of STA's paths into the P pin of its carry-out NAND that a vector carries
+    # edge for edge, with the starts of all blocks switching together (each block's P follows only its own inputs)
     ready = {}
     for k, _, _ in carry_paths(netlist):
         pin = f"b{k}_nand_co/B"
-        listed_p = sorted((path for label, _, _ in asked if label.startswith(f"p{k} from ") for path in paths[label]),
-                          key=lambda path: -(path.at(pin).arrival - path.start.arrival))
-        for path in listed_p:
-            want = path_edges(netlist, path, through=pin)
-            try:
-                sensitise(switches, path.start.pin, list(want), want=want)
-            except TimingError:
-                continue
-            ready[k] = (path, want)
-            break
-        else:
-            raise TimingError(f"none of STA's {len(listed_p)} slowest paths into {pin} is carried edge for edge by a vector of the model")
+        listed_p = [path for label, _, _ in asked if label.startswith(f"p{k} from ") for path in paths[label]]
+        path, _ = slowest_true(listed_p, lambda path, pin=pin: pin, switches, netlist, f"into {pin}")
+        ready[k] = (path, path_edges(netlist, path, through=pin))
     vector = ready_vector(netlist, switches, ready)
     starts = sorted({path.start.pin for path, _ in ready.values()})
     pairs = []
@@ -473,6 +455,22 @@ def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extra
         pairs.append((f"carry{k}", source, target, senses[net_of(netlist, carry_in)], senses[net_of(netlist, carry_out)]))
     decks["carry"] = spice_deck(netlist, nets, corner, root, extracted, vector, "ci", pairs, slew, edge_ns)
     return Plan(corner, paths, asked, worst, slowest_ns, chain, {k: path for k, (path, _) in ready.items()}, decks)
+
+
+def slowest_true(paths, end_of, switches, netlist, what):
+    """The slowest of paths (to the pin that end_of gives each) that a vector carries edge for edge, and
+    (vector, senses) of that vector."""
+    def delay(path):
+        end = end_of(path)
+        return (path.at(end) if "/" in end else path.end).arrival - path.start.arrival
+    for path in sorted(paths, key=lambda path: -delay(path)):
+        end = end_of(path)
+        want = path_edges(netlist, path, through=end if "/" in end else None)
+        try:
+            return path, sensitise(switches, path.start.pin, list(want), want=want)
+        except TimingError:
+            continue
+    raise TimingError(f"none of STA's {len(paths)} slowest paths {what} is carried edge for edge by a vector of the model")
 
 
 def ready_vector(netlist, switches, ready):
@@ -587,6 +585,11 @@ def check(root=".", design="adder16", corners=None, out="build/block/timing", wo
     return compared, balance, slowest
 
 
+def within(row):
+    """Whether STA agrees with ngspice within the tolerance on one compared path, optimistic or pessimistic."""
+    return abs(row.error) <= TOLERANCE
+
+
 def write_json(path, compared, balance, slowest):
     import json
     data = {"tolerance": TOLERANCE,
@@ -621,7 +624,7 @@ def main(argv=None):
         return 1
     failed = 0
     for row in compared:
-        verdict = "ok" if abs(row.error) <= TOLERANCE else "BEYOND 10%"
+        verdict = "ok" if within(row) else "BEYOND 10%"
         failed += verdict != "ok"
         print(f"{row.corner} {row.label}: {row.start} to {row.end} ({'rising' if row.edge == 'r' else 'falling'}): "
               f"STA {row.sta_ns * 1000:.1f} ps, ngspice {row.spice_ns * 1000:.1f} ps, {100 * row.error:+.1f}% {verdict}", flush=True)

@@ -166,7 +166,7 @@ It asks STA for the 20 slowest paths from each input, both edges of every add-on
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
 
-In `make timing` on the uncommitted tree of 2026-12-20 with the 13-site mux (6 workers on the machine's 8 cores), all 39 comparisons were within 10%: the slowest true path within -1.2% to +2.2%, the carry-in to carry-out within +0.7% to -5.4% (ss, block 4, falling), and the P-ready paths within -2.0% to +3.6%. `reports/adder16.md` gives every figure of the committed run.
+In `make timing` on commit d5a3f78 (2026-12-20, 5 workers), all 39 comparisons were within 10%: the slowest true path within -1.2% to +2.2%, the carry-in to carry-out within +0.7% to -5.4% (ss, block 4, falling), and the P-ready paths within -2.0% to +3.6%. `reports/adder16.md` gives every figure of that run.
 
 Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+318 ps at tt), and blocks 2 to 4 wait for the carry-in (-32, -43 and -320 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at tt and ff, and from b[0] to s[11] at ss. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
 
@@ -203,6 +203,9 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1` |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
+| mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
+| timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two wires in STA and in the deck within 3%, each coupling capacitor once in the deck, and a cut or garbled SPEF or STA log failing |
+| the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
 | adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
