@@ -229,13 +229,13 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 3 min | 37 s |
-| extract every cell | 2 min | 12 s |
-| characterise at tt, ss and ff from RC netlists | 20 min | 7 min 45 s |
-| block netlist, place and route, GDS | 6 min | 18 s |
-| block timing, STA against ngspice at tt, ss and ff | 30 min | not yet timed in CI |
-| tests and yield deck | 6 min | 3 min 17 s |
-| `signoff run` | 20 min | 1 min 33 s |
-| whole run | 60 min | 13 min 42 s |
+| install and draw every cell | 3 min | 59 s |
+| extract every cell | 2 min | 17 s |
+| characterise at tt, ss and ff from RC netlists | 20 min | 15 min 1 s |
+| block netlist, place and route, GDS | 6 min | 25 s |
+| block timing, STA against ngspice at tt, ss and ff | 30 min | 20 min 42 s |
+| tests and yield deck | 8 min | 5 min 51 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 10 min | 6 min 18 s |
+| whole run | 60 min | 49 min 33 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 81f1f11, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while other work ran on the machine's other cores. This machine was slower than the one of the earlier timed run: with the old characteriser (a largest step of a tenth of the ramp, one process a cell and corner, C-only netlists at tt and ss), the whole 2-core `.ci/run` at commit 3cc8b95 took 33.5 minutes on it that day, against 19 minutes 38 s on the earlier machine. The full adder now takes 588 transients a corner (its three outputs in one transient) in three processes, and each transient costs about a fifth of what it did.
+The measured column is from `.ci/run` on a fresh clone of main at commit d5a3f78, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while `make timing` ran on five of the machine's other cores during its first 28 minutes. The same characterisation took 7 min 45 s in the timed run at commit 81f1f11 on a quieter machine, so the step times vary with the load of the host by up to a factor of two.
