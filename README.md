@@ -229,13 +229,13 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 3 min | 59 s |
-| extract every cell | 2 min | 17 s |
-| characterise at tt, ss and ff from RC netlists | 20 min | 15 min 1 s |
-| block netlist, place and route, GDS | 6 min | 25 s |
-| block timing, STA against ngspice at tt, ss and ff | 30 min | 20 min 42 s |
-| tests and yield deck | 8 min | 5 min 51 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 10 min | 6 min 18 s |
+| install and draw every cell | 2 min | 59 s |
+| extract every cell | 1 min | 17 s |
+| characterise at tt, ss and ff from RC netlists | 17 min | 15 min 1 s |
+| block netlist, place and route, GDS | 1 min | 25 s |
+| block timing, STA against ngspice at tt, ss and ff | 24 min | 20 min 42 s |
+| tests and yield deck | 7 min | 5 min 51 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 6 min 18 s |
 | whole run | 60 min | 49 min 33 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit d5a3f78, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while `make timing` ran on five of the machine's other cores during its first 28 minutes. The same characterisation took 7 min 45 s in the timed run at commit 81f1f11 on a quieter machine, so the step times vary with the load of the host by up to a factor of two.
+The measured column is from `.ci/run` on a fresh clone of main at commit d5a3f78, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while `make timing` ran on five of the machine's other cores during its first 28 minutes. The same characterisation took 7 min 45 s in the timed run at commit 81f1f11 on a quieter machine, so the step times vary with the load of the host by up to a factor of two. The budgets add up to the 60 minutes of the whole run.
