@@ -22,7 +22,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 
 The add-one slices take the sum bit on A and its complement on AN, which the sign-off configuration declares as a legal pair (`legal = "A ^ AN"`). Their pass node X stays inside the cell, so no outside load hangs on it, and the cells bring out only the restored Y. Where the block needs P after an `addonel`, it takes it from an `unripple_inv_1` on Y.
 
-Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 67.79 ps against 67.87 ps (tt, RC netlist, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes failed in the block. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node had been discharged, as it is after the operating point or after the deselected data pin pulses. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but every select arc is a third slower (S falling to Y rising 160 ps against 115 ps at the reference point). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
+Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 67.79 ps against 67.87 ps (tt, RC netlist, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
 The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1% or less (tt, RC netlist). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
@@ -229,13 +229,13 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 2 min | 59 s |
-| extract every cell | 1 min | 17 s |
-| characterise at tt, ss and ff from RC netlists | 17 min | 15 min 1 s |
-| block netlist, place and route, GDS | 1 min | 25 s |
-| block timing, STA against ngspice at tt, ss and ff | 24 min | 20 min 42 s |
-| tests and yield deck | 7 min | 5 min 51 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 6 min 18 s |
-| whole run | 60 min | 49 min 33 s |
+| install and draw every cell | 2 min | 45 s |
+| extract every cell | 1 min | 14 s |
+| characterise at tt, ss and ff from RC netlists | 17 min | 12 min 50 s |
+| block netlist, place and route, GDS | 1 min | 26 s |
+| block timing, STA against ngspice at tt, ss and ff | 24 min | 20 min 49 s |
+| tests and yield deck | 7 min | 5 min 39 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 6 min 5 s |
+| whole run | 60 min | 46 min 48 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit d5a3f78, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while `make timing` ran on five of the machine's other cores during its first 28 minutes. The same characterisation took 7 min 45 s in the timed run at commit 81f1f11 on a quieter machine, so the step times vary with the load of the host by up to a factor of two. The budgets add up to the 60 minutes of the whole run.
+The measured column is from `.ci/run` on a fresh clone of main at commit 2dcc43a, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, with no other simulation or flow running on the machine. The run before it, at d5a3f78 while `make timing` ran on five of the machine's other cores, took 49 min 33 s, 15 min 1 s of it in characterisation, and characterisation took 7 min 45 s in the timed run at commit 81f1f11 (with the 8-device mux), so the step times here have differed by up to a factor of two between runs. The budgets add up to the 60 minutes of the whole run.
