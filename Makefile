@@ -9,7 +9,7 @@ BLOCK ?= build/block
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 KLAYOUT_TECH ?= $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
 
-.PHONY: library install draw extract characterise views netlist model block timing report test yield signoff check clean
+.PHONY: library install draw extract characterise views netlist model block timing report compare test yield signoff check clean
 
 # install the package, draw every cell, extract it and characterise it, with every view
 library: install draw extract characterise
@@ -57,6 +57,10 @@ report:
 		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)" \
 		--timing $(BLOCK)/timing/timing.json \
 		--timing-run "\`make timing\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
+
+# the central cells and the 16-bit adder beside the kit's, into reports/kit_comparison.md and reports/adder16_vs_kit.md
+compare:
+	$(PYTHON) -m unripple.compare --workers $(JOBS)
 
 # the switch-level model of the adder over every input of widths 1 to 10
 model:

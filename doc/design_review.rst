@@ -56,7 +56,11 @@ First review
        input device to the zone limit.
      - high
      - Every input of the sizing and comparison benches is driven through the extracted kit ``inv_2``.
-     - Not built yet (``plan:sizing:loop``, ``plan:study:kit_comparison``).
+     - The comparison bench (``python -m unripple.compare``) drives every input through an
+       extracted kit ``inv_2`` and counts the driver's supply in the driven energy.
+       ``tests/test_compare.py::test_wider_input_slows_its_driver`` shows that ``inv_2``'s larger
+       input slows its driver on both edges and costs the driver more energy than ``inv_1``'s.
+       The sizing loop is not built yet (``plan:sizing:loop``).
    * - 5
      - On the CI to X arc of ``addonel_1`` the load's CV\ :sup:`2` is larger than the supply energy,
        so internal energy is negative and ln(e) is undefined.
@@ -193,8 +197,8 @@ shortest simulation that would show it.
 Review of the RC and three-corner change
 ----------------------------------------
 
-Three cases were worked against the change to RC netlists and a third corner, and against the
-timing of the routed block. They keep the numbers that the plan's review gives them.
+Four cases were worked against the change to RC netlists and a third corner, the timing of the
+routed block and the comparison with the kit. They keep the numbers that the plan's review gives them.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +236,17 @@ timing of the routed block. They keep the numbers that the plan's review gives t
      - The tap and fill cells keep ``"c"`` in their own ``[[cell]]`` entries.
      - ``tests/test_cells.py::test_cells_without_devices_keep_the_capacitance_extraction``, and
        ``signoff extract`` in CI.
+   * - 16
+     - ``addonel_1`` (Y = !(A & CI)) was paired with the kit's ``and2_1``, whose arcs have the
+       opposite sense, so an edge-by-edge comparison sets a falling output beside a rising one.
+     - Pairs are chosen by function. ``addonel_1`` goes beside ``nand2_1`` with CI on B, and
+       ``addoneh_1`` beside ``and2b_1`` with CI on A_N, A on B and Y on X, as each description's
+       ``kit`` and ``kit_pins`` state. The comparison checks that both cells give the same value on
+       every paired output for every legal input before it measures them, and the bench checks
+       each cell's output levels in every leakage state.
+     - ``tests/test_compare.py::test_pair_of_opposite_sense_stops`` (the slice beside ``and2_1``
+       must stop), ``::test_swapped_pins_stop``, ``::test_wrong_output_level_fails``, and
+       ``::test_slices_share_their_kit_cells_function`` for the pairs in use.
 
 Routing probe
 -------------

@@ -59,6 +59,7 @@ class Cell:
     settle_ns: float = 3.0  # time an output is given to settle after an edge, beyond its load's share
     pads: list = None  # (y, x) in um of each gate group's contact, left to right, where the search is not left to the router
     together: list = dataclasses.field(default_factory=list)  # groups of outputs whose delays ignore each other's loads
+    kit_pins: dict = dataclasses.field(default_factory=dict)  # pin -> the nearest kit cell's pin, where its name differs
 
     def group_of(self, output):
         """The outputs that one transient measures together with output, each at the grid's load."""
@@ -121,6 +122,11 @@ class Cell:
         supplies = sorted((set(self.inputs) | set(self.outputs)) & set(SUPPLIES))
         if supplies:
             raise CellError(f"{self.name}: supply {', '.join(supplies)} is also given as a signal pin")
+        if not isinstance(self.kit_pins, dict):
+            raise CellError(f"{self.name}: kit_pins must map a pin to the kit cell's pin")
+        for pin, theirs in self.kit_pins.items():
+            if pin not in [*self.inputs, *self.outputs] or not isinstance(theirs, str) or not NET.fullmatch(theirs):
+                raise CellError(f"{self.name}: kit_pins maps {pin!r} to {theirs!r}, not a signal pin to a pin name")
 
         # check what each role holds
         if self.role != "logic":

@@ -14,9 +14,9 @@ module unripple_addonel_1 (Y, A, AN, CI);
 `endif
   assign Y = ~(A & CI);
   specify
-    (A => Y) = (0.1263, 0.1152);
-    (AN => Y) = (0.1263, 0.1152);
-    (CI => Y) = (0.1177, 0.1017);
+    (A => Y) = (0.1278, 0.1161);
+    (AN => Y) = (0.1278, 0.1161);
+    (CI => Y) = (0.1192, 0.1026);
   endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,8 @@ from unripple.cell import Cell, Device
 
 # X = A ? CI : 1 through a transmission gate, with a PMOS that pulls X high while A is low, and one
 # inverter restores X onto Y. X stays inside the cell, so no outside load hangs on the pass node.
-# A and AN are a legal pair: AN is always the complement of A.
+# A and AN are a legal pair: AN is always the complement of A. The kit's nearest cell is the AND2 with an
+# inverted input, with CI on A_N, A on B and Y on X; AN has no counterpart there.
 CELL = Cell(
     name="unripple_addoneh_1",
     inputs=["A", "AN", "CI"],
@@ -20,5 +21,6 @@ CELL = Cell(
     nmos_order=["MNT", "MNY"],
     pmos_order=["MPT", "MPP", "MPY"],
     kit="sky130_fd_sc_hd__and2b_1",
+    kit_pins={"CI": "A_N", "A": "B", "Y": "X"},
     legal="A ^ AN",
 )

@@ -4,7 +4,8 @@ from unripple.cell import Cell, Device
 
 # X = A ? CI : 0 through a transmission gate, with an NMOS that pulls X low while A is low, and one
 # inverter restores X onto Y. X stays inside the cell, so no outside load hangs on the pass node.
-# A and AN are a legal pair: AN is always the complement of A.
+# A and AN are a legal pair: AN is always the complement of A. The kit's nearest cell is the NAND2 with
+# CI on B, which has the same function and sense; AN has no counterpart there.
 CELL = Cell(
     name="unripple_addonel_1",
     inputs=["A", "AN", "CI"],
@@ -19,6 +20,7 @@ CELL = Cell(
     ],
     nmos_order=["MNT", "MNP", "MNY"],
     pmos_order=["MPT", "MPY"],
-    kit="sky130_fd_sc_hd__and2_1",
+    kit="sky130_fd_sc_hd__nand2_1",
+    kit_pins={"CI": "B"},
     legal="A ^ AN",
 )

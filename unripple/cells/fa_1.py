@@ -41,6 +41,7 @@ CELL = Cell(
     nmos_order=[f"MN{k}" for k in ORDER],
     pmos_order=[f"MP{k}" for k in ORDER],
     kit="sky130_fd_sc_hd__fa_1",
+    kit_pins={"CI": "CIN", "CO": "COUT", "S": "SUM"},
     wide=["cn", "sm"],
     # SN follows A through the mirror stage and two inverters, which takes over 3 ns at ss
     settle_ns=8.0,

@@ -1,0 +1,336 @@
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from unripple import cell as cells
+from unripple import characterise as ch
+from unripple import compare
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/compare"
+TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+KIT_LIB = TT.kit_lib()
+LIB = ROOT / "lib/unripple__tt_025C_1v80.lib"
+
+
+def kit(name):
+    return compare.kit_cell(f"sky130_fd_sc_hd__{name}", KIT_LIB)[0]
+
+
+# pairing and function
+
+def test_slices_share_their_kit_cells_function():
+    for name in ("unripple_addonel_1", "unripple_addoneh_1", "unripple_fa_1", "unripple_mux2i_1"):
+        ours = cells.load(name)
+        found = compare.pair(ours, compare.kit_cell(ours.kit, KIT_LIB)[0])
+        assert compare.check_function(found)
+        print(name, found.inputs, found.outputs, found.unmatched)
+    assert compare.pair(cells.load("unripple_fa_1"), kit("fa_1")).unmatched == ["SN"]
+
+
+def test_pair_of_opposite_sense_stops():
+    # Y = !(A & CI) beside Y = A & B: every edge of one is the opposite of the other's
+    ours = dataclasses.replace(cells.load("unripple_addonel_1"), kit="sky130_fd_sc_hd__and2_1", kit_pins={"CI": "B", "Y": "X"})
+    found = compare.pair(ours, kit("and2_1"))
+    with pytest.raises(compare.CompareError, match="does not share a function"):
+        compare.check_function(found)
+
+
+def test_swapped_pins_stop():
+    # CI on B and A on A_N gives X = !A & CI, not the slice's A & !CI
+    ours = dataclasses.replace(cells.load("unripple_addoneh_1"), kit_pins={"CI": "B", "A": "A_N", "Y": "X"})
+    with pytest.raises(compare.CompareError, match="does not share a function"):
+        compare.check_function(compare.pair(ours, kit("and2b_1")))
+
+
+def test_unpaired_pins_stop():
+    ours = dataclasses.replace(cells.load("unripple_addoneh_1"), kit_pins={})
+    with pytest.raises(compare.CompareError, match="input A has no pin of sky130_fd_sc_hd__and2b_1"):
+        compare.pair(ours, kit("and2b_1"))
+    ours = dataclasses.replace(cells.load("unripple_fa_1"), kit_pins={"CI": "CIN", "CO": "COUT"})
+    with pytest.raises(compare.CompareError, match="output SUM has no pin of unripple_fa_1"):
+        compare.pair(ours, kit("fa_1"))
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(compare.CompareError, match="no cell nokit in the kit"):
+        compare.kit_cell("nokit", KIT_LIB)
+    ours = dataclasses.replace(cells.load("unripple_inv_1"), kit="nokit")
+    with pytest.raises(compare.CompareError, match="nokit"):
+        compare.kit_cell(ours.kit, KIT_LIB)
+
+
+def test_missing_or_garbled_kit_liberty_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="missing kit Liberty"):
+        compare.kit_cell("sky130_fd_sc_hd__inv_1", tmp_path / "none.lib")
+    cut = tmp_path / "cut.lib"
+    cut.write_text('library (cut) {\n  cell ("sky130_fd_sc_hd__inv_1") {\n    area : 3.75;\n    pin ("A") {\n')
+    with pytest.raises(compare.CompareError, match="unbalanced"):
+        compare.kit_cell("sky130_fd_sc_hd__inv_1", cut)
+    lacking = tmp_path / "lacking.lib"
+    lacking.write_text('library (x) {\n  cell ("sky130_fd_sc_hd__inv_1") {\n    area : 3.75;\n'
+                       '    pin ("A") { direction : "input"; }\n    pin ("Y") { direction : "output"; }\n  }\n}\n')
+    with pytest.raises(compare.CompareError, match="output Y of sky130_fd_sc_hd__inv_1 has no function"):
+        compare.kit_cell("sky130_fd_sc_hd__inv_1", lacking)
+
+
+def test_unknown_kit_cell_fails_to_extract(tmp_path):
+    with pytest.raises(compare.CompareError, match="signoff extract exited"):
+        compare.extract(["nokit"], ROOT, tmp_path, 1)
+
+
+# areas
+
+def test_areas_against_a_second_source():
+    assert compare.lef_area(compare.kit_lef(), "sky130_fd_sc_hd__inv_1") == pytest.approx(
+        compare.kit_cell("sky130_fd_sc_hd__inv_1", KIT_LIB)[1], rel=1e-6)
+    gds = ROOT / "build/gds/unripple_inv_1.gds"
+    assert compare.lef_area(ROOT / "lef/unripple_inv_1.lef", "unripple_inv_1") == pytest.approx(
+        ch.layout_area(gds, cells.load("unripple_inv_1")), rel=1e-6)
+
+
+def test_missing_macro_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no macro nokit"):
+        compare.lef_area(compare.kit_lef(), "nokit")
+    with pytest.raises(compare.CompareError, match="missing LEF"):
+        compare.lef_area(tmp_path / "none.lef", "unripple_inv_1")
+
+
+# reading the bench
+
+def inverter_bench(netlist=Path("/none.spice"), driver=Path("/none.spice")):
+    cell = cells.load("unripple_inv_1")
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    return compare.Bench(cell, TT, netlist, ports, 0.0531329, 0.00952062, ["A"], driver, ports)
+
+
+@pytest.mark.parametrize("case, message", [("inv_1_garbled.out", "d1r0 of t0 is missing or garbled"),
+                                           ("inv_1_cut.out", "run t0 reported nothing"),
+                                           ("inv_1_empty.out", "run t0 lacks d1d0, d1r0")])
+def test_garbled_or_cut_log_fails(case, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read(CASES / case, inverter_bench())
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="extracted netlist is missing"):
+        compare.simulate(inverter_bench(tmp_path / "gone.spice"), tmp_path / "run")
+
+
+def nand_results(delays, energies, charges):
+    """Results of the two toggles of a NAND2 (A with B high, then B with A high)."""
+    results = {}
+    for t, (delay, energy, charge) in enumerate(zip(delays, energies, charges)):
+        values = {"qi1": -charge, "qi2": charge, "qd1": 0.0, "qd2": 0.0, "dp1": 1e-11, "dp2": 1e-11}
+        for mode in "rd":
+            values.update({f"qp{mode}1": -energy / 1.8, f"qp{mode}2": 0.0, f"qb{mode}1": 0.0, f"qb{mode}2": 0.0,
+                           f"d1{mode}0": delay, f"d2{mode}0": delay / 2, f"s1{mode}0": delay / 4, f"s2{mode}0": 1e-11,
+                           f"v1{mode}0": 0.0, f"v2{mode}0": 1.8})
+        results[f"t{t}"] = (values, f"case:{t}")
+    leaks = {str(k): ({"leak": 1e-9 * (k + 1), "vY": 0.0 if k == 3 else 1.8}, f"case:l{k}") for k in range(4)}
+    return results, leaks
+
+
+@pytest.mark.parametrize("order", [(1e-10, 2e-10), (2e-10, 1e-10)])
+def test_figures_take_the_slowest_toggle_in_either_order(order):
+    cell = cells.load("unripple_nand2_1")
+    bench = compare.Bench(cell, TT, None, [], 0.05, 0.01, ["A", "B"])
+    results, leaks = nand_results(order, (1e-14, 3e-14), (2e-15, 2e-15))
+    found = compare.figures(bench, results, leaks)
+    slow = max(range(2), key=lambda t: order[t])
+    assert found["delay"]["ramp"]["Y", "fall"] == pytest.approx((order[slow] * 1e9, order[slow] / 4 * 1e9))
+    assert found["delay"]["driven"]["Y", "rise"] == pytest.approx((order[slow] / 2 * 1e9, 0.01))
+    # energy is the mean over toggles of the mean of the two edges: (10 / 2 + 30 / 2) / 2 fJ
+    assert found["energy"]["ramp"] == pytest.approx(10.0)
+    assert found["leakage"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [(1e-15, 3e-15), (3e-15, 1e-15)])
+def test_capacitance_takes_the_largest_side_state_in_either_order(order):
+    cell = dataclasses.replace(cells.load("unripple_nand2_1"), inputs=["A", "B"])
+    bench = compare.Bench(cell, TT, None, [], 0.05, 0.01, ["A", "B"])
+    results, leaks = nand_results((1e-10, 1e-10), (1e-14, 1e-14), order)
+    found = compare.figures(bench, results, leaks)
+    assert found["capacitance"]["A"] == pytest.approx(order[0] / 1.8 * 1e15)
+    assert found["capacitance"]["B"] == pytest.approx(order[1] / 1.8 * 1e15)
+
+
+def test_output_that_does_not_settle_fails():
+    cell = cells.load("unripple_nand2_1")
+    bench = compare.Bench(cell, TT, None, [], 0.05, 0.01, ["A", "B"])
+    results, leaks = nand_results((1e-10, 1e-10), (1e-14, 1e-14), (1e-15, 1e-15))
+    results["t1"][0]["v2d0"] = 1.6  # 11% short of VDD, past the 2% margin
+    with pytest.raises(compare.CompareError, match="did not settle"):
+        compare.figures(bench, results, leaks)
+    results["t1"][0]["v2d0"] = 1.8 - 0.019 * 1.8  # just inside
+    compare.figures(bench, results, leaks)
+
+
+def test_wrong_output_level_fails():
+    cell = cells.load("unripple_nand2_1")
+    bench = compare.Bench(cell, TT, None, [], 0.05, 0.01, ["A", "B"])
+    results, leaks = nand_results((1e-10, 1e-10), (1e-14, 1e-14), (1e-15, 1e-15))
+    leaks["3"][0]["vY"] = 1.8
+    with pytest.raises(compare.CompareError, match="holds Y at 1.800 V in state A&B"):
+        compare.figures(bench, results, leaks)
+
+
+# the bench against a second simulation
+
+@pytest.fixture(scope="module")
+def inverters(tmp_path_factory):
+    out = tmp_path_factory.mktemp("compare")
+    done, pairs = compare.compare_cells(["unripple_inv_1", "unripple_inv_2"], root=ROOT, out=out, workers=2, corners=["tt"])
+    return done, pairs, out
+
+
+def table_value(cell, related, key, i, j):
+    text = LIB.read_text()
+    start = text.index(f'cell ("{cell}")')
+    timing = text.index(f'related_pin : "{related}"', start)
+    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[timing:], re.S)
+    rows = re.findall(r'"([^"]*)"', table[1])
+    return float(rows[i].split(",")[j])
+
+
+def cell_value(cell, key):
+    text = LIB.read_text()
+    start = text.index(f'cell ("{cell}")')
+    return float(re.search(rf"{key} : ([-\d.eE+]+);", text[start:])[1])
+
+
+def test_ramp_delay_and_slew_match_the_characteriser(inverters):
+    found = inverters[0]["unripple_inv_1"]["tt"]["ours"]["delay"]["ramp"]
+    for edge in ("rise", "fall"):
+        delay, slew = found["Y", edge]
+        table_delay = table_value("unripple_inv_1", "A", f"cell_{edge}", 2, 3)
+        table_slew = table_value("unripple_inv_1", "A", f"{edge}_transition", 2, 3)
+        print(f"{edge}: delay {delay:.5f} against {table_delay:.5f} ns, slew {slew:.5f} against {table_slew:.5f} ns")
+        assert delay == pytest.approx(table_delay, rel=0.02)
+        assert slew == pytest.approx(table_slew, rel=0.02)
+
+
+def test_energy_capacitance_and_leakage_match_the_characteriser(inverters):
+    ours = inverters[0]["unripple_inv_1"]["tt"]["ours"]
+    load, vdd = 0.00952062e-12, 1.8
+    rise = table_value("unripple_inv_1", "A", "rise_power", 2, 3) * 1e-12
+    fall = table_value("unripple_inv_1", "A", "fall_power", 2, 3) * 1e-12
+    # the Liberty's internal energy leaves out the load's CV^2 on the rising edge and the leakage over the window
+    span = ch.window(0.0531329, 0.00952062)[1]
+    leak = ours["leakage"] * 1e-9
+    expected = (rise + load * vdd ** 2 + fall) / 2 + leak * span
+    print(f"energy {ours['energy']['ramp']:.3f} fJ against {expected * 1e15:.3f} fJ from the Liberty")
+    assert ours["energy"]["ramp"] == pytest.approx(expected * 1e15, rel=0.03)
+    capacitance = cell_value("unripple_inv_1", "capacitance") * 1e3
+    print(f"capacitance {ours['capacitance']['A']:.4f} fF against {capacitance:.4f} fF")
+    assert ours["capacitance"]["A"] == pytest.approx(capacitance, rel=0.02)
+    leakage = cell_value("unripple_inv_1", "cell_leakage_power")
+    print(f"leakage {ours['leakage']:.5f} nW against {leakage:.5f} nW")
+    assert ours["leakage"] == pytest.approx(leakage, rel=0.01)
+
+
+def test_driven_delay_matches_a_hand_written_deck(inverters, tmp_path):
+    _, _, out = inverters
+    deck = (CASES / "driven_inv_1.sp").read_text().replace("{PDK_ROOT}", os.environ["PDK_ROOT"])
+    deck = deck.replace("{NETLIST}", str(out / "extracted/unripple_inv_1.spice"))
+    deck = deck.replace("{DRIVER}", str(out / "extracted/sky130_fd_sc_hd__inv_2.spice"))
+    (tmp_path / ".spiceinit").write_text(ch.SPICEINIT)
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    found = inverters[0]["unripple_inv_1"]["tt"]["ours"]["delay"]["driven"]
+    for edge in ("fall", "rise"):
+        hand = float(re.search(rf"{edge}_delay\s*=\s*([-\d.eE+]+)", done.stdout)[1]) * 1e9
+        print(f"driven {edge}: bench {found['Y', edge][0]:.5f} ns, hand-written deck {hand:.5f} ns")
+        assert found["Y", edge][0] == pytest.approx(hand, rel=0.02)
+
+
+def test_wider_input_slows_its_driver(inverters):
+    small = inverters[0]["unripple_inv_1"]["tt"]["ours"]
+    large = inverters[0]["unripple_inv_2"]["tt"]["ours"]
+    print(f"driver into inv_1 {small['driver']['A']} ns, into inv_2 {large['driver']['A']} ns; "
+          f"capacitance {small['capacitance']['A']:.2f} and {large['capacitance']['A']:.2f} fF")
+    assert large["capacitance"]["A"] > 1.5 * small["capacitance"]["A"]
+    for edge in range(2):
+        assert large["driver"]["A"][edge] > small["driver"]["A"][edge]
+    # the driver's energy counts too
+    assert large["energy"]["driven"] - large["energy"]["ramp"] > small["energy"]["driven"] - small["energy"]["ramp"]
+
+
+def test_report_gives_ratios_of_ours_over_the_kit(inverters):
+    done, pairs, _ = inverters
+    text = compare.report(done, pairs, [TT], "a test run")
+    ours, theirs = done["unripple_inv_2"]["tt"]["ours"]["area"], done["unripple_inv_2"]["tt"]["kit"]["area"]
+    row = next(line for line in text.splitlines() if line.startswith("| `unripple_inv_2`") and "area" in line)
+    assert row.endswith(f"| {ours / theirs:.2f} |")
+    assert "## tt: tt, 1.80 V, 25 C" in text and "a test run" in text
+
+
+def kit_table(cell, key, i, j):
+    text = KIT_LIB.read_text()
+    start = re.search(rf'cell \("{cell}"\)', text).end()
+    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[start:], re.S)
+    rows = re.findall(r'"([^"]*)"', table[1])
+    return float(rows[i].split(",")[j])
+
+
+RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
+                                "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
+
+
+@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=RISING_MISS)])
+def test_kit_inverter_matches_the_kit_liberty(inverters, edge):
+    delay, slew = inverters[0]["unripple_inv_1"]["tt"]["kit"]["delay"]["ramp"]["Y", edge]
+    table_delay = kit_table("sky130_fd_sc_hd__inv_1", f"cell_{edge}", 2, 3)
+    table_slew = kit_table("sky130_fd_sc_hd__inv_1", f"{edge}_transition", 2, 3)
+    print(f"kit inv_1 {edge}: delay {delay:.5f} against {table_delay:.5f} ns, slew {slew:.5f} against {table_slew:.5f} ns")
+    assert delay == pytest.approx(table_delay, rel=0.15)
+    assert slew == pytest.approx(table_slew, rel=0.15)
+
+
+@pytest.mark.parametrize("kit_pins", [{"Z": "B"}, {"CI": "B C"}, {"CI": 3}, ["CI", "B"]])
+def test_bad_kit_pins_stop_the_description(kit_pins):
+    ours = dataclasses.replace(cells.load("unripple_addonel_1"), kit_pins=kit_pins)
+    with pytest.raises(cells.CellError, match="kit_pins"):
+        ours.check()
+
+
+def ngspice_children(runs):
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and str(runs) in os.readlink(entry / "cwd"):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return found
+
+
+def test_one_ctrl_c_stops_every_child_and_writes_no_report(tmp_path):
+    import signal
+    import sys
+    import time
+    out = tmp_path / "run"
+    report = tmp_path / "report.md"
+    command = [sys.executable, "-m", "unripple.compare", "unripple_inv_1", "unripple_nand2_1", "unripple_mux2i_1", "--part",
+               "cells", "--out", str(out), "--report", str(report), "--workers", "2"]
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for _ in range(1200):
+        if ngspice_children(out) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    started = ngspice_children(out)
+    assert started, "no ngspice run started"
+    os.killpg(child.pid, signal.SIGINT)
+    text, _ = child.communicate(timeout=120)
+    print(text)
+    assert child.returncode == 130
+    assert "interrupted" in text and "Traceback" not in text
+    assert ngspice_children(out) == []
+    assert not report.exists()

@@ -12,9 +12,9 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_buf_2` | X = A | 6 (second stage in 2 fingers) | 6 | `sky130_fd_sc_hd__buf_2` |
 | `unripple_nand2_1` | Y = !(A & B), the select buffer | 4 | 4 | `sky130_fd_sc_hd__nand2_1` |
 | `unripple_mux2i_1` | Y = !(S ? A1 : A0), an inverter on each data pin in front of its transmission gate, and a select inverter | 10 | 13 | `sky130_fd_sc_hd__mux2i_1` |
-| `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 32 | 26 | `sky130_fd_sc_hd__fa_1` |
-| `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2_1` |
-| `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1` |
+| `unripple_fa_1` | mirror full adder: CO, S, and SN = !S | 32 | 26 | `sky130_fd_sc_hd__fa_1`, CI on CIN, CO on COUT, S on SUM |
+| `unripple_addonel_1` | X = A ? CI : 0 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__nand2_1`, CI on B |
+| `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1`, CI on A_N, A on B, Y on X |
 | `unripple_tielo_1` | LO = 0 through an NMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
 | `unripple_tiehi_1` | HI = 1 through a PMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
 | `unripple_tap_1` | well and substrate ties | 0 | 2 | `sky130_fd_sc_hd__tapvpwrvgnd_1` |
@@ -61,6 +61,7 @@ Each cell is described once in `unripple/cells/`, as ports, devices with their w
 | nets | a net inside the cell joins at least two device terminals, one of them a source or drain, and every gate is an input, a supply or driven by a source or drain |
 | widths | on the 0.01 um grid and at least the least width of the kit's model bins at L = 0.15 um (0.42 um for both devices) |
 | function | the devices, solved as switches for every legal input, drive every output to its function's value |
+| kit pins | `kit_pins` maps a signal pin to the nearest kit cell's pin name, where the two differ |
 
 From that description:
 
