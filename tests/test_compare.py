@@ -9,6 +9,8 @@ import pytest
 from unripple import cell as cells
 from unripple import characterise as ch
 from unripple import compare
+from tests.test_characterise import kit_liberty_value, table_value
+from tests.test_characterise_entry import ngspice_children
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/compare"
@@ -188,15 +190,6 @@ def inverters(tmp_path_factory):
     return done, pairs, out
 
 
-def table_value(cell, related, key, i, j):
-    text = LIB.read_text()
-    start = text.index(f'cell ("{cell}")')
-    timing = text.index(f'related_pin : "{related}"', start)
-    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[timing:], re.S)
-    rows = re.findall(r'"([^"]*)"', table[1])
-    return float(rows[i].split(",")[j])
-
-
 def cell_value(cell, key):
     text = LIB.read_text()
     start = text.index(f'cell ("{cell}")')
@@ -207,8 +200,8 @@ def test_ramp_delay_and_slew_match_the_characteriser(inverters):
     found = inverters[0]["unripple_inv_1"]["tt"]["ours"]["delay"]["ramp"]
     for edge in ("rise", "fall"):
         delay, slew = found["Y", edge]
-        table_delay = table_value("unripple_inv_1", "A", f"cell_{edge}", 2, 3)
-        table_slew = table_value("unripple_inv_1", "A", f"{edge}_transition", 2, 3)
+        table_delay = table_value(LIB, "unripple_inv_1", "A", f"cell_{edge}", 2, 3)
+        table_slew = table_value(LIB, "unripple_inv_1", "A", f"{edge}_transition", 2, 3)
         print(f"{edge}: delay {delay:.5f} against {table_delay:.5f} ns, slew {slew:.5f} against {table_slew:.5f} ns")
         assert delay == pytest.approx(table_delay, rel=0.02)
         assert slew == pytest.approx(table_slew, rel=0.02)
@@ -217,8 +210,8 @@ def test_ramp_delay_and_slew_match_the_characteriser(inverters):
 def test_energy_capacitance_and_leakage_match_the_characteriser(inverters):
     ours = inverters[0]["unripple_inv_1"]["tt"]["ours"]
     load, vdd = 0.00952062e-12, 1.8
-    rise = table_value("unripple_inv_1", "A", "rise_power", 2, 3) * 1e-12
-    fall = table_value("unripple_inv_1", "A", "fall_power", 2, 3) * 1e-12
+    rise = table_value(LIB, "unripple_inv_1", "A", "rise_power", 2, 3) * 1e-12
+    fall = table_value(LIB, "unripple_inv_1", "A", "fall_power", 2, 3) * 1e-12
     # the Liberty's internal energy leaves out the load's CV^2 on the rising edge and the leakage over the window
     span = ch.window(0.0531329, 0.00952062)[1]
     leak = ours["leakage"] * 1e-9
@@ -270,14 +263,6 @@ def test_report_gives_ratios_of_ours_over_the_kit(inverters):
     assert "## tt: tt, 1.80 V, 25 C" in text and "a test run" in text
 
 
-def kit_table(cell, key, i, j):
-    text = KIT_LIB.read_text()
-    start = re.search(rf'cell \("{cell}"\)', text).end()
-    table = re.search(rf'{key} \("[^"]*"\) \{{.*?values\((.*?)\);', text[start:], re.S)
-    rows = re.findall(r'"([^"]*)"', table[1])
-    return float(rows[i].split(",")[j])
-
-
 RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
                                 "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
 
@@ -285,8 +270,8 @@ RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's
 @pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=RISING_MISS)])
 def test_kit_inverter_matches_the_kit_liberty(inverters, edge):
     delay, slew = inverters[0]["unripple_inv_1"]["tt"]["kit"]["delay"]["ramp"]["Y", edge]
-    table_delay = kit_table("sky130_fd_sc_hd__inv_1", f"cell_{edge}", 2, 3)
-    table_slew = kit_table("sky130_fd_sc_hd__inv_1", f"{edge}_transition", 2, 3)
+    table_delay = kit_liberty_value(KIT_LIB, "sky130_fd_sc_hd__inv_1", f"cell_{edge}", 2, 3)
+    table_slew = kit_liberty_value(KIT_LIB, "sky130_fd_sc_hd__inv_1", f"{edge}_transition", 2, 3)
     print(f"kit inv_1 {edge}: delay {delay:.5f} against {table_delay:.5f} ns, slew {slew:.5f} against {table_slew:.5f} ns")
     assert delay == pytest.approx(table_delay, rel=0.15)
     assert slew == pytest.approx(table_slew, rel=0.15)
@@ -297,19 +282,6 @@ def test_bad_kit_pins_stop_the_description(kit_pins):
     ours = dataclasses.replace(cells.load("unripple_addonel_1"), kit_pins=kit_pins)
     with pytest.raises(cells.CellError, match="kit_pins"):
         ours.check()
-
-
-def ngspice_children(runs):
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            if (entry / "comm").read_text().strip() == "ngspice" and str(runs) in os.readlink(entry / "cwd"):
-                found.append(int(entry.name))
-        except OSError:
-            continue
-    return found
 
 
 def test_one_ctrl_c_stops_every_child_and_writes_no_report(tmp_path):
@@ -334,3 +306,29 @@ def test_one_ctrl_c_stops_every_child_and_writes_no_report(tmp_path):
     assert "interrupted" in text and "Traceback" not in text
     assert ngspice_children(out) == []
     assert not report.exists()
+
+
+def test_missing_tools_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(compare.CompareError, match="signoff is not on PATH"):
+        compare.extract(["unripple_inv_1"], ROOT, tmp_path / "run", 1)
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text("* stands in for a netlist\n")
+    with pytest.raises(compare.CompareError, match="ngspice is not on PATH"):
+        compare.simulate(inverter_bench(netlist, netlist), tmp_path / "bench")
+
+
+def test_kit_cells_keep_their_wire_resistance(inverters):
+    _, _, out = inverters
+    for name in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "unripple_inv_1"):
+        text = (out / "extracted" / f"{name}.spice").read_text()
+        resistors = [line for line in text.splitlines() if line[:1] in "Rr"]
+        print(f"{name}: {len(resistors)} resistors")
+        assert resistors
+
+
+def test_configuration_without_an_include_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/none.toml").write_text('name = "none"\n[library]\nparasitics = "rc"\n')
+    with pytest.raises(compare.CompareError, match="no single include"):
+        compare.kit_configuration(["sky130_fd_sc_hd__inv_1"], tmp_path / "kit.toml", tmp_path, "signoff/none.toml")

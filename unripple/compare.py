@@ -278,18 +278,21 @@ def simulate(bench, folder, pool=None):
     (folder / ".spiceinit").write_text(ch.SPICEINIT)
     (folder / "bench.sp").write_text(deck(bench))
     log = folder / "bench.out"
-    command = ["ngspice", "-b", "bench.sp"]
-    try:
-        if pool is None:
-            with open(log, "w") as out:
-                code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
-        else:
-            code = pool.run(command, folder, log)
-    except FileNotFoundError:
-        raise CompareError("ngspice is not on PATH") from None
+    code = _run(["ngspice", "-b", "bench.sp"], folder, log, pool)
     if code != 0:
         raise CompareError(f"{folder / 'bench.sp'}: ngspice exited with {code}; {ch.ngspice_error(log)}")
     return read(log, bench)
+
+
+def _run(command, folder, log, pool=None):
+    """Run one child with its output in log, on the pool where there is one; returns its exit code."""
+    try:
+        if pool is None:
+            with open(log, "w") as out:
+                return subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        return pool.run(command, folder, log)
+    except FileNotFoundError:
+        raise CompareError(f"{command[0]} is not on PATH") from None
 
 
 def read(log, bench):
@@ -394,6 +397,30 @@ def lef_area(path, name):
     return float(size[1]) * float(size[2])
 
 
+KIT_GDS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_SCHEMATIC = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_configuration(names, path, root=".", config=ch.CONFIG):
+    """A configuration that lists kit cells as cells of their own, for signoff extract with wire resistance.
+
+    signoff extract gives a kit cell its capacitance alone unless a configuration lists it, with the kit's GDS
+    and SPICE netlist, under the sign-off configuration's corners and parasitics.
+    """
+    data = ch._read_toml(Path(root) / config)
+    include = data.get("include")
+    parasitics = data.get("library", {}).get("parasitics")
+    if not isinstance(include, str) or parasitics not in ("c", "rc"):
+        raise CompareError(f"{Path(root) / config}: no single include and library parasitics to take over")
+    lines = [f"# written by python -m unripple.compare: the kit's cells, extracted as {config} extracts the library's",
+             f'include = "{include}"', 'name = "unripple_kit_cells"', "", "[library]", "cells = []",
+             f'parasitics = "{parasitics}"']
+    for name in names:
+        lines += ["", "[[cell]]", f'name = "{name}"', f'layout = "{KIT_GDS}"', f'schematic = "{KIT_SCHEMATIC}"']
+    files.write_text(path, "\n".join(lines) + "\n")
+    return Path(path)
+
+
 def kit_lef():
     return ch.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
@@ -425,21 +452,14 @@ def prepare(names, root, corners):
     return pairs
 
 
-def extract(names, root, out, workers, config=ch.CONFIG, pool=None):
-    """signoff extract of the named cells into out/extracted, with its logs in out/signoff."""
-    command = ["signoff", "extract", "-j", str(workers), "--to", str(out / "extracted"), "--out", str(out / "signoff"),
-               config, *names]
+def extract(names, root, out, workers, config=ch.CONFIG, pool=None, label="signoff"):
+    """signoff extract of the named cells into out/extracted, with its logs in out/LABEL."""
+    command = ["signoff", "extract", "-j", str(workers), "--to", str(Path(out / "extracted").resolve()),
+               "--out", str(Path(out / label).resolve()), str(config), *names]
     out.mkdir(parents=True, exist_ok=True)
-    log = out / "extract.log"
+    log = out / f"{label}.log"
     began = time.time()
-    try:
-        if pool is None:
-            with open(log, "w") as stream:
-                code = subprocess.run(command, cwd=root, stdout=stream, stderr=subprocess.STDOUT).returncode
-        else:
-            code = pool.run(command, root, log)
-    except FileNotFoundError:
-        raise CompareError("signoff is not on PATH") from None
+    code = _run(command, root, log, pool)
     if code != 0:
         raise CompareError(f"{log}: signoff extract exited with {code}")
     for name in names:
@@ -476,7 +496,9 @@ def compare_cells(names=CENTRAL, root=".", out=OUT, workers=None, corners=None):
     pool = runner.Pool(count)
     try:
         print(f"compare: extracting {len(names)} cells and {len(kit_names)} kit cells", flush=True)
-        extracted = extract([*names, *kit_names], root, out, count, pool=pool)
+        extracted = extract(names, root, out, count, pool=pool)
+        kit_config = kit_configuration(kit_names, out / "kit_cells.toml", root)
+        extract(kit_names, root, out, count, kit_config.resolve(), pool, "signoff_kit")
         for name in names:
             try:
                 netlists.check(extracted / f"{name}.spice", pairs[name].ours)
@@ -535,9 +557,11 @@ def _rows(found, corner):
 def report(done, pairs, corners, run):
     """reports/kit_comparison.md from the figures of compare_cells."""
     lines = ["# The library's cells beside the kit's", "", f"<!-- {GENERATED} -->", "",
-             f"These figures come from {run}. Each cell and its nearest `sky130_fd_sc_hd` cell were extracted by "
-             "`signoff extract` with the sign-off configuration (RC, as the library is characterised) and simulated in one "
-             "ngspice bench each, with the kit's models, at every corner of the configuration.", "",
+             f"These figures come from {run}. Each library cell was extracted by "
+             "`signoff extract` with the sign-off configuration (RC, as the library is characterised), and each kit cell "
+             "with a configuration that lists it as a cell of its own, with the kit's GDS and SPICE netlist, so that it "
+             "keeps its wire resistance too (`build/compare/kit_cells.toml`, which the command writes). Each cell ran in one "
+             "ngspice bench with the kit's models at every corner of the configuration.", "",
              "| figure | how it is measured |", "| --- | --- |",
              "| area | width times height of the cell's LEF SIZE |",
              "| leakage | power delivered by every source, averaged over the legal input states |",
@@ -562,13 +586,41 @@ def report(done, pairs, corners, run):
     lines += ["", "Before it measures a pair, the command checks that both cells give the same value on every paired "
               "output for every legal input, and the bench checks each cell's output levels in every leakage state.", ""]
 
-    # what the standard-threshold PMOS costs
+    # the headline ratios at the typical corner
     typical = next((c.name for c in corners if c.name == ch.TYPICAL), corners[0].name)
-    leak = [done[n][typical]["ours"]["leakage"] / done[n][typical]["kit"]["leakage"] for n in pairs]
+    lines += [f"## Summary at {typical}", "", "Each figure is the library cell's over the kit cell's.", "",
+              "| cell | kit cell | area | slowest ramp delay | slowest driven delay | driven energy | leakage |",
+              "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
+    for name, found in pairs.items():
+        ours, kit = done[name][typical]["ours"], done[name][typical]["kit"]
+        slowest = lambda figures, mode, outputs: max(figures["delay"][mode][o, e][0] for o in outputs for e in ("rise", "fall"))
+        ratios = [_ratio(ours["area"], kit["area"])]
+        ratios += [_ratio(slowest(ours, mode, found.outputs), slowest(kit, mode, found.outputs.values())) for mode in MODES.values()]
+        ratios += [_ratio(ours["energy"]["driven"], kit["energy"]["driven"]), _ratio(ours["leakage"], kit["leakage"])]
+        lines.append(f"| `{name}` | `{found.kit.name}` | " + " | ".join(ratios) + " |")
+    lines.append("")
+
+    # what the standard-threshold PMOS costs
     lines += ["## Leakage beside speed", "",
-              "The library uses the kit's standard-threshold `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`. At "
-              f"{typical} the library's cells leak {min(leak):.0f} to {max(leak):.0f} times as much as their kit cells, "
-              "in exchange for the rising edges in the tables below.", ""]
+              "The library uses the kit's standard-threshold `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`. The "
+              "table sets the leakage ratio beside the ratio of the slowest rising and the slowest falling output of the "
+              "ramp bench, at each corner.", "",
+              "| cell | kit cell | " + " | ".join(f"{c.name} leakage | {c.name} rise | {c.name} fall" for c in corners) + " |",
+              "| --- | --- | " + " | ".join("---: | ---: | ---:" for _ in corners) + " |"]
+    for name, found in pairs.items():
+        cells_ = []
+        for corner in corners:
+            ours, kit = done[name][corner.name]["ours"], done[name][corner.name]["kit"]
+            cells_.append(_ratio(ours["leakage"], kit["leakage"]))
+            for edge in ("rise", "fall"):
+                mine = max(ours["delay"]["ramp"][o, edge][0] for o in found.outputs)
+                theirs = max(kit["delay"]["ramp"][k, edge][0] for k in found.outputs.values())
+                cells_.append(_ratio(mine, theirs))
+        lines.append(f"| `{name}` | `{found.kit.name}` | " + " | ".join(cells_) + " |")
+    lines.append("")
+    if any(found.unmatched for found in pairs.values()):
+        lines += ["Outputs without a counterpart carry the same load as the others, and their energy counts in the "
+                  "library cell's figures.", ""]
     for corner in corners:
         lines += [f"## {corner.name}: {corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C", "",
                   "| cell | kit cell | figure | unripple | kit | ratio |", "| --- | --- | --- | ---: | ---: | ---: |"]
@@ -604,6 +656,8 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
     runner.terminate_as_interrupt()
+    # the adders' half imports this module, so it is imported here rather than at the top
+    from . import adders
     run = args.run or _run_label()
     began = time.time()
     try:
@@ -620,9 +674,13 @@ def main(argv=None):
                 _release(held)
             print(f"wrote {args.report}", flush=True)
         if args.part in ("adders", "all"):
-            from . import adders
             figures_found = adders.compare_adders(out=str(Path(args.out) / "adders"), workers=args.workers, run_label=run)
-            adders.write_report(figures_found, adders.REPORT, run)
+            held = _hold_interrupts()
+            try:
+                adders.write_report(figures_found, adders.REPORT, run)
+                files.write_text(Path(args.out) / "adders" / "figures.json", json.dumps(figures_found, indent=1) + "\n")
+            finally:
+                _release(held)
             print(f"wrote {adders.REPORT}", flush=True)
     except KeyboardInterrupt:
         print("compare interrupted: every process that it started was stopped, and no report is left half-written",
@@ -630,6 +688,9 @@ def main(argv=None):
         return 130
     except (CompareError, ch.CharacteriseError, cells.CellError, logic.LogicError, netlists.NetlistError, runner.Interrupted,
             OSError) as error:
+        print(f"compare failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    except adders.AdderError as error:
         print(f"compare failed: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"compare: done in {time.time() - began:.0f} s", flush=True)
