@@ -263,8 +263,9 @@ def test_report_gives_ratios_of_ours_over_the_kit(inverters):
     assert "## tt: tt, 1.80 V, 25 C" in text and "a test run" in text
 
 
-RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
-                                "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
+RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss (plan:miss:kit_inverter_rise): extracted with its wire "
+                                "resistance, the kit inverter rises 32% slower (and its output slews 41% slower) than the kit's "
+                                "tt Liberty states")
 
 
 @pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=RISING_MISS)])

@@ -603,7 +603,10 @@ def run_flow(root, out, variant, cores, pool):
 
 
 def run_parasitics(root, odb, folder, rules, pool):
-    """OpenRCX on a copy of a routed odb, by flow/parasitics.tcl; returns the SPEF."""
+    """OpenRCX on a copy of a routed odb, by flow/parasitics.tcl; returns the SPEF.
+
+    Each rules file needs a folder of its own, because the runs of one design go side by side and each copies the odb.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{DESIGN}.odb"
     if Path(odb).resolve() != copy.resolve():
@@ -737,7 +740,7 @@ def _compare(root, out, workers, run_label, count, seed):
             jobs[design.name, "areas"] = pool.submit(run_areas, root, design.odb, design.folder / "areas", pool)
             if design.name != "library":
                 for corner in CORNERS:
-                    jobs[design.name, corner] = pool.submit(run_parasitics, root, design.odb, design.folder / "rcx", RULES[corner], pool)
+                    jobs[design.name, corner] = pool.submit(run_parasitics, root, design.odb, design.folder / f"rcx_{RULES[corner]}", RULES[corner], pool)
         areas = {}
         for (name, what), result in collect(jobs, "OpenRCX and areas").items():
             if what == "areas":

@@ -181,18 +181,18 @@ Each block's balance is the time that its S0, C0 and P are ready at its carry-ou
 
 A pair is chosen by function, never by name. A description's `kit` names the kit cell and `kit_pins` maps each pin whose name differs. `unripple_addonel_1` (Y = !(A & CI)) goes beside `sky130_fd_sc_hd__nand2_1` with CI on B, `unripple_addoneh_1` (Y = A & !CI) beside `sky130_fd_sc_hd__and2b_1` with CI on A_N, and `unripple_fa_1` beside `sky130_fd_sc_hd__fa_1`. AN of the slices and SN of the full adder have no counterpart. Before anything runs, the command reads each kit cell's pins and functions from the kit's Liberty at every corner and stops when the two cells differ on a paired output for any legal input. It also stops on a kit cell that the kit does not have.
 
-Both cells of a pair are extracted by `signoff extract` with the sign-off configuration into the run folder (`build/compare`), and each runs in one ngspice bench at every corner, at the kit cell's reference point (its third input transition and fourth load, on every output). The bench holds two copies of the cell. One takes each input from a straight ramp. The other takes each input from an extracted `sky130_fd_sc_hd__inv_2`, whose supply is counted, so that a larger input capacitance costs delay and energy in the stage that drives it. The report defines each figure once: area from the LEF, leakage over the legal states, pin capacitance as charge over swing, the slowest delay and its slew over every pin and side state for each output edge, and energy drawn from the supplies over an input edge.
+Both cells of a pair are extracted by `signoff extract` into the run folder (`build/compare`) with their wire resistance, the library's cell with the sign-off configuration and the kit's with a configuration that the command writes there, which lists each kit cell with the kit's GDS and SPICE netlist (without it, `signoff extract` gives a kit cell its capacitance alone). Each cell runs in one ngspice bench at every corner, at the kit cell's reference point (its third input transition and fourth load, on every output). The bench holds two copies of the cell. One takes each input from a straight ramp. The other takes each input from an extracted `sky130_fd_sc_hd__inv_2`, whose supply is counted, so that a larger input capacitance costs delay and energy in the stage that drives it. The report defines each figure once: area from the LEF, leakage over the legal states, pin capacitance as charge over swing, the slowest delay and its slew over every pin and side state for each output edge, and energy drawn from the supplies over an input edge.
 
 | cell | kit cell | area | slowest ramp delay | slowest driven delay | driven energy | leakage |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| `unripple_inv_1` | `inv_1` | 1.50 | 0.86 | 0.90 | 1.02 | 54 |
-| `unripple_nand2_1` | `nand2_1` | 2.00 | 0.85 | 1.01 | 1.01 | 38 |
-| `unripple_addonel_1` | `nand2_1` | 3.50 | 1.05 | 1.29 | 1.42 | 39 |
-| `unripple_addoneh_1` | `and2b_1` | 1.75 | 0.49 | 0.64 | 1.14 | 36 |
-| `unripple_mux2i_1` | `mux2i_1` | 2.44 | 0.66 | 0.66 | 1.21 | 65 |
-| `unripple_fa_1` | `fa_1` | 2.44 | 0.81 | 0.84 | 1.98 | 46 |
+| `unripple_inv_1` | `inv_1` | 1.50 | 0.81 | 0.86 | 1.02 | 54 |
+| `unripple_nand2_1` | `nand2_1` | 2.00 | 0.80 | 0.97 | 1.01 | 38 |
+| `unripple_addonel_1` | `nand2_1` | 3.50 | 0.99 | 1.24 | 1.42 | 39 |
+| `unripple_addoneh_1` | `and2b_1` | 1.75 | 0.46 | 0.62 | 1.15 | 36 |
+| `unripple_mux2i_1` | `mux2i_1` | 2.44 | 0.61 | 0.64 | 1.21 | 65 |
+| `unripple_fa_1` | `fa_1` | 2.44 | 0.76 | 0.80 | 1.98 | 46 |
 
-The table gives the library cell's figure over the kit cell's at tt, from the run that `reports/kit_comparison.md` names, which has every figure at tt, ss and ff. Every cell is 1.5 times as tall as the kit's (12 tracks against 9). The library's standard-threshold `pfet_01v8` gives its inverter and NAND2 rising edges 12% to 22% faster than the kit's `pfet_01v8_hvt` from a ramp, at every corner, and makes every cell leak 36 to 65 times as much at tt and 154 to 254 times as much at ss. The slices pass CI through a transmission gate, so their CI pin carries the pass node and the inverter behind it (8.2 fF against the NAND2's 2.4 fF on B). The full adder's energy is twice the kit's, with its 40% to 70% more input capacitance and an SN output that the kit's cell does not drive.
+The table gives the library cell's figure over the kit cell's at tt, from the run that `reports/kit_comparison.md` names, which has every figure at tt, ss and ff. Every cell is 1.5 times as tall as the kit's (12 tracks against 9). The library's standard-threshold `pfet_01v8` gives its inverter and NAND2 rising edges 17% to 26% faster than the kit's `pfet_01v8_hvt` from a ramp, at every corner, and makes every cell leak 36 to 65 times as much at tt and 154 to 254 times as much at ss. The slices pass CI through a transmission gate, so their CI pin carries the pass node and the inverter behind it (8.2 fF against the NAND2's 2.4 fF on B). The full adder's energy is twice the kit's, with its 40% to 70% more input capacitance and an SN output that the kit's cell does not drive.
 
 ## Using it
 
@@ -223,6 +223,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1` |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
+| the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
 | comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, energy, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
 | timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two wires in STA and in the deck within 3%, each coupling capacitor once in the deck, and a cut or garbled SPEF or STA log failing |
@@ -241,7 +242,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | test | what it shows |
 | --- | --- |
-| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` and `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
+| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` and `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Extracted with its wire resistance, as the comparison with the kit extracts it, the same inverter rises 32% slower and slews 41% slower (`tests/test_compare.py`). Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
 | `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.152 ns against the table's 0.115 ns, and A rising to Y rising of `unripple_addoneh_1` 0.144 ns against 0.124 ns, at the reference point (tt). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.5%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -2.0% to +3.6% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
 
 ## CI
