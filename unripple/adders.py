@@ -852,7 +852,9 @@ def write_report(figures, path, run_label):
              f"of 0.5, as the library's block does, with OR_SEED {figures['flow_seed']}. With a 100 ns clock, ORFS has no "
              "timing to repair, so its adders keep the sizes that synthesis gave them.", "",
              "Each design brings its own port cells. The library's block has `unripple_buf_2` on every input and "
-             "`unripple_inv_2` into `unripple_inv_4` on every output. ORFS buffers every port itself, with "
+             "`unripple_inv_2` into `unripple_inv_4` on every output. ORFS buffers every port with the cell that "
+             "`flow/kit_adder/config.mk` names, because `buffer_ports`, left to choose, put the delay buffer "
+             "`sky130_fd_sc_hd__clkdlybuf4s50_1` on every port of this design. That gives "
              + " and ".join(", ".join(f"{n} `{m}`" for m, n in d["port_buffers"].items()) + f" in the {d['label'].removeprefix('kit, ORFS ')} run"
                             for d in designs[1:])
              + "." + (" The kit's `clkdlybuf4s50` cells are delay buffers, with a four-stage chain inside, and they sit "
@@ -864,7 +866,7 @@ def write_report(figures, path, run_label):
              "SPEF.", "",
              "The kit's tt Liberty is optimistic on rising edges against its own extracted cells with the kit's current "
              "models. The extracted `sky130_fd_sc_hd__inv_1` rises 24% slower at the reference point than its Liberty states "
-             "(one of the listed misses in the section \"Listed misses\" of \"unripple\"), so STA favours the kit adders. The settle time in the energy table is a "
+             "with its capacitance alone, and 32% slower with its wire resistance too (one of the listed misses in the section \"Listed misses\" of \"unripple\"), so STA favours the kit adders. The settle time in the energy table is a "
              "second delay figure, measured the same way for all three designs from their extracted cells.", "",
              f"Energy comes from ngspice at tt on each routed block. Every instance is its extracted RC cell netlist (the kit's "
              f"from `signoff extract`), every routed wire is its SPEF resistors and capacitors with each coupling capacitor "

@@ -194,6 +194,19 @@ Both cells of a pair are extracted by `signoff extract` into the run folder (`bu
 
 The table gives the library cell's figure over the kit cell's at tt, from the run that `reports/kit_comparison.md` names, which has every figure at tt, ss and ff. Every cell is 1.5 times as tall as the kit's (12 tracks against 9). The library's standard-threshold `pfet_01v8` gives its inverter and NAND2 rising edges 17% to 26% faster than the kit's `pfet_01v8_hvt` from a ramp, at every corner, and makes every cell leak 36 to 65 times as much at tt and 154 to 254 times as much at ss. The slices pass CI through a transmission gate, so their CI pin carries the pass node and the inverter behind it (8.2 fF against the NAND2's 2.4 fF on B). The full adder's energy is twice the kit's, with its 40% to 70% more input capacitance and an SN output that the kit's cell does not drive.
 
+The adder half runs the ORFS sky130hd flow (`flow/kit_adder/`) on `assign {co, s} = a + b + ci` for 16 bits, once with default synthesis and once with `SYNTH_ARGS = -noabc`, at the library block's I/O constraints, 40% utilisation and with `sky130_fd_sc_hd__buf_2` on every port. The wires of all three routed designs are extracted by OpenRCX with the kit's rules. The delay is OpenSTA's with each design's own Liberty, and the energy of one addition is measured by ngspice at tt on each extracted block (every cell with its wire resistance, every routed wire from the SPEF) over 32 seeded additions.
+
+| figure | library add-one adder | ORFS default | ORFS `-noabc` |
+| --- | ---: | ---: | ---: |
+| STA worst delay at tt (ns) | 2.821 | 3.334 | 2.235 |
+| STA worst delay at ss (ns) | 4.173 | 6.982 | 4.575 |
+| cell area without taps and fills (um2) | 2278.4 | 1062.3 | 1003.5 |
+| core area (um2) | 5232.5 | 1820.5 | 1764.2 |
+| energy of one addition at tt (pJ) | 3.150 | 1.835 | 1.835 |
+| slowest settle in the energy run at tt (ns) | 2.212 | 2.043 | 1.667 |
+
+These figures come from the run that `reports/adder16_vs_kit.md` names, which explains each one. The library's adder takes more than twice the cell area and 1.7 times the energy of either kit adder. Its STA worst path (2.821 ns at tt) is false, and its slowest true path is 2.213 ns (`make timing`). The kit's Liberty states its cells' rising edges faster than they simulate (see the listed misses), so STA favours the kit adders, and the settle times of the energy run set all three beside each other by one method. The paper's 0.18 um figures stand in the report as context only.
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -259,5 +272,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | tests and yield deck | 7 min | 5 min 39 s |
 | `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 6 min 5 s |
 | whole run | 60 min | 46 min 48 s |
+
+`make compare` is not a CI step, because its ORFS flows and whole-block ngspice runs took 11 min on 6 cores (652 s on commit 1f6c3d8, 421 s of it in ngspice), and CI runs its tests instead.
 
 The measured column is from `.ci/run` on a fresh clone of main at commit 2dcc43a, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, with no other simulation or flow running on the machine. The run before it, at d5a3f78 while `make timing` ran on five of the machine's other cores, took 49 min 33 s, 15 min 1 s of it in characterisation, and characterisation took 7 min 45 s in the timed run at commit 81f1f11 (with the 8-device mux), so the step times here have differed by up to a factor of two between runs. The budgets add up to the 60 minutes of the whole run.
