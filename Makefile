@@ -9,7 +9,7 @@ BLOCK ?= build/block
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 KLAYOUT_TECH ?= $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
 
-.PHONY: library install draw extract characterise views netlist model block timing report compare test yield signoff check clean
+.PHONY: library install draw extract characterise views netlist model block timing report compare size test yield signoff check clean
 
 # install the package, draw every cell, extract it and characterise it, with every view
 library: install draw extract characterise
@@ -61,6 +61,11 @@ report:
 # the central cells and the 16-bit adder beside the kit's, into reports/kit_comparison.md and reports/adder16_vs_kit.md
 compare:
 	$(PYTHON) -m unripple.compare --workers $(JOBS)
+
+# size one cell's transistors against its kit cell, as in make size CELL=unripple_fa_1
+size:
+	@test -n "$(CELL)" || { echo "make size needs CELL=NAME"; exit 2; }
+	$(PYTHON) -m unripple.size $(CELL) --workers $(JOBS)
 
 # the switch-level model of the adder over every input of widths 1 to 10
 model:

@@ -50,7 +50,12 @@ First review
      - high
      - Results are keyed by the hash of their sources, each candidate has its own folder, and each
        round accepts only its least J.
-     - Not built yet (``plan:sizing:loop``).
+     - ``python -m unripple.size`` keys a result by the description's content with the candidate's
+       variables, not by its file, so a write-back leaves it current
+       (``tests/test_size.py::test_write_back_sets_the_sizes_and_keeps_the_key``). Each candidate
+       has its own folder (``::test_two_candidates_extract_at_once``), and a round accepts its least
+       J, the lower index on a tie (``::test_pick_takes_the_least_and_the_lower_index_on_a_tie``
+       with unequal values in every order).
    * - 4
      - With ideal ramps on the inputs, wider input devices cost nothing, so the search widens every
        input device to the zone limit.
@@ -192,13 +197,15 @@ shortest simulation that would show it.
      - Rule for the loop: a result's key holds the hashes of the bench and measurement source, the
        reference slew and load, the driver netlist and the extraction tool's version, and the
        kit's reference results are keyed the same way.
-     - Not built yet (``plan:sizing:loop``).
+     - ``python -m unripple.size`` keys every result, the kit cell's too, that way.
+       ``tests/test_size.py::test_changed_bench_source_is_computed_again`` changes the bench's
+       hash and finds both the candidate and the kit cell computed again.
 
 Review of the RC and three-corner change
 ----------------------------------------
 
-Four cases were worked against the change to RC netlists and a third corner, the timing of the
-routed block and the comparison with the kit. They keep the numbers that the plan's review gives them.
+Five cases were worked against the change to RC netlists and a third corner, the timing of the
+routed block, the comparison with the kit and the sizing loop. They keep the numbers that the plan's review gives them.
 
 .. list-table::
    :header-rows: 1
@@ -230,6 +237,13 @@ routed block and the comparison with the kit. They keep the numbers that the pla
      - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
        on every ordered pair of outputs, at the grid's least and largest load within 2%, and the
        ``signoff run`` arcs of ``fa_1``.
+   * - 14
+     - Parallel sizing candidates call ``signoff extract`` with configurations of one name, so they
+       share the default report folder ``build/signoff/NAME``, which every call empties first.
+     - Each candidate writes a configuration with a name of its own into its run folder, and points
+       ``signoff extract --to`` and ``--out`` and ``signoff run --out`` there, with ``-j 1``.
+     - ``tests/test_size.py::test_two_candidates_extract_at_once`` extracts two candidates of one
+       cell side by side and reads both logs and both netlists.
    * - 15
      - With ``parasitics = "rc"`` for every cell, Magic's resistance extraction is asked for on the
        tap and fill cells, which have no MOS device and can make it fail.

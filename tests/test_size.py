@@ -1,0 +1,237 @@
+import dataclasses
+import math
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from unripple import cell as cells
+from unripple import size
+from tests.test_characterise_entry import ngspice_children
+
+ROOT = Path(__file__).resolve().parents[1]
+START = {"wn": 0.65, "wp": 1.0}
+
+
+# picking and searching
+
+@pytest.mark.parametrize("values, best", [([0.3, 0.1, 0.2], 1), ([0.1, 0.3, 0.2], 0), ([0.2, 0.3, 0.1], 2),
+                                          ([0.1, 0.1, 0.2], 0), ([0.2, 0.1, 0.1], 1), ([None, math.inf, 0.5], 2),
+                                          ([None, math.inf], None), ([], None)])
+def test_pick_takes_the_least_and_the_lower_index_on_a_tie(values, best):
+    assert size.pick(values) == best
+
+
+def fake_round(values):
+    """A score_round whose J is a function of the sizes, with a log of every round."""
+    rounds = []
+
+    def score_round(candidates):
+        rounds.append(candidates)
+        return [size.Score(c, values(c), {}, {}) for c in candidates]
+    return score_round, rounds
+
+
+def test_search_stops_at_the_candidate_count_with_what_it_has():
+    cell = cells.load("unripple_inv_1")
+    # J falls as either width falls, so each round accepts a step down
+    score_round, rounds = fake_round(lambda c: c["wn"] + c["wp"] / 100)
+    accepted, used = size.search(cell, score_round, lambda score: True, count=5, progress=lambda text: None)
+    # wp 1.16 lies past the zone, and the second round was cut to the one candidate that was left
+    assert used == 5 and [len(r) for r in rounds] == [1, 3, 1]
+    assert [s.sizes for s in accepted] == [START, {"wn": 0.49, "wp": 1.0}]
+    accepted, used = size.search(cell, score_round, lambda score: True, count=7, progress=lambda text: None)
+    assert [s.sizes for s in accepted] == [START, {"wn": 0.49, "wp": 1.0}, {"wn": 0.49, "wp": 0.84}]
+
+
+def test_search_accepts_only_a_lower_j_that_passes_its_checks():
+    cell = cells.load("unripple_inv_1")
+    score_round, _ = fake_round(lambda c: c["wn"])
+    refused = []
+    accepted, _ = size.search(cell, score_round, lambda score: refused.append(score.sizes) or False, count=9,
+                              progress=lambda text: None)
+    assert [s.sizes for s in accepted] == [START]
+    assert refused and all(r["wn"] < 0.65 for r in refused)
+    # a round in which nothing lowers J accepts nothing and halves the step
+    score_round, rounds = fake_round(lambda c: abs(c["wn"] - 0.65) + abs(c["wp"] - 1.0))
+    accepted, used = size.search(cell, score_round, lambda score: True, count=100, progress=lambda text: None)
+    assert [s.sizes for s in accepted] == [START]
+    assert used == sum(len(r) for r in rounds) and rounds[-1][0]["wn"] == pytest.approx(0.64)
+
+
+def test_neighbours_keep_to_the_grid_and_one_finger():
+    cell = cells.load("unripple_inv_1")
+    found = size.neighbours(cell, {"wn": 0.50, "wp": 1.10}, 0.16)
+    assert {"wn": 0.66, "wp": 1.10} in found
+    assert all(0.42 <= c["wn"] <= 1.00 and 0.42 <= c["wp"] <= 1.15 for c in found)
+    assert {"wn": 0.50, "wp": 0.94} in found and len(found) == 2  # 0.34 and 1.26 lie outside
+
+
+def figures(d, e, a):
+    corner = {"delay": {"driven": {("Y", "rise"): (d, 0.1), ("Y", "fall"): (d / 2, 0.1)}}, "energy": {"driven": e}}
+    return {"tt": corner, "ss": corner, "area": a}
+
+
+def test_objective_against_a_hand_calculation():
+    cell = cells.load("unripple_inv_1")
+    value, terms, _ = size.objective(cell, figures(0.2, 30.0, 6.0), figures(0.1, 20.0, 3.0))
+    assert terms["delay"] == pytest.approx(math.log(2)) and terms["energy"] == pytest.approx(math.log(1.5))
+    assert value == pytest.approx(math.log(2) + math.log(1.5) + math.log(2))
+    weighted = dataclasses.replace(cell, weights={"delay": 2.0, "energy": 0.5, "area": 0.0})
+    value, _, _ = size.objective(weighted, figures(0.2, 30.0, 6.0), figures(0.1, 20.0, 3.0))
+    assert value == pytest.approx(2 * math.log(2) + 0.5 * math.log(1.5))
+
+
+@pytest.mark.parametrize("energy", [0.0, -1e-3])
+def test_energy_at_or_below_zero_stops(energy):
+    cell = cells.load("unripple_inv_1")
+    with pytest.raises(size.SizeError, match="at or below zero"):
+        size.objective(cell, figures(0.2, energy, 6.0), figures(0.1, 20.0, 3.0))
+
+
+# write-back
+
+def test_write_back_sets_the_sizes_and_keeps_the_key(tmp_path):
+    source = ROOT / "unripple/cells/inv_1.py"
+    copy = tmp_path / "inv_1.py"
+    shutil.copyfile(source, copy)
+    size.write_back(copy, {"wn": 0.55, "wp": 0.9})
+    assert 'sizes={"wn": 0.55, "wp": 0.90}' in copy.read_text()
+    # a result is keyed by the description's content, not by its file, so a write-back leaves it current
+    cell = cells.load("unripple_inv_1")
+    assert size.description(cell, {"wn": 0.55, "wp": 0.9}) == size.description(dataclasses.replace(cell, sizes={"wn": 0.55, "wp": 0.9}), {"wn": 0.55, "wp": 0.9})
+    copy.write_text(copy.read_text() + '\nOTHER = dict(sizes={"wn": 1})\n')
+    with pytest.raises(size.SizeError, match="2 sizes entries"):
+        size.write_back(copy, {"wn": 0.55, "wp": 0.9})
+
+
+# results on disk
+
+@pytest.fixture(scope="module")
+def evaluated(tmp_path_factory):
+    """The inverter's own sizing and the kit inverter, evaluated once."""
+    out = tmp_path_factory.mktemp("size")
+    loop = size.Loop("unripple_inv_1", ROOT, out, workers=2, progress=lambda text: None)
+    scores = loop.score_round([dict(START)])
+    loop.close()
+    assert math.isfinite(scores[0].value)
+    return out, scores[0]
+
+
+@pytest.fixture
+def loop(evaluated, tmp_path):
+    """A loop of its own over a copy of the evaluated results."""
+    out, _ = evaluated
+    shutil.copytree(out, tmp_path / "out")
+    found = size.Loop("unripple_inv_1", ROOT, tmp_path / "out", workers=2, progress=lambda text: None)
+    yield found
+    found.close()
+
+
+def test_a_stored_result_is_used_again(loop, evaluated):
+    scores = loop.score_round([dict(START)])
+    assert loop.runs == 0
+    assert scores[0].value == pytest.approx(evaluated[1].value)
+
+
+def test_removed_netlist_is_computed_again(loop, evaluated):
+    job = loop.job(START)
+    job.netlist.unlink()
+    scores = loop.score_round([dict(START)])
+    assert loop.runs == 1 and job.netlist.is_file()
+    assert scores[0].value == pytest.approx(evaluated[1].value, rel=1e-6)
+
+
+def test_removed_measurement_is_computed_again(loop):
+    job = loop.job(START)
+    job.measurement("tt").unlink()
+    stamp = job.netlist.stat().st_mtime
+    loop.score_round([dict(START)])
+    assert loop.runs == 1 and job.measurement("tt").is_file()
+    assert job.netlist.stat().st_mtime == stamp  # the netlist was still current
+
+
+def test_changed_bench_source_is_computed_again(loop, monkeypatch):
+    before = loop.job(START).keys
+    monkeypatch.setattr(size, "bench_digest", lambda: "a changed bench")
+    job = loop.job(START)
+    assert job.keys["tt"] != before["tt"] and job.layout == loop.job(START).layout
+    loop.score_round([dict(START)])
+    assert loop.runs == 2  # the candidate and the kit cell
+
+
+def test_garbled_netlist_stops(loop):
+    job = loop.job(START)
+    job.netlist.write_text("* a netlist cut short\n.subckt unripple_inv_1 A VGND\n")
+    with pytest.raises(size.SizeError, match=f"{job.netlist.name}: the netlist of a stored result cannot be read"):
+        loop.score_round([dict(START)])
+
+
+def test_truncated_measurement_stops(loop):
+    job = loop.job(START)
+    text = job.measurement("ss").read_text()
+    job.measurement("ss").write_text(text[:text.index("RUN t0")])
+    with pytest.raises(size.SizeError, match="bench.out: the measurement of a stored result cannot be read"):
+        loop.score_round([dict(START)])
+
+
+def test_checksum_mismatch_stops(loop):
+    job = loop.job(START)
+    job.netlist.write_text(job.netlist.read_text() + "* touched\n")
+    with pytest.raises(size.SizeError, match="differs from the checksum"):
+        loop.score_round([dict(START)])
+
+
+def test_garbled_result_stops(loop):
+    job = loop.job(START)
+    job.result("tt").write_text("{not json")
+    with pytest.raises(size.SizeError, match="unreadable result"):
+        loop.score_round([dict(START)])
+
+
+def test_two_candidates_extract_at_once(loop):
+    sizes = [{"wn": 0.55, "wp": 1.0}, {"wn": 0.75, "wp": 1.0}]
+    scores = loop.score_round(sizes)
+    assert loop.runs == 2 and all(math.isfinite(s.value) for s in scores)
+    for candidate in sizes:
+        job = loop.job(candidate)
+        assert "wrote" in (job.folder / "extract.log").read_text()
+        assert list((job.folder / "signoff-extract").iterdir())
+        text = job.netlist.read_text()
+        assert f"w={candidate['wn']:g}" in text
+        print(candidate, job.folder.name, scores[sizes.index(candidate)].value)
+    assert loop.job(sizes[0]).folder != loop.job(sizes[1]).folder
+
+
+def test_accepted_sizing_passes_signoff_drc_and_lvs(loop):
+    score = loop.score_round([dict(START)])[0]
+    assert loop.accept(score), score.note
+    assert score.note.startswith("signoff drc,lvs: SIGNOFF")
+
+
+def test_one_ctrl_c_stops_every_child_and_writes_nothing(tmp_path):
+    out = tmp_path / "run"
+    description = (ROOT / "unripple/cells/nand2_1.py").read_text()
+    report = ROOT / "reports/sizing/unripple_nand2_1.md"
+    before = report.read_text() if report.is_file() else None
+    command = [sys.executable, "-m", "unripple.size", "unripple_nand2_1", "--out", str(out), "--workers", "2"]
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for _ in range(1200):
+        if ngspice_children(out) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert ngspice_children(out), "no ngspice run started"
+    os.killpg(child.pid, signal.SIGINT)
+    text, _ = child.communicate(timeout=120)
+    print(text)
+    assert child.returncode == 130
+    assert "interrupted" in text and "Traceback" not in text
+    time.sleep(0.5)
+    assert ngspice_children(out) == []
+    assert (ROOT / "unripple/cells/nand2_1.py").read_text() == description
+    assert (report.read_text() if report.is_file() else None) == before

@@ -207,6 +207,30 @@ The adder half runs the ORFS sky130hd flow (`flow/kit_adder/`) on `assign {co, s
 
 These figures come from the run that `reports/adder16_vs_kit.md` names, which explains each one. The library's adder takes more than twice the cell area and 1.7 times the energy of either kit adder. Its STA worst path (2.821 ns at tt) is false, and its slowest true path is 2.213 ns (`make timing`). The kit's Liberty states its cells' rising edges faster than they simulate (see the listed misses), so STA favours the kit adders, and the settle times of the energy run set all three beside each other by one method. The paper's 0.18 um figures stand in the report as context only.
 
+## Sizing
+
+`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. The central cells give each stage variables of its own: the full adder's carry stage, sum stage and output inverters, the mux's select inverter, data inverters and transmission gates, and each slice's transmission gate, pull device and output inverter.
+
+The loop minimises
+
+J = w_d ln(d / d_kit) + w_e ln(e / e_kit) + w_a ln(a / a_kit)
+
+where d is the slowest driven delay at ss, e the mean driven energy of a rising and a falling input edge at tt (the supplies of the cell and of its `inv_2` drivers), and a the drawn area, each from the comparison's driven bench at the kit cell's reference point. The kit cell is measured by the same bench. The weights are the description's `weights` (1 by default). An energy at or below zero stops the loop.
+
+The search is a pattern search from the description's own sizes. Each round tries every variable a step down and a step up, on the 0.01 um grid, between 0.42 um and the height of its device zone (1.00 um for NMOS, 1.15 um for PMOS), so that every device keeps one finger. The first step is 0.16 um, and it is halved, down to the grid, after a round that finds no better J. The candidates of a round run side by side (`--workers`), and the run stops after `--candidates` candidates (36 by default, the starting point included) or when a round at the grid's step finds nothing better. Only the least J of a round is accepted (the lower index wins a tie), and only if it lowers J and `signoff run --only drc,lvs` passes on it. A candidate that does not draw counts and is not accepted. Every accepted sizing goes into `reports/sizing/CELL.md` with its variables and its three terms, and the last one is written back into the description.
+
+Each candidate works in its own run folder, `build/size/CELL/c-KEY`. It is drawn there, and extracted by `signoff extract -j 1` on a configuration with a name of its own that the loop writes into the folder, with `--to` and `--out` in the folder, so that no two candidates share the default report folder, which every call empties first. `signoff run --out` for the checks goes there too. The kit cell and the driver are extracted once a run, each with a configuration that lists it with the kit's GDS and SPICE netlist.
+
+| a result is keyed by | |
+| --- | --- |
+| the description with the candidate's variables | as a canonical text, so that writing an accepted sizing back into the file leaves its results current |
+| the generator source | the files that draw a cell and write its views |
+| the bench and measurement source | `compare.py`, `characterise.py`, `logic.py`, `netlist.py` and `size.py` |
+| the reference point, the driver and the corner | slew, load, the extracted `inv_2` netlist, and the corner's process, voltage and temperature |
+| the model files and the extraction tools | the kit's model files for the corner, and the versions that `signoff` and Magic print |
+
+A result records the checksum of the extracted netlist and of the bench's measurement output. A result whose key has changed is stale and is computed again, as is one whose netlist or measurement was removed. A derived file that is present but cannot be parsed, or that differs from its checksum, stops the loop with an error that names the file, and no accepted sizing is written.
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -236,6 +260,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1` |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
+| sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs`, the write-back, and one Ctrl-C stopping every child |
 | the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
 | comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, energy, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
