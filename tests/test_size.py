@@ -235,3 +235,13 @@ def test_one_ctrl_c_stops_every_child_and_writes_nothing(tmp_path):
     assert ngspice_children(out) == []
     assert (ROOT / "unripple/cells/nand2_1.py").read_text() == description
     assert (report.read_text() if report.is_file() else None) == before
+
+
+def test_report_names_the_candidates_that_did_not_draw():
+    cell = cells.load("unripple_inv_1")
+    shown = {"d": 0.2, "d_kit": 0.25, "e": 27.0, "e_kit": 26.0, "a": 5.63, "a_kit": 3.75}
+    scores = [size.Score(dict(START), 0.2, {"delay": -0.2, "energy": 0.03, "area": 0.4}, shown)]
+    text = size.report(cell, "sky130_fd_sc_hd__inv_1", scores, 3, 36, "a test run",
+                       [({"wn": 0.81, "wp": 1.0}, "no room for nets A, Y")])
+    assert "1 of the candidates did not draw" in text and "wn 0.81, wp 1.00: no room for nets A, Y" in text
+    assert "| description | 0.65 | 1.00 | 200.0 | 27.00 | 5.63 | -0.2000 | +0.0300 | +0.4000 | +0.2000 |" in text

@@ -433,6 +433,7 @@ class Loop:
             bounds(self.cell, name_)
         self.pool = runner.Pool(workers)
         self.runs = 0
+        self.failed = []  # (sizes, reason) of each candidate that did not draw
 
     def driver(self):
         """The extracted kit inv_2 that drives every input, once a run."""
@@ -503,6 +504,7 @@ class Loop:
         for sizes, (figures, note) in zip(candidates, self.figures([self.job(s) for s in candidates])):
             if figures is None:
                 scores.append(Score(sizes, math.inf, {}, {}, note))
+                self.failed.append((sizes, note))
                 continue
             value, terms, shown = objective(self.cell, figures, kit)
             scores.append(Score(sizes, value, terms, shown))
@@ -553,7 +555,7 @@ def write_back(path, sizes):
     files.write_text(path, text.replace(found[0], f"sizes={{{shown}}}"))
 
 
-def report(cell, kit, accepted, used, count, run):
+def report(cell, kit, accepted, used, count, run, failed=()):
     lines = [f"# Sizing of {cell.name}", "", f"<!-- {GENERATED} -->", "",
              f"These sizings come from {run}. Each row is a sizing that the loop accepted, the first the description's "
              f"own. J = w_d ln(d / d_kit) + w_e ln(e / e_kit) + w_a ln(a / a_kit), with the weights "
@@ -569,8 +571,11 @@ def report(cell, kit, accepted, used, count, run):
                      + f" | {f['d'] * 1e3:.1f} | {f['e']:.2f} | {f['a']:.2f} | {score.terms['delay']:+.4f} | "
                        f"{score.terms['energy']:+.4f} | {score.terms['area']:+.4f} | {score.value:+.4f} |")
     first = accepted[0].figures
-    lines += ["", f"The kit cell gives d = {first['d_kit'] * 1e3:.1f} ps, e = {first['e_kit']:.2f} fJ and a = {first['a_kit']:.2f} um2.", ""]
-    return "\n".join(lines)
+    lines += ["", f"The kit cell gives d = {first['d_kit'] * 1e3:.1f} ps, e = {first['e_kit']:.2f} fJ and a = {first['a_kit']:.2f} um2."]
+    if failed:
+        lines += ["", f"{len(failed)} of the candidates did not draw, so none of them could be accepted. The first was "
+                  f"{_shown(failed[0][0])}: {failed[0][1]}."]
+    return "\n".join(lines + [""])
 
 
 def size(name, root=".", out=OUT, workers=None, count=CANDIDATES, run=None, write=True, first_step=FIRST_STEP):
@@ -583,7 +588,7 @@ def size(name, root=".", out=OUT, workers=None, count=CANDIDATES, run=None, writ
         raise
     loop.close()
     if write:
-        text = report(loop.cell, loop.kit.name, accepted, used, count, run or _run_label(name, count))
+        text = report(loop.cell, loop.kit.name, accepted, used, count, run or _run_label(name, count), loop.failed)
         files.writable(Path(root) / REPORTS)
         files.write_text(Path(root) / REPORTS / f"{name}.md", text + "\n")
         if len(accepted) > 1:

@@ -6,27 +6,27 @@ from unripple.cell import Cell, Device
 def mirror(kind, rail):
     """One half of the mirror adder: the carry stage into cn and the sum stage into sm."""
     n = "n" if kind == "nfet" else "p"
-    carry, total, out = (f"w{n}_{stage}" for stage in ("carry", "sum", "out"))
+    w = "wn" if kind == "nfet" else "wp"
     return [
         # carry: cn = !(A & B | CI & (A | B))
-        Device(f"M{n.upper()}1", kind, d="cn", g="A", s=f"{n}1", w=carry),
-        Device(f"M{n.upper()}2", kind, d=f"{n}1", g="B", s=rail, w=carry),
-        Device(f"M{n.upper()}3", kind, d=f"{n}2", g="A", s=rail, w=carry),
-        Device(f"M{n.upper()}4", kind, d=f"{n}2", g="B", s=rail, w=carry),
-        Device(f"M{n.upper()}5", kind, d="cn", g="CI", s=f"{n}2", w=carry),
+        Device(f"M{n.upper()}1", kind, d="cn", g="A", s=f"{n}1", w=w),
+        Device(f"M{n.upper()}2", kind, d=f"{n}1", g="B", s=rail, w=w),
+        Device(f"M{n.upper()}3", kind, d=f"{n}2", g="A", s=rail, w=w),
+        Device(f"M{n.upper()}4", kind, d=f"{n}2", g="B", s=rail, w=w),
+        Device(f"M{n.upper()}5", kind, d="cn", g="CI", s=f"{n}2", w=w),
         # sum: sm = !(A & B & CI | cn & (A | B | CI))
-        Device(f"M{n.upper()}6", kind, d="sm", g="A", s=f"{n}3", w=total),
-        Device(f"M{n.upper()}7", kind, d=f"{n}3", g="B", s=f"{n}4", w=total),
-        Device(f"M{n.upper()}8", kind, d=f"{n}4", g="CI", s=rail, w=total),
-        Device(f"M{n.upper()}9", kind, d=f"{n}5", g="A", s=rail, w=total),
-        Device(f"M{n.upper()}10", kind, d=f"{n}5", g="B", s=rail, w=total),
-        Device(f"M{n.upper()}11", kind, d=f"{n}5", g="CI", s=rail, w=total),
-        Device(f"M{n.upper()}12", kind, d="sm", g="cn", s=f"{n}5", w=total),
+        Device(f"M{n.upper()}6", kind, d="sm", g="A", s=f"{n}3", w=w),
+        Device(f"M{n.upper()}7", kind, d=f"{n}3", g="B", s=f"{n}4", w=w),
+        Device(f"M{n.upper()}8", kind, d=f"{n}4", g="CI", s=rail, w=w),
+        Device(f"M{n.upper()}9", kind, d=f"{n}5", g="A", s=rail, w=w),
+        Device(f"M{n.upper()}10", kind, d=f"{n}5", g="B", s=rail, w=w),
+        Device(f"M{n.upper()}11", kind, d=f"{n}5", g="CI", s=rail, w=w),
+        Device(f"M{n.upper()}12", kind, d="sm", g="cn", s=f"{n}5", w=w),
         # output inverters; SN follows sm through an inverter pair of its own, so a load on S never slows SN
-        Device(f"M{n.upper()}13", kind, d="CO", g="cn", s=rail, w=out),
-        Device(f"M{n.upper()}14", kind, d="S", g="sm", s=rail, w=out),
-        Device(f"M{n.upper()}15", kind, d="sx", g="sm", s=rail, w=out),
-        Device(f"M{n.upper()}16", kind, d="SN", g="sx", s=rail, w=out),
+        Device(f"M{n.upper()}13", kind, d="CO", g="cn", s=rail, w=w),
+        Device(f"M{n.upper()}14", kind, d="S", g="sm", s=rail, w=w),
+        Device(f"M{n.upper()}15", kind, d="sx", g="sm", s=rail, w=w),
+        Device(f"M{n.upper()}16", kind, d="SN", g="sx", s=rail, w=w),
     ]
 
 
@@ -36,7 +36,9 @@ CELL = Cell(
     name="unripple_fa_1",
     inputs=["A", "B", "CI"],
     outputs={"CO": "(A & B) | (CI & (A | B))", "S": "A ^ B ^ CI", "SN": "!(A ^ B ^ CI)"},
-    sizes={"wn_carry": 0.65, "wp_carry": 1.00, "wn_sum": 0.65, "wp_sum": 1.00, "wn_out": 0.65, "wp_out": 1.00},
+    # one width a row: the contact places below hold only while the fingers of a row share diffusion, which
+    # fingers of unequal width never do, so the stages cannot be sized apart without a new pad search
+    sizes={"wn": 0.65, "wp": 1.00},
     devices=mirror("nfet", "VGND") + mirror("pfet", "VPWR"),
     nmos_order=[f"MN{k}" for k in ORDER],
     pmos_order=[f"MP{k}" for k in ORDER],

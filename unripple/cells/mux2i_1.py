@@ -11,20 +11,22 @@ CELL = Cell(
     name="unripple_mux2i_1",
     inputs=["A0", "A1", "S"],
     outputs={"Y": "!((S & A1) | (!S & A0))"},
-    sizes={"wn_sel": 0.65, "wp_sel": 1.00, "wn_data": 0.65, "wp_data": 1.00, "wn_gate": 0.65, "wp_gate": 1.00},
+    # one width a row: the contact places below hold only while the fingers of a row share diffusion, which
+    # fingers of unequal width never do, so the stages cannot be sized apart without a new pad search
+    sizes={"wn": 0.65, "wp": 1.00},
     devices=[
-        Device("MNS", "nfet", d="sn", g="S", s="VGND", w="wn_sel"),
-        Device("MPS", "pfet", d="sn", g="S", s="VPWR", w="wp_sel"),
-        Device("MN0", "nfet", d="a0n", g="A0", s="VGND", w="wn_data"),
-        Device("MP0", "pfet", d="a0n", g="A0", s="VPWR", w="wp_data"),
-        Device("MN1", "nfet", d="a1n", g="A1", s="VGND", w="wn_data"),
-        Device("MP1", "pfet", d="a1n", g="A1", s="VPWR", w="wp_data"),
+        Device("MNS", "nfet", d="sn", g="S", s="VGND", w="wn"),
+        Device("MPS", "pfet", d="sn", g="S", s="VPWR", w="wp"),
+        Device("MN0", "nfet", d="a0n", g="A0", s="VGND", w="wn"),
+        Device("MP0", "pfet", d="a0n", g="A0", s="VPWR", w="wp"),
+        Device("MN1", "nfet", d="a1n", g="A1", s="VGND", w="wn"),
+        Device("MP1", "pfet", d="a1n", g="A1", s="VPWR", w="wp"),
         # a0n's transmission gate, on while S is low
-        Device("MNT0", "nfet", d="Y", g="sn", s="a0n", w="wn_gate"),
-        Device("MPT0", "pfet", d="Y", g="S", s="a0n", w="wp_gate"),
+        Device("MNT0", "nfet", d="Y", g="sn", s="a0n", w="wn"),
+        Device("MPT0", "pfet", d="Y", g="S", s="a0n", w="wp"),
         # a1n's transmission gate, on while S is high
-        Device("MNT1", "nfet", d="Y", g="S", s="a1n", w="wn_gate"),
-        Device("MPT1", "pfet", d="Y", g="sn", s="a1n", w="wp_gate"),
+        Device("MNT1", "nfet", d="Y", g="S", s="a1n", w="wn"),
+        Device("MPT1", "pfet", d="Y", g="sn", s="a1n", w="wp"),
     ],
     nmos_order=["MNS", "MN0", "MNT0", "MNT1", "MN1"],
     pmos_order=["MPS", "MP0", "MPT0", "MPT1", "MP1"],

@@ -209,7 +209,7 @@ These figures come from the run that `reports/adder16_vs_kit.md` names, which ex
 
 ## Sizing
 
-`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. The central cells give each stage variables of its own: the full adder's carry stage, sum stage and output inverters, the mux's select inverter, data inverters and transmission gates, and each slice's transmission gate, pull device and output inverter.
+`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. Each slice gives each stage variables of its own (its transmission gate, its pull device and its output inverter). The full adder and the mux keep one width for their NMOS row and one for their PMOS row, because their gate contacts sit at places that a pad search found, and those places hold only while the fingers of a row share diffusion, which fingers of unequal width never do. A first run with the full adder's carry stage, sum stage and output inverters apart, and with the mux's select inverter, data inverters and transmission gates apart, drew none of the mux's 36 candidates (7 pads given for 9 gate groups) and was stopped in the full adder's first round.
 
 The loop minimises
 
