@@ -164,7 +164,7 @@ shortest simulation that would show it.
        sum node but let a load on S slow SN (A rising to SN rising took 0.41 ns with 0.5 fF on S
        and 1.17 ns with 156.6 fF, tt, RC netlist). SN now follows the sum node through an
        inverter pair of its own (32 devices, 26 sites), and with each output in turn at the
-       grid's least and largest load the delays of the other two move by 1% or less.
+       grid's least and largest load the delays of the other two move by 1.4% or less (sized cells).
      - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
        for every pair of outputs, ``::test_full_adder_sum_delay_ignores_the_load_on_sn``, and the
        ``signoff run`` arcs of ``fa_1``.
@@ -180,7 +180,7 @@ shortest simulation that would show it.
        of ``unripple.timing`` counted every coupling capacitor twice, since SPEF lists it under
        both nets, and that is mended and tested. Fixed at the cause: each data pin drives only the gates of its own inverter, whose output
        reaches Y through a transmission gate (10 devices, 13 sites), and every inner node is driven
-       at all times (67.79 ps driven against 67.87 ps ideal, and every select arc the same after
+       at all times (73.73 ps driven against 73.80 ps ideal with the sized cells, and every select arc the same after
        any of three histories).
      - Fixed. ``tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin``,
        ``::test_mux_select_arc_holds_after_any_history`` (four select arcs, three histories),
@@ -188,8 +188,8 @@ shortest simulation that would show it.
        carry-out, P-ready path and slowest true path at tt, ss and ff), and the ``signoff run``
        arcs of ``mux2i_1``. The same question asked of the slices' A to Y arc, whose CI is held by
        the previous slice, is a listed miss: A opening the gate onto a high CI (``addonel_1``) takes
-       0.152 ns against the table's 0.115 ns with CI held by ``inv_1``, and onto a low CI
-       (``addoneh_1``) 0.144 ns against 0.124 ns (``test_slice_a_arc_with_a_driven_ci``,
+       0.141 ns against the table's 0.113 ns with CI held by ``inv_1``, and onto a low CI
+       (``addoneh_1``) 0.148 ns against 0.132 ns (sized cells) (``test_slice_a_arc_with_a_driven_ci``,
        ``plan:miss:slice_a_arc_driven``).
    * - 4
      - A sizing result's key leaves out the bench and measurement source, the reference point and
@@ -232,8 +232,8 @@ routed block, the comparison with the kit and the sizing loop. They keep the num
      - SN of ``fa_1`` was an inverter on the S pin's net, so the load on S (a mux data pin and a
        slice's A) moved SN by 9 to 14% of the arc, and no table can index another output's load.
      - SN follows the sum node through an inverter pair of its own (32 devices). With each output
-       in turn at the grid's least and largest load, the delays of the other two move by 1% or
-       less (tt, RC netlist). The full adder is the library's only cell with more than one output.
+       in turn at the grid's least and largest load, the delays of the other two move by 1.4% or
+       less (tt, RC netlist, sized cells). The full adder is the library's only cell with more than one output.
      - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
        on every ordered pair of outputs, at the grid's least and largest load within 2%, and the
        ``signoff run`` arcs of ``fa_1``.

@@ -18,6 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 START = {"wn": 0.65, "wp": 1.0}
 
 
+def inverter():
+    """The inverter's description at the sizes that the search cases start from."""
+    return dataclasses.replace(cells.load("unripple_inv_1"), sizes=dict(START))
+
+
 # picking and searching
 
 @pytest.mark.parametrize("values, best", [([0.3, 0.1, 0.2], 1), ([0.1, 0.3, 0.2], 0), ([0.2, 0.3, 0.1], 2),
@@ -38,7 +43,7 @@ def fake_round(values):
 
 
 def test_search_stops_at_the_candidate_count_with_what_it_has():
-    cell = cells.load("unripple_inv_1")
+    cell = inverter()
     # J falls as either width falls, so each round accepts a step down
     score_round, rounds = fake_round(lambda c: c["wn"] + c["wp"] / 100)
     accepted, used = size.search(cell, score_round, lambda score: True, count=5, progress=lambda text: None)
@@ -50,7 +55,7 @@ def test_search_stops_at_the_candidate_count_with_what_it_has():
 
 
 def test_search_accepts_only_a_lower_j_that_passes_its_checks():
-    cell = cells.load("unripple_inv_1")
+    cell = inverter()
     score_round, _ = fake_round(lambda c: c["wn"])
     refused = []
     accepted, _ = size.search(cell, score_round, lambda score: refused.append(score.sizes) or False, count=9,

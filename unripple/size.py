@@ -160,7 +160,11 @@ class Score:
     note: str = ""
 
 
-def search(cell, score_round, accept, count=CANDIDATES, first_step=FIRST_STEP, progress=print):
+def _say(text):
+    print(text, flush=True)
+
+
+def search(cell, score_round, accept, count=CANDIDATES, first_step=FIRST_STEP, progress=_say):
     """Pattern search from the description's sizes; returns (accepted scores, candidates evaluated).
 
     score_round(list of sizes) gives a Score for each, side by side; accept(Score) runs the checks that an
@@ -410,7 +414,7 @@ def load_job(folder, root="."):
 class Loop:
     """One sizing run of a cell: its kit reference, its driver, and a pool for the candidates."""
 
-    def __init__(self, name, root=".", out=OUT, workers=None, progress=print):
+    def __init__(self, name, root=".", out=OUT, workers=None, progress=_say):
         self.root, self.out = Path(root), Path(out) / name
         self.progress = progress
         self.cell = cells.load(name)

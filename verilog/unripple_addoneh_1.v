@@ -14,9 +14,9 @@ module unripple_addoneh_1 (Y, A, AN, CI);
 `endif
   assign Y = (A & ~CI);
   specify
-    (A => Y) = (0.1239, 0.1217);
-    (AN => Y) = (0.1239, 0.1217);
-    (CI => Y) = (0.1168, 0.1025);
+    (A => Y) = (0.1325, 0.1188);
+    (AN => Y) = (0.1325, 0.1188);
+    (CI => Y) = (0.1229, 0.1024);
   endspecify
 endmodule
 `endcelldefine

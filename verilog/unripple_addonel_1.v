@@ -14,9 +14,9 @@ module unripple_addonel_1 (Y, A, AN, CI);
 `endif
   assign Y = ~(A & CI);
   specify
-    (A => Y) = (0.1278, 0.1161);
-    (AN => Y) = (0.1278, 0.1161);
-    (CI => Y) = (0.1192, 0.1026);
+    (A => Y) = (0.1259, 0.1131);
+    (AN => Y) = (0.1259, 0.1131);
+    (CI => Y) = (0.1170, 0.0984);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,9 @@ module unripple_mux2i_1 (Y, A0, A1, S);
 `endif
   assign Y = ~((S & A1) | (~S & A0));
   specify
-    (A0 => Y) = (0.1388, 0.0980);
-    (A1 => Y) = (0.1426, 0.0922);
-    (S => Y) = (0.1220, 0.1188);
+    (A0 => Y) = (0.1327, 0.1058);
+    (A1 => Y) = (0.1332, 0.0998);
+    (S => Y) = (0.1204, 0.1189);
   endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module unripple_nand2_1 (Y, A, B);
 `endif
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.0962, 0.0893);
-    (B => Y) = (0.1033, 0.0926);
+    (A => Y) = (0.0985, 0.0671);
+    (B => Y) = (0.1096, 0.0708);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ CELL = Cell(
     name="unripple_addoneh_1",
     inputs=["A", "AN", "CI"],
     outputs={"Y": "A & !CI"},
-    sizes={"wn_pass": 0.65, "wp_pass": 1.00, "wp_pull": 1.00, "wn_out": 0.65, "wp_out": 1.00},
+    sizes={"wn_pass": 0.49, "wp_pass": 1.00, "wp_pull": 1.00, "wn_out": 0.67, "wp_out": 1.00},
     devices=[
         Device("MNT", "nfet", d="X", g="A", s="CI", w="wn_pass"),
         Device("MPT", "pfet", d="X", g="AN", s="CI", w="wp_pass"),

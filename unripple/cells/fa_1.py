@@ -38,7 +38,7 @@ CELL = Cell(
     outputs={"CO": "(A & B) | (CI & (A | B))", "S": "A ^ B ^ CI", "SN": "!(A ^ B ^ CI)"},
     # one width a row: the contact places below hold only while the fingers of a row share diffusion, which
     # fingers of unequal width never do, so the stages cannot be sized apart without a new pad search
-    sizes={"wn": 0.65, "wp": 1.00},
+    sizes={"wn": 0.61, "wp": 0.82},
     devices=mirror("nfet", "VGND") + mirror("pfet", "VPWR"),
     nmos_order=[f"MN{k}" for k in ORDER],
     pmos_order=[f"MP{k}" for k in ORDER],

@@ -6,7 +6,7 @@ CELL = Cell(
     name="unripple_inv_1",
     inputs=["A"],
     outputs={"Y": "!A"},
-    sizes={"wn": 0.65, "wp": 1.00},
+    sizes={"wn": 0.75, "wp": 1.15},
     devices=[
         Device("MN", "nfet", d="Y", g="A", s="VGND", w="wn"),
         Device("MP", "pfet", d="Y", g="A", s="VPWR", w="wp"),

@@ -13,7 +13,7 @@ CELL = Cell(
     outputs={"Y": "!((S & A1) | (!S & A0))"},
     # one width a row: the contact places below hold only while the fingers of a row share diffusion, which
     # fingers of unequal width never do, so the stages cannot be sized apart without a new pad search
-    sizes={"wn": 0.65, "wp": 1.00},
+    sizes={"wn": 0.60, "wp": 1.08},
     devices=[
         Device("MNS", "nfet", d="sn", g="S", s="VGND", w="wn"),
         Device("MPS", "pfet", d="sn", g="S", s="VPWR", w="wp"),

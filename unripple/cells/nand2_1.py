@@ -6,7 +6,7 @@ CELL = Cell(
     name="unripple_nand2_1",
     inputs=["A", "B"],
     outputs={"Y": "!(A & B)"},
-    sizes={"wn": 0.65, "wp": 1.00},
+    sizes={"wn": 0.95, "wp": 1.00},
     devices=[
         Device("MNB", "nfet", d="n1", g="B", s="VGND", w="wn"),
         Device("MNA", "nfet", d="Y", g="A", s="n1", w="wn"),

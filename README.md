@@ -22,9 +22,9 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 
 The add-one slices take the sum bit on A and its complement on AN, which the sign-off configuration declares as a legal pair (`legal = "A ^ AN"`). Their pass node X stays inside the cell, so no outside load hangs on it, and the cells bring out only the restored Y. Where the block needs P after an `addonel`, it takes it from an `unripple_inv_1` on Y.
 
-Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 67.79 ps against 67.87 ps (tt, RC netlist, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
+Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 73.73 ps against 73.80 ps (tt, RC netlist, sized cells, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
-The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1% or less (tt, RC netlist). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
+The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less (tt, RC netlist, sized cells). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
 The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
@@ -96,7 +96,7 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 
 The ff corner is a `[[corner]]` of `signoff/unripple.toml` with its process, voltage and temperature, because the locked limits file holds tt and ss only.
 
-Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the CV<sup>2</sup> of every output that rises on that edge, at the load that it carried.
+Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1.4% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the CV<sup>2</sup> of every output that rises on that edge, at the load that it carried.
 
 Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
 
@@ -167,9 +167,9 @@ It asks STA for the 20 slowest paths from each input, both edges of every add-on
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
 
-In `make timing` on commit d5a3f78 (2026-12-20, 5 workers), all 39 comparisons were within 10%: the slowest true path within -1.2% to +2.2%, the carry-in to carry-out within +0.7% to -5.4% (ss, block 4, falling), and the P-ready paths within -2.0% to +3.6%. `reports/adder16.md` gives every figure of that run.
+In `make timing` on the sized cells (the tree of commit SIZEDCOMMIT, 2026-12-20, 6 workers), all 39 comparisons were within 10%: the slowest true path within +1.0% to +3.1%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +2.9%, and the P-ready paths within -1.8% to +8.9% (ff, block 2, nearest the limit). `reports/adder16.md` gives every figure of that run.
 
-Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+318 ps at tt), and blocks 2 to 4 wait for the carry-in (-32, -43 and -320 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at tt and ff, and from b[0] to s[11] at ss. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
+Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+299 ps at tt), and blocks 2 to 4 wait for the carry-in (-20, -17 and -249 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at every corner. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
 
 ### The add-one block as a bench of the specification
 
@@ -231,6 +231,19 @@ Each candidate works in its own run folder, `build/size/CELL/c-KEY`. It is drawn
 
 A result records the checksum of the extracted netlist and of the bench's measurement output. A result whose key has changed is stale and is computed again, as is one whose netlist or measurement was removed. A derived file that is present but cannot be parsed, or that differs from its checksum, stops the loop with an error that names the file, and no accepted sizing is written.
 
+The central cells were sized by one run each of `python -m unripple.size CELL` with the default 36 candidates, on commit 4e2ba59, and `reports/sizing/CELL.md` gives every accepted sizing of each run. The drawn area did not move, because no accepted candidate changed a cell's width in sites, so only the delay and energy terms fell. A candidate is drawn with at most 40 pad placements a width, against the build's 400, and the netlists that `make views` extracted from the sized descriptions are the same, line for line, as those of the accepted candidates.
+
+| cell | kit cell | sizes before (um) | sizes after (um) | delay term | energy term | area term | J before | J after |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| `unripple_inv_1` | `inv_1` | wn 0.65, wp 1.00 | wn 0.75, wp 1.15 | -0.229 to -0.320 | +0.019 to +0.051 | +0.406 | +0.196 | +0.136 |
+| `unripple_nand2_1` | `nand2_1` | wn 0.65, wp 1.00 | wn 0.95, wp 1.00 | +0.017 to -0.188 | +0.013 to +0.067 | +0.693 | +0.723 | +0.572 |
+| `unripple_addonel_1` | `nand2_1` | every stage 0.65 and 1.00 | wp_pass 0.84, wn_out 0.73 | +0.156 to +0.103 | +0.348 to +0.322 | +1.253 | +1.756 | +1.677 |
+| `unripple_addoneh_1` | `and2b_1` | every stage 0.65 and 1.00 | wn_pass 0.49, wn_out 0.67 | -0.558 to -0.567 | +0.142 to +0.127 | +0.560 | +0.143 | +0.119 |
+| `unripple_mux2i_1` | `mux2i_1` | wn 0.65, wp 1.00 | wn 0.60, wp 1.08 | -0.499 to -0.510 | +0.192 to +0.190 | +0.891 | +0.583 | +0.571 |
+| `unripple_fa_1` | `fa_1` | wn 0.65, wp 1.00 | wn 0.61, wp 0.82 | -0.271 to -0.329 | +0.685 to +0.577 | +0.891 | +1.305 | +1.139 |
+
+The full adder's energy fell from 112.4 to 100.9 fJ (the kit's is 56.6 fJ), and 4 of its 36 candidates did not draw at their fixed contact places. Every cell still costs more energy than its kit cell at these weights, and the area term, which the 12-track template sets, is the largest positive term of every cell.
+
 ## Using it
 
 You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
@@ -281,7 +294,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | test | what it shows |
 | --- | --- |
 | `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` and `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Extracted with its wire resistance, as the comparison with the kit extracts it, the same inverter rises 32% slower and slews 41% slower (`tests/test_compare.py`). Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
-| `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.152 ns against the table's 0.115 ns, and A rising to Y rising of `unripple_addoneh_1` 0.144 ns against 0.124 ns, at the reference point (tt). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.5%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -2.0% to +3.6% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
+| `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.141 ns against the table's 0.113 ns, and A rising to Y rising of `unripple_addoneh_1` 0.148 ns against 0.132 ns, at the reference point (tt, sized cells). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.9%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -1.8% to +8.9% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
 
 ## CI
 
