@@ -167,7 +167,7 @@ It asks STA for the 20 slowest paths from each input, both edges of every add-on
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
 
-In `make timing` on the sized cells (the tree of commit SIZEDCOMMIT, 2026-12-20, 6 workers), all 39 comparisons were within 10%: the slowest true path within +1.0% to +3.1%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +2.9%, and the P-ready paths within -1.8% to +8.9% (ff, block 2, nearest the limit). `reports/adder16.md` gives every figure of that run.
+In `make timing` on commit ffd71df with the sized cells (2026-12-20, 6 workers), all 39 comparisons were within 10%: the slowest true path within +1.0% to +3.1%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +2.9%, and the P-ready paths within -1.8% to +8.9% (ff, block 2, nearest the limit). `reports/adder16.md` gives every figure of that run.
 
 Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+299 ps at tt), and blocks 2 to 4 wait for the carry-in (-20, -17 and -249 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at every corner. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
 
