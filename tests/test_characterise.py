@@ -91,7 +91,8 @@ def model_parameters(model, width, length=0.15e-6):
 def test_pin_capacitance_against_a_hand_calculation():
     eps0 = 8.854e-12
     total = 0.0
-    for model, width in (("sky130_fd_pr__nfet_01v8", 0.65e-6), ("sky130_fd_pr__pfet_01v8", 1.0e-6)):
+    sizes = cells.load("unripple_inv_1").sizes
+    for model, width in (("sky130_fd_pr__nfet_01v8", sizes["wn"] * 1e-6), ("sky130_fd_pr__pfet_01v8", sizes["wp"] * 1e-6)):
         p = model_parameters(model, width)
         cox = p("epsrox") * eps0 / p("toxe")
         gate = cox * width * (0.15e-6 - 2 * p("dlc"))
@@ -108,13 +109,14 @@ def test_pin_capacitance_against_a_hand_calculation():
 
 def test_leakage_states_follow_the_off_devices(tmp_path):
     # each state leaks through the device that is off: the PMOS when A is high, the NMOS when A is low
+    sizes = cells.load("unripple_inv_1").sizes
     deck = "\n".join([
         "* off-state currents of the inverter's two devices",
         f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 25",
-        "xn d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        f"xn d 0 0 0 sky130_fd_pr__nfet_01v8 w={sizes['wn']:g} l=0.15",
         "vdn d 0 1.8",
-        "xp 0 s s s sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        f"xp 0 s s s sky130_fd_pr__pfet_01v8 w={sizes['wp']:g} l=0.15",
         "vsp s 0 1.8",
         ".control", "op", "let nmos = -i(vdn)", "let pmos = -i(vsp)", 'echo "OFF $&nmos $&pmos"', "quit", ".endc", ".end", ""])
     out = ngspice(deck, tmp_path)

@@ -185,27 +185,27 @@ Both cells of a pair are extracted by `signoff extract` into the run folder (`bu
 
 | cell | kit cell | area | slowest ramp delay | slowest driven delay | driven energy | leakage |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| `unripple_inv_1` | `inv_1` | 1.50 | 0.81 | 0.86 | 1.02 | 54 |
-| `unripple_nand2_1` | `nand2_1` | 2.00 | 0.80 | 0.97 | 1.01 | 38 |
-| `unripple_addonel_1` | `nand2_1` | 3.50 | 0.99 | 1.24 | 1.42 | 39 |
-| `unripple_addoneh_1` | `and2b_1` | 1.75 | 0.46 | 0.62 | 1.15 | 36 |
-| `unripple_mux2i_1` | `mux2i_1` | 2.44 | 0.61 | 0.64 | 1.21 | 65 |
-| `unripple_fa_1` | `fa_1` | 2.44 | 0.76 | 0.80 | 1.98 | 46 |
+| `unripple_inv_1` | `inv_1` | 1.50 | 0.73 | 0.79 | 1.05 | 57 |
+| `unripple_nand2_1` | `nand2_1` | 2.00 | 0.85 | 0.90 | 1.07 | 38 |
+| `unripple_addonel_1` | `nand2_1` | 3.50 | 0.98 | 1.21 | 1.38 | 34 |
+| `unripple_addoneh_1` | `and2b_1` | 1.75 | 0.49 | 0.62 | 1.13 | 36 |
+| `unripple_mux2i_1` | `mux2i_1` | 2.44 | 0.57 | 0.63 | 1.21 | 67 |
+| `unripple_fa_1` | `fa_1` | 2.44 | 0.72 | 0.75 | 1.78 | 34 |
 
-The table gives the library cell's figure over the kit cell's at tt, from the run that `reports/kit_comparison.md` names, which has every figure at tt, ss and ff. Every cell is 1.5 times as tall as the kit's (12 tracks against 9). The library's standard-threshold `pfet_01v8` gives its inverter and NAND2 rising edges 17% to 26% faster than the kit's `pfet_01v8_hvt` from a ramp, at every corner, and makes every cell leak 36 to 65 times as much at tt and 154 to 254 times as much at ss. The slices pass CI through a transmission gate, so their CI pin carries the pass node and the inverter behind it (8.2 fF against the NAND2's 2.4 fF on B). The full adder's energy is twice the kit's, with its 40% to 70% more input capacitance and an SN output that the kit's cell does not drive.
+The table gives the library cell's figure over the kit cell's at tt for the sized cells, from the run that `reports/kit_comparison.md` names, which has every figure at tt, ss and ff. Every cell is 1.5 times as tall as the kit's (12 tracks against 9). The library's standard-threshold `pfet_01v8` gives its inverter and NAND2 rising edges 13% to 33% faster than the kit's `pfet_01v8_hvt` from a ramp, at every corner, and makes every cell leak 34 to 67 times as much at tt and 139 to 252 times as much at ss. The slices pass CI through a transmission gate, so their CI pin carries the pass node and the inverter behind it (7.4 fF against the NAND2's 2.4 fF on B). The full adder's energy is 1.78 times the kit's, with its 30% to 60% more input capacitance and an SN output that the kit's cell does not drive.
 
 The adder half runs the ORFS sky130hd flow (`flow/kit_adder/`) on `assign {co, s} = a + b + ci` for 16 bits, once with default synthesis and once with `SYNTH_ARGS = -noabc`, at the library block's I/O constraints, 40% utilisation and with `sky130_fd_sc_hd__buf_2` on every port. The wires of all three routed designs are extracted by OpenRCX with the kit's rules. The delay is OpenSTA's with each design's own Liberty, and the energy of one addition is measured by ngspice at tt on each extracted block (every cell with its wire resistance, every routed wire from the SPEF) over 32 seeded additions.
 
 | figure | library add-one adder | ORFS default | ORFS `-noabc` |
 | --- | ---: | ---: | ---: |
-| STA worst delay at tt (ns) | 2.821 | 3.334 | 2.235 |
-| STA worst delay at ss (ns) | 4.173 | 6.982 | 4.575 |
+| STA worst delay at tt (ns) | 2.660 | 3.334 | 2.235 |
+| STA worst delay at ss (ns) | 3.889 | 6.982 | 4.575 |
 | cell area without taps and fills (um2) | 2278.4 | 1062.3 | 1003.5 |
 | core area (um2) | 5232.5 | 1820.5 | 1764.2 |
-| energy of one addition at tt (pJ) | 3.150 | 1.835 | 1.835 |
-| slowest settle in the energy run at tt (ns) | 2.212 | 2.043 | 1.667 |
+| energy of one addition at tt (pJ) | 2.975 | 1.835 | 1.835 |
+| slowest settle in the energy run at tt (ns) | 2.120 | 2.043 | 1.667 |
 
-These figures come from the run that `reports/adder16_vs_kit.md` names, which explains each one. The library's adder takes more than twice the cell area and 1.7 times the energy of either kit adder. Its STA worst path (2.821 ns at tt) is false, and its slowest true path is 2.213 ns (`make timing`). The kit's Liberty states its cells' rising edges faster than they simulate (see the listed misses), so STA favours the kit adders, and the settle times of the energy run set all three beside each other by one method. The paper's 0.18 um figures stand in the report as context only.
+These figures come from the run that `reports/adder16_vs_kit.md` names, which explains each one. The library's adder, with the sized cells, takes more than twice the cell area and 1.6 times the energy of either kit adder. Its STA worst path (2.660 ns at tt) is false, and its slowest true path is 2.133 ns (`make timing`). The kit's Liberty states its cells' rising edges faster than they simulate (see the listed misses), so STA favours the kit adders, and the settle times of the energy run set all three beside each other by one method. The paper's 0.18 um figures stand in the report as context only.
 
 ## Sizing
 
@@ -302,15 +302,16 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 2 min | 45 s |
-| extract every cell | 1 min | 14 s |
-| characterise at tt, ss and ff from RC netlists | 17 min | 12 min 50 s |
-| block netlist, place and route, GDS | 1 min | 26 s |
-| block timing, STA against ngspice at tt, ss and ff | 24 min | 20 min 49 s |
-| tests and yield deck | 7 min | 5 min 39 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 6 min 5 s |
-| whole run | 60 min | 46 min 48 s |
+| install and draw every cell | 2 min | 40 s |
+| extract every cell | 1 min | 12 s |
+| characterise at tt, ss and ff from RC netlists | 15 min | 11 min 48 s |
+| block netlist, place and route, GDS | 1 min | 24 s |
+| block timing, STA against ngspice at tt, ss and ff | 24 min | 23 min 25 s |
+| tests and yield deck | 9 min | 6 min 43 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 7 min 11 s |
+| whole run | 60 min | 50 min 23 s |
 
-`make compare` is not a CI step, because its ORFS flows and whole-block ngspice runs took 11 min on 6 cores (652 s on commit 1f6c3d8, 421 s of it in ngspice), and CI runs its tests instead.
+The measured column is from `.ci/run` on a fresh clone of main at commit 96574bc (before the sizing loop and its tests, about a minute and a half of tests on 2 cores, and before the cells were sized), pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while the sizing runs used six of the machine's other cores. The timed run at 2dcc43a, with nothing else running, took 46 min 48 s (20 min 49 s of it in `make timing`), so the step times here have differed by a tenth or more between runs. The budgets add up to the 60 minutes of the whole run.
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 2dcc43a, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, with no other simulation or flow running on the machine. The run before it, at d5a3f78 while `make timing` ran on five of the machine's other cores, took 49 min 33 s, 15 min 1 s of it in characterisation, and characterisation took 7 min 45 s in the timed run at commit 81f1f11 (with the 8-device mux), so the step times here have differed by up to a factor of two between runs. The budgets add up to the 60 minutes of the whole run.
+`make compare` and `make size` are not CI steps. The comparison's ORFS flows and whole-block ngspice runs took 652 s with 6 workers on commit 1f6c3d8 (421 s of it in ngspice) and 801 s with 4 on commit 47ef0df, and the six sizing runs took 29 min with 6 workers on commit 4e2ba59. CI runs their tests instead.
+
