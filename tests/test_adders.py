@@ -227,7 +227,9 @@ def test_unknown_kit_cell_fails():
 def test_deck_holds_each_coupling_capacitor_once():
     lines = adders.wire_lines(spef.read(CASES / "two_inverters.spef"))
     coupled = [l for l in lines if l.startswith("cw") and " 0 " not in l]
-    assert coupled == [f"cw{lines.index(coupled[0])} {spef.node_name('n:1')} {spef.node_name('y:1')} 2e-16"]
+    assert [l.split(None, 1)[1] for l in coupled] == [f"{spef.node_name('n:1')} {spef.node_name('y:1')} 2e-16"]
+    names = [l.split()[0] for l in lines]
+    assert len(set(names)) == len(names)
 
 
 def test_a_missing_tool_or_setting_stops_before_the_first_step(monkeypatch, tmp_path):

@@ -345,14 +345,11 @@ def ngspice_children(runs):
     return found
 
 
-def test_one_ctrl_c_stops_every_child_and_fails(tmp_path):
-    for name in ("unripple_inv_1", "unripple_nand2_1", "unripple_inv_2"):
-        built(name)
-    runs = tmp_path / "runs"
-    command = [sys.executable, "-m", "unripple.characterise", "unripple_inv_1", "unripple_nand2_1", "unripple_inv_2",
-               "--views", str(tmp_path / "views"), "--runs", str(runs), "--workers", "2"]
+def interrupt_once_simulating(command, runs, polls=600):
+    """Start a command, send its process group one Ctrl-C once an ngspice run under runs has started, and
+    check that it exits 130 with every ngspice run stopped; returns the ngspice runs that had started."""
     child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for _ in range(600):
+    for _ in range(polls):
         if ngspice_children(runs) or child.poll() is not None:
             break
         time.sleep(0.05)
@@ -364,7 +361,18 @@ def test_one_ctrl_c_stops_every_child_and_fails(tmp_path):
     print(out)
     assert child.returncode == 130
     assert "interrupted" in out and "Traceback" not in out
+    time.sleep(0.5)
     assert ngspice_children(runs) == []
+    return started
+
+
+def test_one_ctrl_c_stops_every_child_and_fails(tmp_path):
+    for name in ("unripple_inv_1", "unripple_nand2_1", "unripple_inv_2"):
+        built(name)
+    runs = tmp_path / "runs"
+    command = [sys.executable, "-m", "unripple.characterise", "unripple_inv_1", "unripple_nand2_1", "unripple_inv_2",
+               "--views", str(tmp_path / "views"), "--runs", str(runs), "--workers", "2"]
+    started = interrupt_once_simulating(command, runs)
     for pid in started:
         assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text()
     # no queued run started after the interrupt, and no view was written

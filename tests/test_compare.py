@@ -2,6 +2,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,7 @@ from unripple import cell as cells
 from unripple import characterise as ch
 from unripple import compare
 from tests.test_characterise import kit_liberty_value, table_value
-from tests.test_characterise_entry import ngspice_children
+from tests.test_characterise_entry import interrupt_once_simulating
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/compare"
@@ -286,26 +287,11 @@ def test_bad_kit_pins_stop_the_description(kit_pins):
 
 
 def test_one_ctrl_c_stops_every_child_and_writes_no_report(tmp_path):
-    import signal
-    import sys
-    import time
     out = tmp_path / "run"
     report = tmp_path / "report.md"
     command = [sys.executable, "-m", "unripple.compare", "unripple_inv_1", "unripple_nand2_1", "unripple_mux2i_1", "--part",
                "cells", "--out", str(out), "--report", str(report), "--workers", "2"]
-    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for _ in range(1200):
-        if ngspice_children(out) or child.poll() is not None:
-            break
-        time.sleep(0.05)
-    started = ngspice_children(out)
-    assert started, "no ngspice run started"
-    os.killpg(child.pid, signal.SIGINT)
-    text, _ = child.communicate(timeout=120)
-    print(text)
-    assert child.returncode == 130
-    assert "interrupted" in text and "Traceback" not in text
-    assert ngspice_children(out) == []
+    interrupt_once_simulating(command, out, polls=1200)
     assert not report.exists()
 
 

@@ -1,18 +1,14 @@
 import dataclasses
 import math
-import os
 import shutil
-import signal
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
 from unripple import cell as cells
 from unripple import size
-from tests.test_characterise_entry import ngspice_children
+from tests.test_characterise_entry import interrupt_once_simulating
 
 ROOT = Path(__file__).resolve().parents[1]
 START = {"wn": 0.65, "wp": 1.0}
@@ -225,19 +221,7 @@ def test_one_ctrl_c_stops_every_child_and_writes_nothing(tmp_path):
     report = ROOT / "reports/sizing/unripple_nand2_1.md"
     before = report.read_text() if report.is_file() else None
     command = [sys.executable, "-m", "unripple.size", "unripple_nand2_1", "--out", str(out), "--workers", "2"]
-    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for _ in range(1200):
-        if ngspice_children(out) or child.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert ngspice_children(out), "no ngspice run started"
-    os.killpg(child.pid, signal.SIGINT)
-    text, _ = child.communicate(timeout=120)
-    print(text)
-    assert child.returncode == 130
-    assert "interrupted" in text and "Traceback" not in text
-    time.sleep(0.5)
-    assert ngspice_children(out) == []
+    interrupt_once_simulating(command, out, polls=1200)
     assert (ROOT / "unripple/cells/nand2_1.py").read_text() == description
     assert (report.read_text() if report.is_file() else None) == before
 

@@ -5,7 +5,6 @@ import collections
 import concurrent.futures
 import dataclasses
 import json
-import math
 import os
 import re
 import shutil
@@ -346,24 +345,10 @@ def cell_ports(cells, folders):
 
 def wire_lines(nets):
     """The routed wires' resistors and capacitors, each coupling capacitor once though SPEF lists it under both nets."""
-    lines, coupling = [], {}
-    for net in nets.values():
-        for node, other, farad in net.coupled:
-            pair = tuple(sorted((node, other)))
-            if pair in coupling and not math.isclose(coupling[pair], farad, rel_tol=1e-6, abs_tol=0):
-                raise AdderError(f"the coupling capacitor between {pair[0]} and {pair[1]} is {coupling[pair]:.6g} F under one "
-                                 f"net and {farad:.6g} F under the other")
-            coupling[pair] = farad
-    for net in nets.values():
-        for first, second, ohm in net.resistors:
-            lines.append(f"rw{len(lines)} {spef.node_name(first)} {spef.node_name(second)} {ohm:.6g}")
-        for node, farad in net.grounded:
-            if farad > 0:
-                lines.append(f"cw{len(lines)} {spef.node_name(node)} 0 {farad:.6g}")
-    for (node, other), farad in coupling.items():
-        if farad > 0:
-            lines.append(f"cw{len(lines)} {spef.node_name(node)} {spef.node_name(other)} {farad:.6g}")
-    return lines
+    try:
+        return spef.deck_lines(nets)
+    except spef.SpefError as error:
+        raise AdderError(str(error)) from None
 
 
 def energy_deck(netlist, nets, ports, corner, steps, period_ns, slew_ns, load_pf=LOAD_PF, title=None):

@@ -1,6 +1,7 @@
 """Reading the routed wires from SPEF"""
 
 import dataclasses
+import math
 from pathlib import Path
 
 UNITS = {"C": {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}, "R": {"OHM": 1.0, "KOHM": 1e3}}
@@ -102,3 +103,30 @@ def read(path):
 def node_name(node):
     """A SPICE node for a SPEF node, such as x1:A or net:3, one name for each node."""
     return "w_" + "".join(c if c.isalnum() else "__" if c == "_" else f"_{ord(c):02x}" for c in node)
+
+
+def deck_lines(nets):
+    """The routed wires as SPICE resistors and capacitors.
+
+    SPEF lists a coupling capacitor under both of its nets, and the deck holds it once; two nets that give it
+    different values are an error.
+    """
+    coupling = {}
+    for net in nets.values():
+        for node, other, farad in net.coupled:
+            pair = tuple(sorted((node, other)))
+            if pair in coupling and not math.isclose(coupling[pair], farad, rel_tol=1e-6, abs_tol=0):
+                raise SpefError(f"the coupling capacitor between {pair[0]} and {pair[1]} is {coupling[pair]:.6g} F under one "
+                                f"net and {farad:.6g} F under the other")
+            coupling[pair] = farad
+    lines = []
+    for net in nets.values():
+        for first, second, ohm in net.resistors:
+            lines.append(f"rw{len(lines) + 1} {node_name(first)} {node_name(second)} {ohm:.6g}")
+        for node, farad in net.grounded:
+            if farad > 0:
+                lines.append(f"cw{len(lines) + 1} {node_name(node)} 0 {farad:.6g}")
+    for (node, other), farad in coupling.items():
+        if farad > 0:
+            lines.append(f"cw{len(lines) + 1} {node_name(node)} {node_name(other)} {farad:.6g}")
+    return lines

@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import math
 import re
 import subprocess
 import sys
@@ -232,28 +231,11 @@ def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, sle
         nodes = [pin_node(instance.name, pin, instance.pins.get(pin)) for pin in ports[instance.cell]]
         lines.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
 
-    # routed wires; SPEF lists a coupling capacitor under both of its nets, and the deck holds it once
-    count = 0
-    coupling = {}
-    for net in nets.values():
-        for node, other, farad in net.coupled:
-            pair = tuple(sorted((node, other)))
-            if pair in coupling and not math.isclose(coupling[pair], farad, rel_tol=1e-6, abs_tol=0):
-                raise TimingError(f"the coupling capacitor between {pair[0]} and {pair[1]} is {coupling[pair]:.6g} F under one "
-                                  f"net and {farad:.6g} F under the other")
-            coupling[pair] = farad
-    for net in nets.values():
-        for first, second, ohm in net.resistors:
-            count += 1
-            lines.append(f"rw{count} {spef.node_name(first)} {spef.node_name(second)} {ohm:.6g}")
-        for node, farad in net.grounded:
-            if farad > 0:
-                count += 1
-                lines.append(f"cw{count} {spef.node_name(node)} 0 {farad:.6g}")
-    for (node, other), farad in coupling.items():
-        if farad > 0:
-            count += 1
-            lines.append(f"cw{count} {spef.node_name(node)} {spef.node_name(other)} {farad:.6g}")
+    # routed wires, each coupling capacitor once
+    try:
+        lines += spef.deck_lines(nets)
+    except spef.SpefError as error:
+        raise TimingError(str(error)) from None
 
     # drive the inputs and load the outputs
     vdd = corner.vdd

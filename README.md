@@ -209,7 +209,7 @@ These figures come from the run that `reports/adder16_vs_kit.md` names, which ex
 
 ## Sizing
 
-`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. Each slice gives each stage variables of its own (its transmission gate, its pull device and its output inverter). The full adder and the mux keep one width for their NMOS row and one for their PMOS row, because their gate contacts sit at places that a pad search found, and those places hold only while the fingers of a row share diffusion, which fingers of unequal width never do. A first run with the full adder's carry stage, sum stage and output inverters apart, and with the mux's select inverter, data inverters and transmission gates apart, drew none of the mux's 36 candidates (7 pads given for 9 gate groups) and was stopped in the full adder's first round.
+`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. Each slice gives each stage variables of its own (its transmission gate, its pull device and its output inverter). The full adder and the mux keep one width for their NMOS row and one for their PMOS row, because their gate contacts sit at places that a pad search found, and those places hold only while the fingers of a row share diffusion, which fingers of unequal width never do. A first run with the full adder's carry stage, sum stage and output inverters apart, and with the mux's select inverter, data inverters and transmission gates apart, accepted none of the mux's 36 candidates, of which the three whose logs were read had not drawn (7 pads given for 9 gate groups), and was stopped in the full adder's first round.
 
 The loop minimises
 
@@ -302,16 +302,16 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 2 min | 40 s |
-| extract every cell | 1 min | 12 s |
-| characterise at tt, ss and ff from RC netlists | 15 min | 11 min 48 s |
-| block netlist, place and route, GDS | 1 min | 24 s |
-| block timing, STA against ngspice at tt, ss and ff | 24 min | 23 min 25 s |
-| tests and yield deck | 9 min | 6 min 43 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 7 min 11 s |
-| whole run | 60 min | 50 min 23 s |
+| install and draw every cell | 1 min | 31 s |
+| extract every cell | 1 min | 13 s |
+| characterise at tt, ss and ff from RC netlists | 14 min | 12 min 26 s |
+| block netlist, place and route, GDS | 1 min | 41 s |
+| block timing, STA against ngspice at tt, ss and ff | 26 min | 24 min 49 s |
+| tests and yield deck | 9 min | 8 min 34 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 7 min 26 s |
+| whole run | 60 min | 54 min 41 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 96574bc (before the sizing loop and its tests, about a minute and a half of tests on 2 cores, and before the cells were sized), pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while the sizing runs used six of the machine's other cores. The timed run at 2dcc43a, with nothing else running, took 46 min 48 s (20 min 49 s of it in `make timing`), so the step times here have differed by a tenth or more between runs. The budgets add up to the 60 minutes of the whole run.
+The measured column is from `.ci/run` on a fresh clone of main at commit 17cf100 (the sized cells, with the sizing loop's tests), pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while nothing else ran on the machine but a half-minute test on two of its other cores. The run at 96574bc, before the loop and the sizing, took 50 min 23 s while the sizing runs used six other cores, and the run at 2dcc43a took 46 min 48 s, so `make timing` is now the step to make cheaper before CI grows. The budgets add up to the 60 minutes of the whole run.
 
 `make compare` and `make size` are not CI steps. The comparison's ORFS flows and whole-block ngspice runs took 652 s with 6 workers on commit 1f6c3d8 (421 s of it in ngspice) and 801 s with 4 on commit 47ef0df, and the six sizing runs took 29 min with 6 workers on commit 4e2ba59. CI runs their tests instead.
 
