@@ -9,6 +9,7 @@ import pytest
 from unripple import block
 from unripple import characterise as ch
 from unripple import model
+from unripple import runner
 from unripple import spef
 from unripple import timing
 
@@ -205,3 +206,112 @@ def test_deck_stops_where_the_two_nets_disagree_on_a_coupling_capacitor(tmp_path
     with pytest.raises(timing.TimingError, match="coupling capacitor between x1:A and y:1"):
         timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", [("p", spef.node_name("a"), spef.node_name("x2:Y"), "r", "r")],
                           0.05, 1.0)
+
+
+def test_coupling_to_a_net_outside_the_deck_goes_to_ground():
+    nets = spef.read(CASES / "small.spef")
+    lines = spef.deck_lines({"a": nets["a"]})
+    grounded = [line.split() for line in lines if line.startswith("cw")]
+    # net a alone: its three grounded capacitors, and its coupling capacitor to y held at ground
+    assert [g[2] for g in grounded] == ["0"] * 4
+    assert [spef.node_name("x1:A"), "0", "2e-16"] in [g[1:] for g in grounded]
+    assert sum(float(g[3]) for g in grounded) == pytest.approx(3.2e-15, rel=1e-6, abs=0)
+    # both nets: the same capacitor once, between them
+    both = spef.deck_lines(nets)
+    assert sum(1 for line in both if line.endswith(" 2e-16")) == 1
+
+
+def small_block(side_from_start):
+    """a drives x1 into the nand x2, whose side input n2 comes from b through x3, or from a through x7 and x3."""
+    netlist = block.Netlist("case", {"a": 0, "b": 0}, {"y": 0})
+    netlist.add("x1", "inv_1", A="a", Y="n1")
+    if side_from_start:
+        netlist.add("x7", "inv_1", A="a", Y="n3")
+        netlist.add("x3", "inv_1", A="n3", Y="n2")
+    else:
+        netlist.add("x3", "inv_1", A="b", Y="n2")
+    netlist.add("x2", "nand2_1", A="n1", B="n2", Y="y")
+    netlist.add("x4", "inv_1", A="n1", Y="z")
+    netlist.add("x6", "inv_1", A="z", Y="w")
+    netlist.add("x8", "inv_1", A="b", Y="v")
+    return netlist
+
+
+def test_path_deck_holds_the_path_its_loads_and_the_side_input_drivers():
+    netlist = small_block(side_from_start=False)
+    cut = timing.deck_cells(netlist, model.Model(netlist), {"b": 0}, "a", ["a", "x1/A", "x1/Y", "x2/A", "x2/Y"])
+    # x1 and x2 on the path, x4 on its net n1 with its own load x6, x3 holding the side input n2; nothing
+    # beyond, and not the load x8 of the held input b
+    assert cut.instances == {"x1", "x2", "x3", "x4", "x6"}
+    assert cut.held == {"b": 0}
+    netlist = small_block(side_from_start=False)
+    cut = timing.deck_cells(netlist, model.Model(netlist), {"b": 1}, "a", ["a", "x1/A", "x1/Y", "x2/A", "x2/Y"])
+    assert cut.held == {"b": 1}
+
+
+def test_side_input_that_the_start_moves_is_driven_by_its_cone():
+    netlist = small_block(side_from_start=True)
+    cut = timing.deck_cells(netlist, model.Model(netlist), {"b": 0}, "a", ["a", "x1/A", "x1/Y", "x2/A", "x2/Y"])
+    assert cut.instances == {"x1", "x2", "x3", "x4", "x6", "x7"}
+    assert cut.held == {}
+
+
+def test_path_deck_names_a_cell_that_the_netlist_lacks():
+    netlist = small_block(side_from_start=False)
+    with pytest.raises(timing.TimingError, match="passes x9"):
+        timing.deck_cells(netlist, model.Model(netlist), {"b": 0}, "a", ["a", "x9/A", "x9/Y"])
+
+
+def test_path_deck_drives_held_nets_at_their_drivers_and_loads_only_its_outputs(tmp_path):
+    netlist = block.Netlist("case", {"a": 0}, {"y": 0})
+    netlist.add("x1", "inv_1", A="a", Y="y")
+    netlist.add("x2", "inv_1", A="y", Y="z")
+    nets = spef.read(CASES / "small.spef")
+    cut = timing.Cut({"x2"}, {"y": 1})
+    deck = timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", [("p", spef.node_name("y"), spef.node_name("x2:Y"), "f", "r")],
+                             0.05, 1.0, cut)
+    print(deck[-1500:])
+    assert "xx1 " not in deck and f"xx2 {spef.node_name('x2:A')} " in deck
+    # y is held high at its driver's pin, and nothing drives a, which no cell of the deck reads
+    sources = re.findall(r"^vin_\d+ (\S+) 0 (.*)$", deck, re.M)
+    assert sources == [(spef.node_name("x1:Y"), f"{TT.vdd:g}")]
+    # the output y is in the deck through its wire, so it carries its load
+    assert re.search(rf"^cout_\d+ {re.escape(spef.node_name('y'))} 0 5\.0+e-15$", deck, re.M)
+    # net a is not in the deck, so y's coupling capacitor to it goes to ground
+    assert f"{spef.node_name('x1:A')} {spef.node_name('y:1')} 2e-16" not in deck
+    assert re.search(rf"^cw\d+ {re.escape(spef.node_name('y:1'))} 0 2e-16$", deck, re.M)
+
+
+def test_path_deck_agrees_with_the_whole_block_deck(tmp_path):
+    # block 4's carry-in to carry-out of the routed block at tt, both edges, in its path deck and in the
+    # deck of the whole block, with the same vector and window
+    block_folder = ROOT / "build/block"
+    netlist = model.read_verilog(block_folder / "adder16.v")
+    switches = model.Model(netlist)
+    spef_path = block_folder / f"adder16_{timing.RULES['tt']}.spef"
+    nets = spef.read(spef_path)
+    grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", TT)
+    slew = grid[0][ch.reference_point(*grid)[0]]
+    chain = timing.carry_paths(netlist)
+    k, carry_in, carry_out = chain[-1]
+    assert k == 4
+    asked = [query for query in timing.queries(netlist) if query[0] == f"chain{k}"]
+    script = timing.sta_script(TT, ROOT, block_folder / "adder16.v", "adder16", spef_path, slew, asked)
+    path = timing.run_sta(script, tmp_path / "sta")[f"chain{k}"][0]
+    end = path.at(carry_out)
+    vector, senses = timing.sensitise(switches, "ci", [timing.net_of(netlist, pin) for _, *pins in chain for pin in pins])
+    pair = (f"carry{k}", spef.node_name(carry_in.replace("/", ":")), spef.node_name(carry_out.replace("/", ":")),
+            senses[timing.net_of(netlist, carry_in)], senses[timing.net_of(netlist, carry_out)])
+    cut = timing.deck_cells(netlist, switches, vector, "ci", [p.pin for p in path.points[:path.points.index(end) + 1]])
+    print(f"path deck: {len(cut.instances)} of {len(netlist.instances)} cells")
+    assert len(cut.instances) < len(netlist.instances) / 2
+    window = timing.window_ns(end.arrival - path.start.arrival)
+    decks = {name: timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", vector, "ci", [pair], slew, window, part)
+             for name, part in (("path", cut), ("whole", None))}
+    with runner.Pool(2) as pool:
+        futures = {name: pool.submit(timing.run_spice, deck, tmp_path / name, pool) for name, deck in decks.items()}
+        measured = {name: future.result() for name, future in futures.items()}
+    for edge in ("r", "f"):
+        found, wanted = measured["path"][f"carry{k}", edge], measured["whole"][f"carry{k}", edge]
+        print(f"block {k} C to CO, {edge}: path deck {found * 1000:.1f} ps, whole-block deck {wanted * 1000:.1f} ps")
+        assert found == pytest.approx(wanted, rel=0.01)

@@ -452,12 +452,14 @@ def prepare(names, root, corners):
     return pairs
 
 
-def extract(names, root, out, workers, config=ch.CONFIG, pool=None, label="signoff"):
-    """signoff extract of the named cells into out/extracted, with its logs in out/LABEL."""
-    command = ["signoff", "extract", "-j", str(workers), "--to", str(Path(out / "extracted").resolve()),
-               "--out", str(Path(out / label).resolve()), str(config), *names]
+def extract(names, root, out, workers, config=ch.CONFIG, pool=None, label="signoff", log=None):
+    """signoff extract of the named cells into out/extracted, with its reports in out/LABEL and its output in
+    log (default: out/LABEL.log)."""
+    out = Path(out)
+    command = ["signoff", "extract", "-j", str(workers), "--to", str((out / "extracted").resolve()),
+               "--out", str((out / label).resolve()), str(config), *names]
     out.mkdir(parents=True, exist_ok=True)
-    log = out / f"{label}.log"
+    log = out / f"{label}.log" if log is None else Path(log)
     began = time.time()
     code = _run(command, root, log, pool)
     if code != 0:

@@ -341,24 +341,22 @@ def draw_and_extract(job, root="."):
     except (router.RouteError, cells.CellError, devices.DeviceError) as error:
         files.write_text(folder / "failed.json", json.dumps({"key": job.layout, "reason": str(error)}) + "\n")
         return False
-    config = configuration(job, root)
-    command = ["signoff", "extract", "-j", "1", "--to", str(folder / "extracted"), "--out", str(folder / "signoff-extract"),
-               str(config), job.cell.name]
-    with open(folder / "extract.log", "w") as log:
-        code = subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT).returncode
-    if code != 0 or not job.netlist.is_file():
-        raise SizeError(f"{folder / 'extract.log'}: signoff extract exited with {code}")
+    extract_one(job.cell.name, configuration(job, root), folder, root)
     return True
 
 
 def extract_kit(job, root="."):
-    config = compare.kit_configuration([job.cell.name], job.folder / "kit_cell.toml", root)
-    command = ["signoff", "extract", "-j", "1", "--to", str(job.folder / "extracted"), "--out", str(job.folder / "signoff-extract"),
-               str(config.resolve()), job.cell.name]
-    with open(job.folder / "extract.log", "w") as log:
-        code = subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT).returncode
-    if code != 0 or not job.netlist.is_file():
-        raise SizeError(f"{job.folder / 'extract.log'}: signoff extract exited with {code}")
+    extract_one(job.cell.name, compare.kit_configuration([job.cell.name], job.folder / "kit_cell.toml", root), job.folder, root)
+
+
+def extract_one(name, config, folder, root=".", pool=None):
+    """signoff extract -j 1 of one cell on its own configuration, into folder/extracted, with its reports in
+    folder/signoff-extract and its output in folder/extract.log."""
+    try:
+        return compare.extract([name], root, folder, 1, Path(config).resolve(), pool, label="signoff-extract",
+                               log=folder / "extract.log")
+    except compare.CompareError as error:
+        raise SizeError(str(error)) from None
 
 
 def evaluate(job, corners, root="."):
@@ -446,11 +444,7 @@ class Loop:
         if not path.is_file():
             folder.mkdir(parents=True, exist_ok=True)
             config = compare.kit_configuration([compare.DRIVER], folder / "driver.toml", self.root)
-            code = self.pool.run(["signoff", "extract", "-j", "1", "--to", str((folder / "extracted").resolve()),
-                                  "--out", str((folder / "signoff-extract").resolve()), str(config.resolve()), compare.DRIVER],
-                                 self.root, folder / "extract.log")
-            if code != 0 or not path.is_file():
-                raise SizeError(f"{folder / 'extract.log'}: signoff extract of {compare.DRIVER} exited with {code}")
+            extract_one(compare.DRIVER, config, folder, self.root, self.pool)
         return path
 
     def job(self, sizes=None, kit=False):

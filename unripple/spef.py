@@ -105,15 +105,28 @@ def node_name(node):
     return "w_" + "".join(c if c.isalnum() else "__" if c == "_" else f"_{ord(c):02x}" for c in node)
 
 
+def nodes_of(net):
+    """Every node of a net, as its capacitors, resistors and pins name them."""
+    found = {node for node, _ in net.grounded} | {node for node, _, _ in net.coupled}
+    found |= {node for first, second, _ in net.resistors for node in (first, second)}
+    found |= {pin if instance is None else f"{instance}:{pin}" for instance, pin in net.pins}
+    return found
+
+
 def deck_lines(nets):
     """The routed wires as SPICE resistors and capacitors.
 
     SPEF lists a coupling capacitor under both of its nets, and the deck holds it once; two nets that give it
-    different values are an error.
+    different values are an error. A coupling capacitor to a net that is not among nets goes to ground, which
+    holds that node as STA holds it.
     """
-    coupling = {}
+    inside = set().union(*(nodes_of(net) for net in nets.values())) if nets else set()
+    coupling, held = {}, []
     for net in nets.values():
         for node, other, farad in net.coupled:
+            if other not in inside:
+                held.append((node, farad))
+                continue
             pair = tuple(sorted((node, other)))
             if pair in coupling and not math.isclose(coupling[pair], farad, rel_tol=1e-6, abs_tol=0):
                 raise SpefError(f"the coupling capacitor between {pair[0]} and {pair[1]} is {coupling[pair]:.6g} F under one "
@@ -129,4 +142,7 @@ def deck_lines(nets):
     for (node, other), farad in coupling.items():
         if farad > 0:
             lines.append(f"cw{len(lines) + 1} {node_name(node)} {node_name(other)} {farad:.6g}")
+    for node, farad in held:
+        if farad > 0:
+            lines.append(f"cw{len(lines) + 1} {node_name(node)} 0 {farad:.6g}")
     return lines

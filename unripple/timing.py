@@ -1,7 +1,9 @@
 """Timing of a routed block: OpenSTA against ngspice"""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import functools
 import re
 import subprocess
 import sys
@@ -63,10 +65,16 @@ class Path_:
 
 # the block's structure
 
+@functools.lru_cache(maxsize=None)
+def _cell(name):
+    """A cell's description, loaded and checked once a run."""
+    return cells.load(name)
+
+
 def driver(netlist, net):
     """INSTANCE/PIN of the cell output that drives a net."""
     for instance in netlist.instances:
-        outputs = cells.load(instance.cell).outputs
+        outputs = _cell(instance.cell).outputs
         for pin, connected in instance.pins.items():
             if connected == net and pin in outputs:
                 return f"{instance.name}/{pin}"
@@ -204,15 +212,103 @@ def sensitise(found, start, nets, count=SENSITISE_COUNT, seed=SEED, want=None):
 
 # ngspice
 
-def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, edge_ns):
+@dataclasses.dataclass
+class Cut:
+    """The instances of a path deck, and the level of every net that a source holds at its edge."""
+    instances: set
+    held: dict  # net -> 0 or 1
+
+
+def _inputs(instance):
+    return [(pin, net) for pin, net in instance.pins.items() if pin in _cell(instance.cell).inputs]
+
+
+def _outputs(instance):
+    return [(pin, net) for pin, net in instance.pins.items() if pin in _cell(instance.cell).outputs]
+
+
+def deck_cells(netlist, switches, vector, starts, pins):
+    """The cut of the block that a path deck simulates.
+
+    pins are the points (INSTANCE/PIN, or a port) of the paths that the deck measures. The deck holds the
+    cells on those paths, every cell that the paths' nets drive, and the cell that drives each side input of
+    a path cell, so that the side input is held by its real driver at its level under vector. A net that the
+    starts move as well, and that a cell of the deck reads, is driven by its own cone back to the starts, so
+    that it switches as it does in the block. Every cell of the deck that is not there only to hold a side
+    input drives its own loads, the cells that its outputs reach. Every other input is held by a source.
+    """
+    starts = [starts] if isinstance(starts, str) else list(starts)
+    values = {bit: np.array([value], dtype=np.uint8) for bit, value in vector.items()}
+    before = switches.run({**values, **{name: np.zeros(1, np.uint8) for name in starts}})
+    after = switches.run({**values, **{name: np.ones(1, np.uint8) for name in starts}})
+    moves = lambda net: net not in starts and before[net][0] != after[net][0]
+    by_name = {i.name: i for i in netlist.instances}
+    drivers, readers = {}, {}
+    for instance in netlist.instances:
+        for _, net in _outputs(instance):
+            drivers[net] = instance.name
+        for _, net in _inputs(instance):
+            readers.setdefault(net, set()).add(instance.name)
+    on_path = {pin.rpartition("/")[0] for pin in pins if "/" in pin}
+    unknown = sorted(on_path - set(by_name))
+    if unknown:
+        raise TimingError(f"{netlist.name}: the path passes {', '.join(unknown)}, which the netlist does not hold")
+    path_nets = {net_of(netlist, pin) for pin in pins}
+
+    def add_cones(chosen, queue):
+        while queue:
+            net = queue.pop()
+            owner = drivers.get(net)
+            if owner is None or owner in chosen:
+                continue
+            chosen.add(owner)
+            queue += [other for _, other in _inputs(by_name[owner]) if moves(other)]
+
+    # the path, and every cell that its nets drive
+    chosen = set(on_path)
+    for net in path_nets:
+        chosen |= readers.get(net, set())
+
+    # the drivers that hold the path cells' side inputs
+    holders = set()
+    for name in sorted(on_path):
+        for _, net in _inputs(by_name[name]):
+            owner = drivers.get(net)
+            if net not in path_nets and owner is not None and owner not in chosen:
+                holders.add(owner)
+    chosen |= holders
+
+    # the cones of inputs that the starts move, then the loads of every switching cell
+    add_cones(chosen, [net for name in sorted(chosen) for _, net in _inputs(by_name[name]) if moves(net)])
+    for name in sorted(chosen - holders):
+        for _, net in _outputs(by_name[name]):
+            chosen |= readers.get(net, set())
+    add_cones(chosen, [net for name in sorted(chosen) for _, net in _inputs(by_name[name]) if moves(net)])
+
+    # the level of every input that no cell of the deck drives
+    driven = {net for name in chosen for _, net in _outputs(by_name[name])}
+    held = {}
+    for name in chosen:
+        for _, net in _inputs(by_name[name]):
+            if net not in driven and net not in starts:
+                if moves(net):
+                    raise TimingError(f"{net} moves with {', '.join(starts)}, but nothing in the deck drives it")
+                held[net] = int(before[net][0])
+    return Cut(chosen, held)
+
+
+def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, edge_ns, cut=None):
     """A deck of the block from its extracted cells and routed wires, with start (one input or a list of
     inputs) toggling under vector.
 
-    pairs: (label, from node, to node, from edge, to edge) whose delays it prints.
+    pairs: (label, from node, to node, from edge, to edge) whose delays it prints. cut: the cells and held
+    nets of a path deck (deck_cells); without it the deck holds the whole block.
     """
-    used = sorted(netlist.counts())
+    chosen = [i for i in netlist.instances if cut is None or i.name in cut.instances]
+    used = sorted({i.cell for i in chosen})
     ports = {}
-    lines = ch.header(corner, f"{netlist.name} at {corner.name}, routed wires included")
+    lines = ch.header(corner, f"{netlist.name} at {corner.name}, routed wires included"
+                      + ("" if cut is None else f", {len(chosen)} of its {len(netlist.instances)} cells"))
     for name in used:
         path = root / extracted / f"{name}.spice"
         if not path.is_file():
@@ -225,33 +321,44 @@ def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, sle
     def pin_node(instance, pin, net):
         if pin in cells.SUPPLIES:
             return "vdd" if pin in ("VPWR", "VPB") else "0"
+        if net is None:
+            return f"open_{instance}_{pin}"
         return spef.node_name(f"{instance}:{pin}") if net in nets else spef.node_name(net)
 
-    for instance in netlist.instances:
+    for instance in chosen:
         nodes = [pin_node(instance.name, pin, instance.pins.get(pin)) for pin in ports[instance.cell]]
         lines.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
 
-    # routed wires, each coupling capacitor once
+    # routed wires of every net that the deck's cells touch, each coupling capacitor once
+    touched = {net for i in chosen for net in i.pins.values() if net is not None}
     try:
-        lines += spef.deck_lines(nets)
+        lines += spef.deck_lines({name: net for name, net in nets.items() if name in touched})
     except spef.SpefError as error:
         raise TimingError(str(error)) from None
 
-    # drive the inputs and load the outputs
+    # drive the inputs: the starts toggle, every other input is held
     vdd = corner.vdd
     starts = [start] if isinstance(start, str) else list(start)
     ramp = slew * 1e-9 / (ch.THRESHOLD["high"] - ch.THRESHOLD["low"])
     t1, t2 = 1e-9, 1e-9 + edge_ns * 1e-9
-    for port, width in netlist.inputs.items():
-        for bit in (block.bit(port, i) for i in range(width)) if width else [port]:
-            node = spef.node_name(bit) if bit in nets else spef.node_name(bit)
-            if bit in starts:
-                lines.append(f"vin_{len(lines)} {node} 0 pwl(0 0 {t1:.6e} 0 {t1 + ramp:.6e} {vdd:g} {t2:.6e} {vdd:g} {t2 + ramp:.6e} 0)")
-            else:
-                lines.append(f"vin_{len(lines)} {node} 0 {vector[bit] * vdd:g}")
+    port_bits = [b for port, width in netlist.inputs.items() for b in ([block.bit(port, i) for i in range(width)] if width else [port])]
+    driven = {net for i in chosen for pin, net in _outputs(i)}
+    read = {net for i in chosen for pin, net in _inputs(i)}
+    for bit in [b for b in port_bits if b in read] + sorted(read - driven - set(port_bits)):
+        if bit in port_bits:
+            node = spef.node_name(bit)
+        else:
+            owner = driver(netlist, bit)
+            node = spef.node_name(owner.replace("/", ":")) if bit in nets else spef.node_name(bit)
+        if bit in starts:
+            lines.append(f"vin_{len(lines)} {node} 0 pwl(0 0 {t1:.6e} 0 {t1 + ramp:.6e} {vdd:g} {t2:.6e} {vdd:g} {t2 + ramp:.6e} 0)")
+        else:
+            level = vector[bit] if bit in port_bits else cut.held[bit]
+            lines.append(f"vin_{len(lines)} {node} 0 {level * vdd:g}")
     for port, width in netlist.outputs.items():
         for bit in (block.bit(port, i) for i in range(width)) if width else [port]:
-            lines.append(f"cout_{len(lines)} {spef.node_name(bit)} 0 {LOAD_PF * 1e-12:.6e}")
+            if bit in touched:
+                lines.append(f"cout_{len(lines)} {spef.node_name(bit)} 0 {LOAD_PF * 1e-12:.6e}")
 
     # measure the delays
     half = vdd / 2
@@ -320,6 +427,8 @@ def queries(netlist):
             found.append((f"carry{k}_{edge[0]}", f"-{edge}_through [get_pins {carry_in}] -{edge}_through [get_pins {carry_out}]",
                           [carry_in, carry_out]))
         data = [f"{i.name}/{pin}" for i in netlist.instances if re.fullmatch(rf"b{k}_mux_(\d+|co)", i.name) for pin in ("A0", "A1")]
+        # the path that a path deck of the carry-in to carry-out holds: from ci along the chain
+        found.append((f"chain{k}", f"-from [get_ports ci] -through [get_pins {carry_in}] -through [get_pins {carry_out}]", []))
         found.append((f"c{k}", f"-through [get_pins b{k}_nand_co/A]", [f"b{k}_nand_co/A"]))
         found.append((f"p{k}", f"-through [get_pins b{k}_nand_co/B]", [f"b{k}_nand_co/B"]))
         # the slowest paths into P from each of the block's own operand bits, among which the slowest true one is sought
@@ -388,9 +497,18 @@ class Plan:
     decks: dict  # name -> deck text
 
 
-def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extracted"):
+def window_ns(delay_ns):
+    """Each edge's time in a deck, for a path whose STA delay is delay_ns."""
+    return EDGE_MARGIN * delay_ns + 0.5
+
+
+def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extracted", whole=False):
     """STA at one corner, and decks for its slowest true path, every block's slowest true path into P and
-    every block's carry-in to carry-out."""
+    every block's carry-in to carry-out.
+
+    Each deck holds one compared path's cut of the block (deck_cells), or with whole the whole block: one deck
+    for the slowest true path, one for the carry chain and one for every block's P-ready path together.
+    """
     design = netlist.name
     grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", corner)
     slew = grid[0][ch.reference_point(*grid)[0]]
@@ -400,43 +518,58 @@ def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extra
     paths = run_sta(sta_script(corner, root.resolve(), (root / "build/block" / f"{design}.v").resolve(), design,
                                Path(spef_path).resolve(), slew, asked), folder / "sta")
 
+    def deck(vector, start, pairs, delay_ns, pins):
+        cut = None if whole else deck_cells(netlist, switches, vector, start, pins)
+        return spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, window_ns(delay_ns), cut)
+
     # the slowest true path: of each input's slowest STA paths, the slowest that a vector on the switch-level
     # model carries edge for edge
     listed = [path for label, _, _ in asked if label.startswith("from ") for path in paths[label]]
     worst, (vector, _) = slowest_true(listed, lambda path: path.end.pin, switches, netlist, "of the inputs")
-    listed = sorted(listed, key=lambda path: -(path.end.arrival - path.start.arrival))
-    slowest_ns = listed[0].end.arrival - listed[0].start.arrival
+    slowest_ns = max(path.end.arrival - path.start.arrival for path in listed)
+    whole_ns = slowest_ns if whole else None
     pairs = [("worst", spef.node_name(worst.start.pin), spef.node_name(worst.end.pin), worst.start.edge, worst.end.edge)]
-    edge_ns = EDGE_MARGIN * slowest_ns + 0.5
-    decks = {"worst": spice_deck(netlist, nets, corner, root, extracted, vector, worst.start.pin, pairs, slew, edge_ns)}
+    decks = {"worst": deck(vector, worst.start.pin, pairs, whole_ns or worst.end.arrival - worst.start.arrival,
+                           [p.pin for p in worst.points])}
 
     # every block's P ready: the slowest of STA's paths into the P pin of its carry-out NAND that a vector carries
-    # edge for edge, with the starts of all blocks switching together (each block's P follows only its own inputs)
+    # edge for edge
     ready = {}
     for k, _, _ in carry_paths(netlist):
         pin = f"b{k}_nand_co/B"
         listed_p = [path for label, _, _ in asked if label.startswith(f"p{k} from ") for path in paths[label]]
-        path, _ = slowest_true(listed_p, lambda path, pin=pin: pin, switches, netlist, f"into {pin}")
-        ready[k] = (path, path_edges(netlist, path, through=pin))
-    vector = ready_vector(netlist, switches, ready)
-    starts = sorted({path.start.pin for path, _ in ready.values()})
-    pairs = []
-    for k, (path, _) in ready.items():
+        path, (found, _) = slowest_true(listed_p, lambda path, pin=pin: pin, switches, netlist, f"into {pin}")
+        ready[k] = (path, path_edges(netlist, path, through=pin), found)
+    for k, (path, _, found) in ready.items():
         end = path.at(f"b{k}_nand_co/B")
-        pairs.append((f"ready{k}", spef.node_name(path.start.pin), spef.node_name(f"b{k}_nand_co:B"), path.start.edge, end.edge))
-    decks["ready"] = spice_deck(netlist, nets, corner, root, extracted, vector, starts, pairs, slew, edge_ns)
+        pair = (f"ready{k}", spef.node_name(path.start.pin), spef.node_name(f"b{k}_nand_co:B"), path.start.edge, end.edge)
+        if not whole:
+            points = [p.pin for p in path.points[:path.points.index(end) + 1]]
+            decks[f"ready{k}"] = deck(found, path.start.pin, [pair], end.arrival - path.start.arrival, points)
+    if whole:
+        # with all blocks' starts switching together, because each block's P follows only its own inputs
+        pairs = [(f"ready{k}", spef.node_name(path.start.pin), spef.node_name(f"b{k}_nand_co:B"), path.start.edge,
+                  path.at(f"b{k}_nand_co/B").edge) for k, (path, _, _) in ready.items()]
+        starts = sorted({path.start.pin for path, _, _ in ready.values()})
+        decks["ready"] = deck(ready_vector(netlist, switches, ready), starts, pairs, whole_ns, None)
 
-    # every block's carry-in to carry-out, with the carry running along the whole chain
+    # every block's carry-in to carry-out, with the carry running along the whole chain from ci
     chain = carry_paths(netlist)
     chain_nets = [net_of(netlist, pin) for _, carry_in, carry_out in chain for pin in (carry_in, carry_out)]
     vector, senses = sensitise(switches, "ci", chain_nets)
-    pairs = []
+    pairs = {}
     for k, carry_in, carry_out in chain:
         source = spef.node_name(carry_in.replace("/", ":"))
         target = spef.node_name(carry_out.replace("/", ":"))
-        pairs.append((f"carry{k}", source, target, senses[net_of(netlist, carry_in)], senses[net_of(netlist, carry_out)]))
-    decks["carry"] = spice_deck(netlist, nets, corner, root, extracted, vector, "ci", pairs, slew, edge_ns)
-    return Plan(corner, paths, asked, worst, slowest_ns, chain, {k: path for k, (path, _) in ready.items()}, decks)
+        pairs[k] = (f"carry{k}", source, target, senses[net_of(netlist, carry_in)], senses[net_of(netlist, carry_out)])
+    if whole:
+        decks["carry"] = deck(vector, "ci", list(pairs.values()), whole_ns, None)
+    else:
+        for k, _, carry_out in chain:
+            path = paths[f"chain{k}"][0]
+            decks[f"carry{k}"] = deck(vector, "ci", [pairs[k]], path.at(carry_out).arrival - path.start.arrival,
+                                      [p.pin for p in path.points[:path.points.index(path.at(carry_out)) + 1]])
+    return Plan(corner, paths, asked, worst, slowest_ns, chain, {k: path for k, (path, _, _) in ready.items()}, decks)
 
 
 def slowest_true(paths, end_of, switches, netlist, what):
@@ -458,24 +591,24 @@ def slowest_true(paths, end_of, switches, netlist, what):
 def ready_vector(netlist, switches, ready):
     """One vector that carries every block's P-ready path edge for edge, with all their starts switching.
 
-    ready: {block: (STA path, {net: value after the start rises})}. Each block's own operand bits come from a
-    vector found for its path alone, and the model checks the merged vector on every path together.
+    ready: {block: (STA path, {net: value after the start rises}, the vector found for that path alone)}. Each
+    block's own operand bits come from its own vector, and the model checks the merged vector on every path
+    together.
     """
     vector = None
     owners = {b.k: b for b in model.blocks(netlist)[0]}
-    for k, (path, want) in ready.items():
-        found, _ = sensitise(switches, path.start.pin, list(want), want=want)
+    for k, (path, want, found) in ready.items():
         if vector is None:
             vector = dict(found)
         block_bits = {block.bit(port, i) for port in ("a", "b") for i in range(owners[k].first, owners[k].first + owners[k].size)}
         if path.start.pin not in block_bits:
             raise TimingError(f"the P-ready path of block {k} starts at {path.start.pin}, outside the block's own operand bits")
         vector.update({bit: value for bit, value in found.items() if bit in block_bits})
-    starts = sorted({path.start.pin for path, _ in ready.values()})
+    starts = sorted({path.start.pin for path, _, _ in ready.values()})
     for name in starts:
         vector.pop(name, None)
     want = {}
-    for _, edges in ready.values():
+    for _, edges, _ in ready.values():
         want.update(edges)
     values = {bit: np.array([value], dtype=np.uint8) for bit, value in vector.items()}
     low = {**values, **{name: np.zeros(1, np.uint8) for name in starts}}
@@ -522,11 +655,15 @@ def _measured(measured, label, edge):
 def _is_output(netlist, pin):
     instance, _, name = pin.rpartition("/")
     cell = next(i.cell for i in netlist.instances if i.name == instance)
-    return name in cells.load(cell).outputs
+    return name in _cell(cell).outputs
 
 
-def check(root=".", design="adder16", corners=None, out="build/block/timing", workers=None, extracted="build/extracted"):
-    """Every corner's STA against ngspice; returns (compared, balance by corner, slowest STA path by corner)."""
+def check(root=".", design="adder16", corners=None, out="build/block/timing", workers=None, extracted="build/extracted",
+          whole=False):
+    """Every corner's STA against ngspice; returns (compared, balance by corner, slowest STA path by corner).
+
+    whole: simulate the whole block in each deck rather than one path's cut of it.
+    """
     root, out = Path(root), Path(out)
     netlist_path = root / "build/block" / f"{design}.v"
     netlist = model.read_verilog(netlist_path)
@@ -543,18 +680,23 @@ def check(root=".", design="adder16", corners=None, out="build/block/timing", wo
     for corner in found:
         print(f"timing: STA at {corner.name}", flush=True)
         plans.append(plan_corner(root, netlist, corner, root / "build/block" / f"{design}_{RULES[corner.name]}.spef",
-                                 out / corner.name, extracted))
+                                 out / corner.name, extracted, whole))
     pool = runner.Pool(workers)
     try:
         futures = {}
-        for plan in plans:
-            for name, deck in plan.decks.items():
-                print(f"timing: ngspice {name} at {plan.corner.name}", flush=True)
-                futures[plan.corner.name, name] = pool.submit(run_spice, deck, out / plan.corner.name / name, pool)
+        # the largest decks first, so that the pool ends together
+        decks = sorted(((plan.corner.name, name, deck) for plan in plans for name, deck in plan.decks.items()),
+                       key=lambda item: -len(item[2]))
+        for corner, name, deck in decks:
+            print(f"timing: ngspice {name} at {corner}", flush=True)
+            futures[corner, name] = pool.submit(run_spice, deck, out / corner / name, pool)
         measured = {}
-        for (corner, name), future in futures.items():
-            measured.setdefault(corner, {}).update(future.result())
-            print(f"timing: ngspice {name} at {corner} done", flush=True)
+        names = {future: key for key, future in futures.items()}
+        for done, future in enumerate(concurrent.futures.as_completed(names), 1):
+            corner, name = names[future]
+            for key, value in future.result().items():
+                measured.setdefault(corner, {})[key] = value
+            print(f"timing: ngspice {name} at {corner} done ({done} of {len(futures)})", flush=True)
     except BaseException:
         pool.stop()
         raise
@@ -589,6 +731,8 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", default=None, help="corners to run (default: every corner)")
     parser.add_argument("--out", default="build/block/timing", help="run folder (default: build/block/timing)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    parser.add_argument("--whole-block", action="store_true",
+                        help="simulate the whole block in three decks a corner rather than each path's cut of it in a deck of its own")
     args = parser.parse_args(argv)
     try:
         runner.workers(args.workers)
@@ -596,7 +740,8 @@ def main(argv=None):
         parser.error(str(error_text))
     runner.terminate_as_interrupt()
     try:
-        compared, balance, slowest = check(design=args.design, corners=args.corners, out=args.out, workers=args.workers)
+        compared, balance, slowest = check(design=args.design, corners=args.corners, out=args.out, workers=args.workers,
+                                           whole=args.whole_block)
         write_json(Path(args.out) / "timing.json", compared, balance, slowest)
     except KeyboardInterrupt:
         print("timing interrupted: every ngspice run that it started was stopped", file=sys.stderr, flush=True)

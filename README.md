@@ -163,7 +163,20 @@ The N-well of every cell runs 0.19 um past both sides rather than stopping at th
 
 `make timing` runs `python -m unripple.timing`, which times the routed adder in OpenSTA (`sta`) at tt, ss and ff and simulates the same paths again in ngspice. `make block` writes the routed wires' parasitics with OpenRCX (`flow/parasitics.tcl`) from the kit's own rules in `libs.tech/openlane`, `nom` for tt, `max` for ss and `min` for ff, and STA reads the SPEF of each corner with the library's Liberty. Every input starts at time 0 of a virtual clock with the input transition of `sky130_fd_sc_hd__buf_2`'s reference point at that corner, and every output carries 5 fF.
 
-It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. The ngspice deck is the block from the cells' RC netlists, with the routed wires' resistors and capacitors from the SPEF (each coupling capacitor once, though SPEF lists it under both nets), the wrapper's own `buf_2` drivers and output inverters, every other input held by a source through its buffer, and 5 fF on every output. It measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. The carry chain runs in one deck per corner with ci toggling, and the P-ready paths of all blocks in another, with their starts toggling together (each block's P follows only its own operand bits, and the model checks the merged vector on every path).
+It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. Each compared path gets an ngspice deck of its own, which holds only the part of the block that the path needs, from the cells' RC netlists and the routed wires' resistors and capacitors in the SPEF:
+
+| in the deck | why |
+| --- | --- |
+| every cell on the path, from the start port through its `buf_2` | the path itself |
+| every cell that a net of the path drives | the path's own loads |
+| the cell that drives each side input of a path cell, with its inputs held by sources at the vector's levels | a side input is held by its real driver, as in the block |
+| the cone back to the start of any input that the start moves too | such an input switches as it does in the block |
+| the cells that the outputs of every switching cell drive | each switching cell swings into its real load, which sets the charge that its input draws |
+| the routed wire of every net that a cell of the deck touches | each coupling capacitor once (SPEF lists it under both nets), and to ground where the other net is not in the deck, as STA holds it |
+
+Every other input of the deck's cells is held by a source at its level, at the pin of the cell that drives it in the block, and every output port in the deck carries 5 fF. The deck measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. Each edge of the start is given 1.5 times the path's STA delay and half a nanosecond more. A carry-in to carry-out deck holds the chain from ci up to that block's carry-out, with ci toggling. The decks of every corner run side by side on one pool, the largest first, and the run prints each deck as it starts and ends. `python -m unripple.timing --whole-block` runs the earlier decks instead, three a corner of the whole block: one for the slowest true path, one for the carry chain, and one for the P-ready paths of all blocks with their starts toggling together. It is not a CI step.
+
+On block 4's carry-in to carry-out at tt, a path deck and the whole-block deck with the same vector and window give the same delay within 1% on both edges (`tests/test_timing.py`). Without the loads of the switching cells' outputs, the path deck read 4.6% slower than the whole block on that path, rising, because each `nand2_1` on the carry-in then swung into no load.
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
 
