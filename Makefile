@@ -74,8 +74,9 @@ model:
 # each step prints its wall time
 TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
+# the test files share JOBS workers, each file on one of them
 test:
-	@$(TIMED) $(PYTHON) -m pytest -q
+	@$(TIMED) $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 yield:
 	@$(TIMED) $(PYTHON) -m unripple.yield_deck --library $(GDS)

@@ -283,8 +283,8 @@ def test_path_deck_drives_held_nets_at_their_drivers_and_loads_only_its_outputs(
 
 
 def test_path_deck_agrees_with_the_whole_block_deck(tmp_path):
-    # block 4's carry-in to carry-out of the routed block at tt, both edges, in its path deck and in the
-    # deck of the whole block, with the same vector and window
+    # block 4's carry-in to carry-out of the routed block at tt, both edges, in the carry chain's path deck
+    # and in the deck of the whole block, with the same vector and window
     block_folder = ROOT / "build/block"
     netlist = model.read_verilog(block_folder / "adder16.v")
     switches = model.Model(netlist)
@@ -295,10 +295,11 @@ def test_path_deck_agrees_with_the_whole_block_deck(tmp_path):
     chain = timing.carry_paths(netlist)
     k, carry_in, carry_out = chain[-1]
     assert k == 4
-    asked = [query for query in timing.queries(netlist) if query[0] == f"chain{k}"]
+    asked = [query for query in timing.queries(netlist) if query[0] == "chain"]
     script = timing.sta_script(TT, ROOT, block_folder / "adder16.v", "adder16", spef_path, slew, asked)
-    path = timing.run_sta(script, tmp_path / "sta")[f"chain{k}"][0]
+    path = timing.run_sta(script, tmp_path / "sta")["chain"][0]
     end = path.at(carry_out)
+    assert path.start.pin == "ci" and [p.pin for p in path.points if p.pin in {c for _, c, _ in chain}] == [c for _, c, _ in chain]
     vector, senses = timing.sensitise(switches, "ci", [timing.net_of(netlist, pin) for _, *pins in chain for pin in pins])
     pair = (f"carry{k}", spef.node_name(carry_in.replace("/", ":")), spef.node_name(carry_out.replace("/", ":")),
             senses[timing.net_of(netlist, carry_in)], senses[timing.net_of(netlist, carry_out)])
@@ -315,3 +316,20 @@ def test_path_deck_agrees_with_the_whole_block_deck(tmp_path):
         found, wanted = measured["path"][f"carry{k}", edge], measured["whole"][f"carry{k}", edge]
         print(f"block {k} C to CO, {edge}: path deck {found * 1000:.1f} ps, whole-block deck {wanted * 1000:.1f} ps")
         assert found == pytest.approx(wanted, rel=0.01)
+
+
+@pytest.mark.parametrize("value", ["0", "1", "-1e-3", "tight"])
+def test_reltol_outside_zero_to_one_or_garbled_stops(capsys, value):
+    with pytest.raises(SystemExit) as stopped:
+        timing.main(["--reltol", value, "--out", "nowhere"])
+    assert stopped.value.code == 2 and "--reltol" in capsys.readouterr().err
+
+
+def test_deck_takes_its_relative_tolerance():
+    netlist = block.Netlist("case", {"a": 0}, {"y": 0})
+    netlist.add("x1", "inv_1", A="a", Y="y")
+    netlist.add("x2", "inv_1", A="y", Y="z")
+    nets = spef.read(CASES / "small.spef")
+    pairs = [("p", spef.node_name("a"), spef.node_name("x2:Y"), "r", "r")]
+    assert " reltol=0.001 " in timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", pairs, 0.05, 1.0)
+    assert " reltol=0.0001 " in timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", pairs, 0.05, 1.0, reltol=1e-4)

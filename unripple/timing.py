@@ -31,6 +31,8 @@ READY_PATHS = 4  # the slowest paths into a block's P from each of its operand b
 # the deck's largest time step; the truncation error sets the step on the edges themselves. Against 5 ps, 20 ps
 # took the tt carry deck from 292 s to 240 s with its eight delays within 0.02%
 MAX_STEP_S = 20e-12
+# ngspice's relative tolerance in the decks; see the README's timing section for what 1e-3 moves against 1e-4
+RELTOL = 1e-3
 
 
 class TimingError(RuntimeError):
@@ -297,7 +299,7 @@ def deck_cells(netlist, switches, vector, starts, pins):
     return Cut(chosen, held)
 
 
-def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, edge_ns, cut=None):
+def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, edge_ns, cut=None, reltol=RELTOL):
     """A deck of the block from its extracted cells and routed wires, with start (one input or a list of
     inputs) toggling under vector.
 
@@ -362,7 +364,7 @@ def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, sle
 
     # measure the delays
     half = vdd / 2
-    lines += [".option noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17", ".control",
+    lines += [f".option noinit klu method=gear reltol={reltol:g} abstol=1e-13 chgtol=1e-17", ".control",
               f"tran 1e-12 {t2 + edge_ns * 1e-9:.6e} 0 {MAX_STEP_S:g}"]
     for label, source, target, source_edge, target_edge in pairs:
         for k, (from_edge, to_edge) in enumerate(((source_edge, target_edge), (_flip(source_edge), _flip(target_edge)))):
@@ -421,14 +423,16 @@ def queries(netlist):
     """The STA queries of the check: (label, report_checks options, pins whose arrival counts)."""
     found = [(f"from {bit}", f"-from [get_ports {{{bit}}}] -group_path_count {WORST_PATHS} -endpoint_path_count {WORST_PATHS}", [])
              for port, width in netlist.inputs.items() for bit in ([block.bit(port, i) for i in range(width)] if width else [port])]
-    for k, carry_in, carry_out in carry_paths(netlist):
+    chain = carry_paths(netlist)
+    # the carry chain from ci through every block's carry-in to the last carry-out, which one path deck holds
+    throughs = [f"-through [get_pins {pin}]" for pin in [*(carry_in for _, carry_in, _ in chain), chain[-1][2]]]
+    found.append(("chain", f"-from [get_ports ci] {' '.join(throughs)}", []))
+    for k, carry_in, carry_out in chain:
         # the carry-out follows the carry-in's edge, because CO = C0 | (C & P)
         for edge in ("rise", "fall"):
             found.append((f"carry{k}_{edge[0]}", f"-{edge}_through [get_pins {carry_in}] -{edge}_through [get_pins {carry_out}]",
                           [carry_in, carry_out]))
         data = [f"{i.name}/{pin}" for i in netlist.instances if re.fullmatch(rf"b{k}_mux_(\d+|co)", i.name) for pin in ("A0", "A1")]
-        # the path that a path deck of the carry-in to carry-out holds: from ci along the chain
-        found.append((f"chain{k}", f"-from [get_ports ci] -through [get_pins {carry_in}] -through [get_pins {carry_out}]", []))
         found.append((f"c{k}", f"-through [get_pins b{k}_nand_co/A]", [f"b{k}_nand_co/A"]))
         found.append((f"p{k}", f"-through [get_pins b{k}_nand_co/B]", [f"b{k}_nand_co/B"]))
         # the slowest paths into P from each of the block's own operand bits, among which the slowest true one is sought
@@ -502,12 +506,14 @@ def window_ns(delay_ns):
     return EDGE_MARGIN * delay_ns + 0.5
 
 
-def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extracted", whole=False):
+def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extracted", whole=False, reltol=RELTOL):
     """STA at one corner, and decks for its slowest true path, every block's slowest true path into P and
     every block's carry-in to carry-out.
 
-    Each deck holds one compared path's cut of the block (deck_cells), or with whole the whole block: one deck
-    for the slowest true path, one for the carry chain and one for every block's P-ready path together.
+    Each deck holds one path's cut of the block (deck_cells): the slowest true path, each block's P-ready path,
+    and the carry chain from ci to the last carry-out, on which every block's carry-in to carry-out is measured.
+    With whole every deck holds the whole block: one for the slowest true path, one for the carry chain and
+    one for every block's P-ready path together.
     """
     design = netlist.name
     grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", corner)
@@ -520,7 +526,7 @@ def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extra
 
     def deck(vector, start, pairs, delay_ns, pins):
         cut = None if whole else deck_cells(netlist, switches, vector, start, pins)
-        return spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, window_ns(delay_ns), cut)
+        return spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, slew, window_ns(delay_ns), cut, reltol)
 
     # the slowest true path: of each input's slowest STA paths, the slowest that a vector on the switch-level
     # model carries edge for edge
@@ -562,13 +568,10 @@ def plan_corner(root, netlist, corner, spef_path, folder, extracted="build/extra
         source = spef.node_name(carry_in.replace("/", ":"))
         target = spef.node_name(carry_out.replace("/", ":"))
         pairs[k] = (f"carry{k}", source, target, senses[net_of(netlist, carry_in)], senses[net_of(netlist, carry_out)])
-    if whole:
-        decks["carry"] = deck(vector, "ci", list(pairs.values()), whole_ns, None)
-    else:
-        for k, _, carry_out in chain:
-            path = paths[f"chain{k}"][0]
-            decks[f"carry{k}"] = deck(vector, "ci", [pairs[k]], path.at(carry_out).arrival - path.start.arrival,
-                                      [p.pin for p in path.points[:path.points.index(path.at(carry_out)) + 1]])
+    path = paths["chain"][0]
+    end = path.at(chain[-1][2])
+    decks["carry"] = deck(vector, "ci", list(pairs.values()), whole_ns or end.arrival - path.start.arrival,
+                          [p.pin for p in path.points[:path.points.index(end) + 1]])
     return Plan(corner, paths, asked, worst, slowest_ns, chain, {k: path for k, (path, _, _) in ready.items()}, decks)
 
 
@@ -659,10 +662,11 @@ def _is_output(netlist, pin):
 
 
 def check(root=".", design="adder16", corners=None, out="build/block/timing", workers=None, extracted="build/extracted",
-          whole=False):
+          whole=False, reltol=RELTOL):
     """Every corner's STA against ngspice; returns (compared, balance by corner, slowest STA path by corner).
 
-    whole: simulate the whole block in each deck rather than one path's cut of it.
+    whole: simulate the whole block in each deck rather than one path's cut of it. reltol: ngspice's relative
+    tolerance in every deck.
     """
     root, out = Path(root), Path(out)
     netlist_path = root / "build/block" / f"{design}.v"
@@ -675,21 +679,19 @@ def check(root=".", design="adder16", corners=None, out="build/block/timing", wo
             if not path.is_file():
                 raise TimingError(f"{path}: missing (run make block and make characterise)")
 
-    # plan every corner, then run every deck on one pool
-    plans = []
-    for corner in found:
-        print(f"timing: STA at {corner.name}", flush=True)
-        plans.append(plan_corner(root, netlist, corner, root / "build/block" / f"{design}_{RULES[corner.name]}.spef",
-                                 out / corner.name, extracted, whole))
+    # plan each corner, and run its decks on one pool while the next corner is planned
+    plans, futures = [], {}
     pool = runner.Pool(workers)
     try:
-        futures = {}
-        # the largest decks first, so that the pool ends together
-        decks = sorted(((plan.corner.name, name, deck) for plan in plans for name, deck in plan.decks.items()),
-                       key=lambda item: -len(item[2]))
-        for corner, name, deck in decks:
-            print(f"timing: ngspice {name} at {corner}", flush=True)
-            futures[corner, name] = pool.submit(run_spice, deck, out / corner / name, pool)
+        for corner in found:
+            print(f"timing: STA at {corner.name}", flush=True)
+            plan = plan_corner(root, netlist, corner, root / "build/block" / f"{design}_{RULES[corner.name]}.spef",
+                               out / corner.name, extracted, whole, reltol)
+            plans.append(plan)
+            # the largest decks first, so that the pool ends together
+            for name, deck in sorted(plan.decks.items(), key=lambda item: -len(item[1])):
+                print(f"timing: ngspice {name} at {corner.name}", flush=True)
+                futures[corner.name, name] = pool.submit(run_spice, deck, out / corner.name / name, pool)
         measured = {}
         names = {future: key for key, future in futures.items()}
         for done, future in enumerate(concurrent.futures.as_completed(names), 1):
@@ -733,7 +735,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     parser.add_argument("--whole-block", action="store_true",
                         help="simulate the whole block in three decks a corner rather than each path's cut of it in a deck of its own")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help=f"ngspice's relative tolerance in every deck (default: {RELTOL:g})")
     args = parser.parse_args(argv)
+    if not 0 < args.reltol < 1:
+        parser.error(f"--reltol must lie between 0 and 1, not {args.reltol:g}")
     try:
         runner.workers(args.workers)
     except ValueError as error_text:
@@ -741,7 +746,7 @@ def main(argv=None):
     runner.terminate_as_interrupt()
     try:
         compared, balance, slowest = check(design=args.design, corners=args.corners, out=args.out, workers=args.workers,
-                                           whole=args.whole_block)
+                                           whole=args.whole_block, reltol=args.reltol)
         write_json(Path(args.out) / "timing.json", compared, balance, slowest)
     except KeyboardInterrupt:
         print("timing interrupted: every ngspice run that it started was stopped", file=sys.stderr, flush=True)
