@@ -174,9 +174,29 @@ It asks STA for the 20 slowest paths from each input, both edges of every add-on
 | the cells that the outputs of every switching cell drive | each switching cell swings into its real load, which sets the charge that its input draws |
 | the routed wire of every net that a cell of the deck touches | each coupling capacitor once (SPEF lists it under both nets), and to ground where the other net is not in the deck, as STA holds it |
 
-Every other input of the deck's cells is held by a source at its level, at the pin of the cell that drives it in the block, and every output port in the deck carries 5 fF. The deck measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. Each edge of the start is given 1.5 times the path's STA delay and half a nanosecond more. A carry-in to carry-out deck holds the chain from ci up to that block's carry-out, with ci toggling. The decks of every corner run side by side on one pool, the largest first, and the run prints each deck as it starts and ends. `python -m unripple.timing --whole-block` runs the earlier decks instead, three a corner of the whole block: one for the slowest true path, one for the carry chain, and one for the P-ready paths of all blocks with their starts toggling together. It is not a CI step.
+Every other input of the deck's cells is held by a source at its level, at the pin of the cell that drives it in the block, and every output port in the deck carries 5 fF. The deck measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. Each edge of the start is given 1.5 times the path's STA delay and half a nanosecond more. One deck holds the carry chain from ci to the adder's carry-out, with ci toggling, and every block's carry-in to carry-out is measured on it, because each of those paths is a part of the chain. That makes six decks a corner. Each corner's decks start on one pool, the largest first, while the next corner's STA runs, and the run prints each deck as it starts and ends. `python -m unripple.timing --whole-block` runs the earlier decks instead, three a corner of the whole block: one for the slowest true path, one for the carry chain, and one for the P-ready paths of all blocks with their starts toggling together. It is not a CI step.
 
-On block 4's carry-in to carry-out at tt, a path deck and the whole-block deck with the same vector and window give the same delay within 1% on both edges (`tests/test_timing.py`). Without the loads of the switching cells' outputs, the path deck read 4.6% slower than the whole block on that path, rising, because each `nand2_1` on the carry-in then swung into no load.
+Each deck runs with ngspice's relative tolerance at 1e-3 (`--reltol` sets it). Against 1e-4, which the whole-block decks used, this halved the cost of the path decks of all three corners (3 min 31 s against 7 min 20 s on 2 cores) and moved none of the 39 delays by more than 0.17% (ff, block 2's falling carry).
+
+On block 4's carry-in to carry-out at tt, the carry chain's path deck and the whole-block deck with the same vector and window give the same delay within 1% on both edges (`tests/test_timing.py`), with 59 of the block's 147 cells in the path deck. In a trial run at tt with reltol 1e-4, a path deck without the loads of the switching cells' outputs read that path 4.6% slower than the whole block (272.8 ps against 260.9 ps rising), because each `nand2_1` on the carry-in then swung into no load.
+
+The table below sets every compared path at tt from the two kinds of deck side by side, each from one run on the routed block and the Liberty files of commit fdc4ed5 (2026-12-20, pinned to 2 cores). The whole-block column is `python -m unripple.timing --whole-block --corners tt` with reltol 1e-4 on the tree of commit fdc4ed5 (7 min 17 s). The path deck column is `python -m unripple.timing` at every corner on the tree of commit 4b94e2d (3 min 31 s for all three corners).
+
+| path | from | to | output edge | STA (ps) | whole-block deck (ps) | path deck (ps) | path deck against whole |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: |
+| slowest true path | `a[11]` | `s[15]` | rise | 2132.7 | 2084.6 | 2086.0 | +0.07% |
+| block 1 C to CO | `b0_fa_1/CO` | `b1_mux_co/Y` | rise | 302.0 | 294.8 | 294.2 | -0.20% |
+| block 1 C to CO | `b0_fa_1/CO` | `b1_mux_co/Y` | fall | 257.2 | 256.7 | 256.6 | -0.04% |
+| block 2 C to CO | `b1_mux_co/Y` | `b2_mux_co/Y` | rise | 388.7 | 381.0 | 379.0 | -0.52% |
+| block 2 C to CO | `b1_mux_co/Y` | `b2_mux_co/Y` | fall | 321.1 | 330.8 | 329.8 | -0.30% |
+| block 3 C to CO | `b2_mux_co/Y` | `b3_mux_co/Y` | rise | 467.4 | 471.5 | 470.5 | -0.21% |
+| block 3 C to CO | `b2_mux_co/Y` | `b3_mux_co/Y` | fall | 383.8 | 397.6 | 398.4 | +0.20% |
+| block 4 C to CO | `b3_mux_co/Y` | `b4_mux_co/Y` | rise | 261.6 | 260.9 | 260.9 | +0.00% |
+| block 4 C to CO | `b3_mux_co/Y` | `b4_mux_co/Y` | fall | 262.2 | 266.6 | 265.6 | -0.38% |
+| block 1 P ready | `a[3]` | `b1_nand_co/B` | fall | 750.6 | 753.4 | 752.5 | -0.12% |
+| block 2 P ready | `b[6]` | `b2_nand_co/B` | fall | 690.1 | 646.9 | 647.2 | +0.05% |
+| block 3 P ready | `a[10]` | `b3_nand_co/B` | fall | 758.7 | 765.6 | 763.3 | -0.30% |
+| block 4 P ready | `a[11]` | `b4_nand_co/B` | rise | 1978.8 | 1924.0 | 1928.7 | +0.24% |
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
 
@@ -259,7 +279,7 @@ The full adder's energy fell from 112.4 to 100.9 fJ (the kit's is 56.6 fJ), and 
 
 ## Using it
 
-You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout and pytest).
+You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout, pytest and pytest-xdist, which spreads the test files over `JOBS` workers).
 
 To install the package, draw every cell, extract it with `signoff extract` and characterise it, with every view in `build/views`:
 
