@@ -262,6 +262,38 @@ routed block, the comparison with the kit and the sizing loop. They keep the num
        must stop), ``::test_swapped_pins_stop``, ``::test_wrong_output_level_fails``, and
        ``::test_slices_share_their_kit_cells_function`` for the pairs in use.
 
+Review of the test block and 64-bit change
+------------------------------------------
+
+This case was worked against the plan's budget for the flip-flop, the new adder cells and a
+registered test block that holds both 16-bit adders. It keeps the number that the plan's review
+gives it. The other cases of that review (17 and 19 to 21) belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - What was done
+     - Status and check
+   * - 18
+     - Every ngspice deck of the timing check held the whole block (147 cells of the 16-bit
+       adder), and the step took 24 min 49 s of a 2-core CI run. With the conventional adder and
+       the register-to-register path, 18 such decks of about 4,000 devices would take about 50
+       minutes.
+     - Each deck holds one path's cut of the block: the cells on the path, the cells that its nets
+       drive, the real drivers of its side inputs, the cone of any input that the start moves too,
+       and the loads of every switching cell's outputs, with the routed wires of the nets that
+       those cells touch. One deck holds the carry chain, on which every block's carry-in to
+       carry-out is measured. Each deck runs with ngspice's relative tolerance at 1e-3. Without
+       the loads of the switching cells' outputs, block 4's rising carry read 4.6% slower than in
+       the whole block, so the loads stay in.
+     - ``tests/test_timing.py::test_path_deck_agrees_with_the_whole_block_deck`` (block 4's carry-in
+       to carry-out at tt, both edges, within 1%), the cut's own tests on small netlists, and the
+       README's table of every compared path at tt from both kinds of deck. The README's CI table
+       gives the step's time from a timed 2-core run.
+
 Routing probe
 -------------
 

@@ -56,7 +56,8 @@ def test_sta_log_gives_each_query_its_paths_worst_first():
     assert len(found["second"]) == 2 and found["second"][0].end.arrival == pytest.approx(0.06)
 
 
-@pytest.mark.parametrize("case,cause", [("sta_cut.out", "stops before its last query"), ("sta_nopath.out", "found no path")])
+@pytest.mark.parametrize("case,cause", [("sta_cut.out", "stops before its last query"), ("sta_nopath.out", "found no path"),
+                                        ("sta_garbled.out", r"sta:14: unparsed row '0.03000    0.03O20 v x1/Y \(unripple_inv_1\)'")])
 def test_sta_log_that_is_cut_or_empty_fails(case, cause):
     with pytest.raises(timing.TimingError, match=cause):
         timing.parse_sta((CASES / case).read_text())
@@ -127,12 +128,15 @@ def test_sta_at_a_grid_point_equals_the_table_entry(tmp_path):
     assert found.at("u/X").arrival == pytest.approx(wanted, abs=2e-5)
 
 
-def test_deck_delay_matches_sta_on_one_buffer_with_wires(tmp_path):
-    # a second simulation of the check's own kind: STA and the deck on one buf_2 between two short routed
-    # wires, where STA reads the table that the characteriser wrote from a lone cell
+@pytest.mark.parametrize("case, tolerance", [("one_buffer.spef", 0.01), ("one_buffer_long.spef", 0.03)])
+def test_deck_delay_matches_sta_on_one_buffer_with_wires(tmp_path, case, tolerance):
+    # a second simulation of the check's own kind: STA and the deck on one buf_2 between two routed wires,
+    # where STA reads the table that the characteriser wrote from a lone cell. The long output wire (2 kOhm,
+    # 17 fF) moves the delay by about 60 ps, so a deck that doubled every wire resistance would read it 10%
+    # slower than STA.
     netlist = block.Netlist("one_buffer", {"a": 0}, {"x": 0})
     netlist.add("u", "buf_2", A="a", X="x")
-    spef_path = CASES / "one_buffer.spef"
+    spef_path = CASES / case
     grid = ch.kit_grid("sky130_fd_sc_hd__buf_2", TT)
     slew = grid[0][ch.reference_point(*grid)[0]]
     asked = [("rise", "-rise_to [get_ports x]", []), ("fall", "-fall_to [get_ports x]", [])]
@@ -142,8 +146,8 @@ def test_deck_delay_matches_sta_on_one_buffer_with_wires(tmp_path):
     measured = timing.run_spice(deck, tmp_path / "spice")
     for label, edge in (("rise", "r"), ("fall", "f")):
         sta = paths[label][0].end.arrival
-        print(f"a to x, x {label}: STA {sta * 1000:.2f} ps, ngspice {measured['buf', edge] * 1000:.2f} ps")
-        assert sta == pytest.approx(measured["buf", edge], rel=0.03)
+        print(f"{case}: a to x, x {label}: STA {sta * 1000:.2f} ps, ngspice {measured['buf', edge] * 1000:.2f} ps")
+        assert sta == pytest.approx(measured["buf", edge], rel=tolerance)
 
 
 @pytest.fixture(scope="module")
@@ -333,3 +337,107 @@ def test_deck_takes_its_relative_tolerance():
     pairs = [("p", spef.node_name("a"), spef.node_name("x2:Y"), "r", "r")]
     assert " reltol=0.001 " in timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", pairs, 0.05, 1.0)
     assert " reltol=0.0001 " in timing.spice_deck(netlist, nets, TT, ROOT, "build/extracted", {}, "a", pairs, 0.05, 1.0, reltol=1e-4)
+
+
+# the comparison, the balance and the verdict
+
+def one_block_plan(p_ready, s_ready, data_arrivals=(0.2, 0.3)):
+    """A plan of one block (k = 1) whose P reaches its carry-out NAND at p_ready and whose slowest data pin
+    at s_ready, with the other data pin at the lesser of data_arrivals."""
+    point = timing.Point
+    path = lambda *points: timing.Path_([point(*p) for p in points])
+    data_pins = ["b1_mux_0/A0", "b1_mux_0/A1"]
+    paths = {
+        "carry1_r": [path(("ci", "r", 0.0), ("c_in/Y", "r", 0.10), ("b1_mux_co/Y", "r", 0.35))],
+        "carry1_f": [path(("ci", "f", 0.0), ("c_in/Y", "f", 0.12), ("b1_mux_co/Y", "f", 0.30))],
+        "c1": [path(("ci", "r", 0.0), ("b1_nand_co/A", "r", 0.11))],
+        "p1": [path(("a[1]", "r", 0.0), ("b1_nand_co/B", "f", p_ready))],
+        "s1": [path(("a[1]", "r", 0.0), ("b1_mux_0/A0", "r", min(data_arrivals)), ("b1_mux_0/A1", "f", s_ready))],
+    }
+    asked = [("s1", "", data_pins)]
+    worst = path(("a[1]", "r", 0.0), ("s[1]", "f", 0.9))
+    ready = {1: path(("a[1]", "r", 0.0), ("b1_nand_co/B", "f", 0.4))}
+    corner = ch.Corner("tt", "tt", 1.8, 25.0)
+    return timing.Plan(corner, paths, asked, worst, 0.9, [(1, "c_in/Y", "b1_mux_co/Y")], ready, {})
+
+
+MEASURED = {("worst", "f"): 0.88, ("carry1", "r"): 0.26, ("carry1", "f"): 0.17, ("ready1", "f"): 0.41}
+
+
+@pytest.mark.parametrize("p_ready, s_ready", [(0.6, 0.5), (0.5, 0.6)])
+def test_balance_takes_the_later_of_p_and_the_data_pins(p_ready, s_ready):
+    compared, balance = timing.compare(one_block_plan(p_ready, s_ready), MEASURED)
+    ready, carry_in, true_p = balance[1]
+    assert ready == pytest.approx(0.6, abs=1e-9) and carry_in == pytest.approx(0.11, abs=1e-9) and true_p == pytest.approx(0.4, abs=1e-9)
+
+
+def test_compare_sets_each_sta_segment_beside_its_ngspice_edge():
+    compared, _ = timing.compare(one_block_plan(0.6, 0.5), MEASURED)
+    found = {(row.label, row.edge): (row.sta_ns, row.spice_ns) for row in compared}
+    # the carry segment runs from the carry-in pin to the carry-out pin, not from the start
+    assert found == {("slowest true path", "f"): pytest.approx((0.9, 0.88), abs=1e-9),
+                     ("block 1 C to CO", "r"): pytest.approx((0.25, 0.26), abs=1e-9),
+                     ("block 1 C to CO", "f"): pytest.approx((0.18, 0.17), abs=1e-9),
+                     ("block 1 P ready", "f"): pytest.approx((0.4, 0.41), abs=1e-9)}
+
+
+def test_compare_stops_on_an_edge_that_ngspice_did_not_measure():
+    measured = {key: value for key, value in MEASURED.items() if key != ("carry1", "f")}
+    with pytest.raises(timing.TimingError, match="did not measure carry1 with its output falling"):
+        timing.compare(one_block_plan(0.6, 0.5), measured)
+
+
+@pytest.mark.parametrize("spice_ns, code", [(1.0, 0), (0.9092, 0), (0.909, 1), (1.112, 1)])
+def test_main_fails_past_the_tolerance(monkeypatch, tmp_path, capsys, spice_ns, code):
+    # STA 1.0 ns against ngspice: 0.9092 ns is +9.99%, 0.909 ns +10.01%, and 1.112 ns -10.07%
+    row = timing.Compared("tt", "slowest true path", "a", "y", "r", 1.0, spice_ns)
+    monkeypatch.setattr(timing, "check", lambda **options: ([timing.Compared("tt", "block 1 C to CO", "c", "d", "f", 0.5, 0.5), row],
+                                                             {"tt": {1: (0.6, 0.5, 0.4)}}, {"tt": 1.0}))
+    assert timing.main(["--out", str(tmp_path)]) == code
+    printed = capsys.readouterr().out
+    assert ("BEYOND 10%" in printed) == bool(code)
+    assert f"timing: {2 - code} of 2 within 10%" in printed and (tmp_path / "timing.json").is_file()
+
+
+def test_queries_name_every_kind_of_path(adder):
+    netlist, _ = adder
+    asked = {label: options for label, options, _ in timing.queries(netlist)}
+    inputs = [f"a[{i}]" for i in range(16)] + [f"b[{i}]" for i in range(16)] + ["ci"]
+    assert all(f"from {bit}" in asked for bit in inputs)
+    assert asked["chain"] == ("-from [get_ports ci] -through [get_pins b0_fa_1/CO] -through [get_pins b1_mux_co/Y] "
+                              "-through [get_pins b2_mux_co/Y] -through [get_pins b3_mux_co/Y] -through [get_pins b4_mux_co/Y]")
+    for k, size in ((1, 2), (2, 3), (3, 4), (4, 5)):
+        assert {f"carry{k}_r", f"carry{k}_f", f"c{k}", f"p{k}", f"s{k}"} <= set(asked)
+        assert sum(label.startswith(f"p{k} from ") for label in asked) == 2 * size
+
+
+def test_ready_vector_merges_each_blocks_own_bits(adder):
+    netlist, switches = adder
+    ready = {}
+    for k, start in ((1, "a[2]"), (2, "b[4]")):
+        want = {f"b{k}_s0_0": "r"}
+        found, _ = timing.sensitise(switches, start, list(want), count=50, want=want)
+        ready[k] = (timing.Path_([timing.Point(start, "r", 0.0)]), want, found)
+    vector = timing.ready_vector(netlist, switches, ready)
+    assert "a[2]" not in vector and "b[4]" not in vector
+    # each block's own operand bits come from its own vector
+    assert vector["b[2]"] == ready[1][2]["b[2]"] == 0 and vector["a[4]"] == ready[2][2]["a[4]"] == 0
+    ready[2] = (timing.Path_([timing.Point("a[1]", "r", 0.0)]), *ready[2][1:])
+    with pytest.raises(timing.TimingError, match="block 2 starts at a\\[1\\], outside the block's own operand bits"):
+        timing.ready_vector(netlist, switches, ready)
+
+
+def test_plan_of_the_routed_block_gives_one_deck_a_path(tmp_path):
+    block_folder = ROOT / "build/block"
+    netlist = model.read_verilog(block_folder / "adder16.v")
+    plan = timing.plan_corner(ROOT, netlist, TT, block_folder / f"adder16_{timing.RULES['tt']}.spef", tmp_path)
+    assert sorted(plan.decks) == ["carry", "ready1", "ready2", "ready3", "ready4", "worst"]
+    for name, deck in plan.decks.items():
+        cells = int(re.search(r"routed wires included, (\d+) of its 147 cells", deck)[1])
+        print(f"{name}: {cells} cells")
+        assert cells < 147 / 2
+    # the chain deck measures every block's carry-in to carry-out, and each P-ready deck its own block
+    labels = lambda deck: sorted({label for label, _ in re.findall(r'echo "DELAY (\w+) (\w)', deck)})
+    assert labels(plan.decks["carry"]) == ["carry1", "carry2", "carry3", "carry4"]
+    for k in range(1, 5):
+        assert labels(plan.decks[f"ready{k}"]) == [f"ready{k}"]

@@ -111,15 +111,23 @@ def sta_script(corner, root, netlist_path, design, spef_path, slew, queries):
     return "\n".join(lines) + "\n"
 
 
-ROW = re.compile(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+([\^v])\s+(\S+)")
+# rows of a path's table that carry no pin: the clock's edge and latency, and the port's external delay
+TIMING_ROW = re.compile(r"^\s*-?\d+\.\d+\s+-?\d+\.\d+\s+(?:[\^v]\s+)?(?:clock \S+ \((?:rise|fall) edge\)|clock network delay \(\w+\)|input external delay)$")
+POINT_ROW = re.compile(r"^\s*-?\d+\.\d+\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+) \(\S+\)$")
 
 
 def parse_sta(text, where="sta"):
-    """{query label: [Path_]} from a log of report_checks runs, each after a QUERY line, worst path first."""
-    found, label, paths, points, data = {}, None, [], None, False
+    """{query label: [Path_]} from a log of report_checks runs, each after a QUERY line, worst path first.
+
+    Every row of a path's table, from its dashed line to its data arrival time, must be a pin or a known row
+    without one; any other row stops the reading.
+    """
+    found, label, paths, points, state = {}, None, [], None, None
 
     def close(number):
         if points is not None:
+            if state != "done":
+                raise TimingError(f"{where}:{number}: a path of query {label} has no data arrival time")
             if not points:
                 raise TimingError(f"{where}:{number}: a path of query {label} lists no pin")
             paths.append(Path_(points))
@@ -131,24 +139,30 @@ def parse_sta(text, where="sta"):
                 if not paths:
                     raise TimingError(f"{where}:{number}: query {label} reported no path")
                 found[label] = paths
-            label, paths, points, data = line.split(None, 1)[1], [], None, False
+            label, paths, points, state = line.split(None, 1)[1], [], None, None
             continue
         if label is None:
             continue
         if line.startswith("Startpoint:"):
             close(number)
-            points, data = [], False
+            points, state = [], "head"
             continue
         if "No paths found" in line:
             raise TimingError(f"{where}:{number}: query {label} found no path")
-        if points is None or data:
+        if points is None or state == "done":
             continue
-        if "data arrival time" in line:
-            data = True
+        if state == "head":
+            if line.startswith("-----"):
+                state = "table"
             continue
-        row = ROW.match(line)
-        if row and "(" in line and row[4] not in ("input", "output", "external", "clock", "data"):
-            points.append(Point(row[4], "r" if row[3] == "^" else "f", float(row[2])))
+        if re.fullmatch(r"\s*-?\d+\.\d+\s+data arrival time", line):
+            state = "done"
+            continue
+        point = POINT_ROW.match(line)
+        if point:
+            points.append(Point(point[3], "r" if point[2] == "^" else "f", float(point[1])))
+        elif not TIMING_ROW.match(line):
+            raise TimingError(f"{where}:{number}: unparsed row {line.strip()!r} in a path of query {label}")
     if label != "end":
         raise TimingError(f"{where}: the log stops before its last query")
     return found

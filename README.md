@@ -198,7 +198,7 @@ The table below sets every compared path at tt from the two kinds of deck side b
 | block 3 P ready | `a[10]` | `b3_nand_co/B` | fall | 758.7 | 765.6 | 763.3 | -0.30% |
 | block 4 P ready | `a[11]` | `b4_nand_co/B` | rise | 1978.8 | 1924.0 | 1928.7 | +0.24% |
 
-STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck within 0.6% (`tests/test_timing.py`).
+STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck (`tests/test_timing.py`, at tt): within 0.5% with short wires (a 1% bound), and within 1.3% with a 2 kOhm, 17 fF output wire (a 3% bound), on which a deck with every wire resistance doubled read 10% slower than STA.
 
 In `make timing` on commit ffd71df with the sized cells (2026-12-20, 6 workers), all 39 comparisons were within 10%: the slowest true path within +1.0% to +3.1%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +2.9%, and the P-ready paths within -1.8% to +8.9% (ff, block 2, nearest the limit). `reports/adder16.md` gives every figure of that run.
 
@@ -310,7 +310,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
 | comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, energy, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
-| timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two wires in STA and in the deck within 3%, each coupling capacitor once in the deck, and a cut or garbled SPEF or STA log failing |
+| timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two short wires in STA and in the deck within 1% and with a long output wire within 3%, block 4's carry-in to carry-out in its path deck and in the whole-block deck within 1%, the cut of a path deck on small netlists, each coupling capacitor once in the deck and to ground where the other net is outside it, the balance and the verdict with unequal values in both orders and just past 10%, and a cut or garbled SPEF or STA log failing |
 | the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
