@@ -66,7 +66,7 @@ def test_sta_of_two_library_inverters_matches_the_deck(tmp_path):
     assert found.settle_ns == pytest.approx(sta[4], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (plan:miss:kit_inverter_rise): the kit's tt Liberty states the extracted "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss (plan:miss:kit_inverter_rise): the kit's tt Liberty states the extracted "
                                        "kit inv_1's rising edge 24% faster than it simulates, so STA of the kit adders is optimistic")
 def test_sta_of_two_kit_inverters_matches_the_deck(tmp_path):
     sta, found = two_inverters("two_kit_inverters.v", "sky130_fd_sc_hd__inv_1", TT.kit_lib(), tmp_path)

@@ -322,11 +322,11 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 
 ### Listed misses
 
-These test cases fail and stay in the suite as expected failures. They do not fail CI, and each has a row of its own in `signoff/pending`.
+These test cases fail and stay in the suite as expected failures. They do not fail CI, and each has a row of its own in `signoff/pending`. Each expects an `AssertionError` alone, so a crash of the bench or of a tool fails the suite.
 
 | test | what it shows |
 | --- | --- |
-| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]` and `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Extracted with its wire resistance, as the comparison with the kit extracts it, the same inverter rises 32% slower and slews 41% slower (`tests/test_compare.py`). Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. |
+| `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]`, `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` and `tests/test_adders.py::test_sta_of_two_kit_inverters_matches_the_deck` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Extracted with its wire resistance, as the comparison with the kit extracts it, the same inverter rises 32% slower and slews 41% slower (`tests/test_compare.py`). Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. The adders' test shows the same on a path: STA of two kit inverters with the kit's Liberty is 12% optimistic against ngspice of the same deck. |
 | `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.141 ns against the table's 0.113 ns, and A rising to Y rising of `unripple_addoneh_1` 0.148 ns against 0.132 ns, at the reference point (tt, sized cells). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.9%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -1.8% to +8.9% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
 
 ## CI
