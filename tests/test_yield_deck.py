@@ -101,3 +101,21 @@ def test_poly_contact_doubling(tmp_path):
     assert "double.licon_poly" in rules(tmp_path, cases.poly_pad(0.63, 1), "long")
     assert "double.licon_poly" not in rules(tmp_path, cases.poly_pad(0.63, 2), "two")
     assert "double.licon_poly" not in rules(tmp_path, cases.poly_pad(0.625, 1), "short")
+
+
+# along the overlap: 0.085 + 0.15 + 0.19 + 0.15 + 0.085 = 0.66 um, where 0.19 is the kit's 0.17 via spacing
+# plus 10% rounded up to 5 nm and 0.085 the larger met1 and met2 enclosure of a via; across it 0.055 + 0.15 + 0.055 = 0.26 um
+@pytest.mark.parametrize("bound", ["met1", "met2"])
+def test_routed_via_doubling(tmp_path, bound):
+    assert "double.via" in rules(tmp_path, cases.routed_via(0.66, 1, bound=bound), "exact")
+    assert "double.via" not in rules(tmp_path, cases.routed_via(0.655, 1, bound=bound), "short")
+    assert "double.via" in rules(tmp_path, cases.routed_via(1.0, 1, bound=bound), "long")
+    assert "double.via" not in rules(tmp_path, cases.routed_via(1.0, 2, bound=bound), "two")
+
+
+def test_via_pair_on_a_landing_at_the_margin(tmp_path):
+    space = t.margin("via")
+    assert space == pytest.approx(0.19, abs=1e-9)
+    at = rules(tmp_path, cases.routed_via(0.66, 2, space), "at")
+    assert "margin.via" not in at and "double.via" not in at
+    assert "margin.via" in rules(tmp_path, cases.routed_via(0.66, 2, round(space - STEP, 3)), "inside")

@@ -105,3 +105,20 @@ def poly_pad(length, cuts):
     if cuts == 2:
         rects.append(("licon", 1.41, 1.715, 1.58, 1.885))
     return rects
+
+
+def routed_via(length, cuts, space=0.19, bound="met2"):
+    """A via landing where met1 and met2 overlap over the given length, 0.26 um tall.
+
+    The bound metal ends with the overlap; the other runs on 0.2 um past both ends.
+    """
+    other = {"met1": "met2", "met2": "met1"}[bound]
+    x0, y0, height = 1.0, 1.5, 0.26
+    rects = [(bound, x0, y0, round(x0 + length, 3), y0 + height),
+             (other, x0 - 0.2, y0, round(x0 + length + 0.2, 3), y0 + height)]
+    left = x0 + 0.085
+    rects.append(("via", left, y0 + 0.055, round(left + 0.15, 3), y0 + 0.205))
+    if cuts == 2:
+        right = round(left + 0.15 + space, 3)
+        rects.append(("via", right, y0 + 0.055, round(right + 0.15, 3), y0 + 0.205))
+    return rects
