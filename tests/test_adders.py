@@ -124,7 +124,7 @@ def path(start, delay):
 def test_worst_delay_is_the_largest_in_either_order(order):
     delays = {"s[0]": 1.25, "co": 1.5}
     found = adders.worst_delay({f"to {bit}": path(f"from {bit}", delays[bit]) for bit in order})
-    assert found[0] == "to co" and found[4] == pytest.approx(1.5)
+    assert found[0] == "to co" and found[4] == pytest.approx(1.5, abs=1e-9)
 
 
 def wave_deck(period=1e-9):

@@ -15,15 +15,15 @@ def test_figures_against_a_hand_calculation():
     found = blockreport.figures(CASES / "routed.def", ROOT / "lef")
     print(found)
     # two rows of 20 sites of 0.46 by 4.08 um
-    assert found["core_um2"] == pytest.approx(20 * 0.46 * 2 * 4.08)
+    assert found["core_um2"] == pytest.approx(20 * 0.46 * 2 * 4.08, abs=1e-6)
     # tap (2 sites), inv_1 (3) and nand2_1 (4); the filler does not count
     assert found["instances"] == 3 and found["fillers"] == 1
-    assert found["cell_um2"] == pytest.approx((2 + 3 + 4) * 0.46 * 4.08)
-    assert found["utilisation_pct"] == pytest.approx(100 * 9 / 40)
+    assert found["cell_um2"] == pytest.approx((2 + 3 + 4) * 0.46 * 4.08, abs=1e-6)
+    assert found["utilisation_pct"] == pytest.approx(100 * 9 / 40, abs=1e-6)
     # met1 from x = 1.15 to 2.99 (1.84 um), met2 from y = 0.51 to 4.25 (3.74 um), met3 from 0 to 0.46;
     # vias M1M2_PR, L1M1_PR_MR and M2M3_PR, while the RECT patch is no via
-    assert found["wire_by_layer_um"] == pytest.approx({"met1": 1.84, "met2": 3.74, "met3": 0.46})
-    assert found["wire_um"] == pytest.approx(6.04)
+    assert found["wire_by_layer_um"] == pytest.approx({"met1": 1.84, "met2": 3.74, "met3": 0.46}, abs=1e-6)
+    assert found["wire_um"] == pytest.approx(6.04, abs=1e-6)
     assert found["vias"] == 3
 
 

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_site_is_twelve_tracks():
-    assert t.TRACKS * t.TRACK_PITCH == pytest.approx(t.CELL_HEIGHT)
-    assert t.TRACKS == 12 and t.TRACK_PITCH == pytest.approx(0.34)
+    assert t.TRACKS * t.TRACK_PITCH == pytest.approx(t.CELL_HEIGHT, abs=1e-9)
+    assert t.TRACKS == 12 and t.TRACK_PITCH == pytest.approx(0.34, abs=1e-9)
 
 
 @pytest.mark.parametrize("description", cells.all_cells(), ids=lambda c: c.name)
@@ -28,7 +28,7 @@ def test_site_lef_matches_template():
     text = (ROOT / "lef/unripple12t.lef").read_text()
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
     assert re.search(rf"SITE\s+{t.SITE_NAME}\b", text)
-    assert float(size[1]) == pytest.approx(t.SITE_WIDTH) and float(size[2]) == pytest.approx(t.CELL_HEIGHT)
+    assert float(size[1]) == pytest.approx(t.SITE_WIDTH, abs=1e-9) and float(size[2]) == pytest.approx(t.CELL_HEIGHT, abs=1e-9)
     assert re.search(r"CLASS\s+CORE", text) and re.search(r"SYMMETRY\s+Y\s*;", text)
 
 
@@ -36,7 +36,7 @@ def test_margins_are_ten_percent_up_on_the_grid():
     expected = {"diff": 0.30, "poly": 0.235, "licon": 0.19, "li1": 0.19, "mcon": 0.21, "met1": 0.155,
                 "via": 0.19, "met2": 0.155, "poly_diff": 0.085, "licon_gate": 0.065}
     for rule, value in expected.items():
-        assert t.margin(rule) == pytest.approx(value), rule
+        assert t.margin(rule) == pytest.approx(value, abs=1e-9), rule
 
 
 def test_keepouts_are_half_the_margin():
@@ -47,7 +47,7 @@ def test_keepouts_are_half_the_margin():
 
 def test_rail_contacts_one_a_site():
     xs = t.rail_mcon_x(1.38)
-    assert xs == pytest.approx([0.23, 0.69, 1.15])
+    assert xs == pytest.approx([0.23, 0.69, 1.15], abs=1e-9)
     assert xs[1] - xs[0] - t.WIDTH["mcon"] >= t.margin("mcon")
 
 

@@ -52,8 +52,8 @@ def test_sta_log_gives_each_query_its_paths_worst_first():
     assert sorted(found) == ["first", "second"]
     first = found["first"][0]
     assert [p.pin for p in first.points] == ["a", "x1/A", "x1/Y", "x2/A", "x2/Y", "y"]
-    assert first.end.arrival == pytest.approx(0.0703) and first.at("x1/Y").edge == "f"
-    assert len(found["second"]) == 2 and found["second"][0].end.arrival == pytest.approx(0.06)
+    assert first.end.arrival == pytest.approx(0.0703, abs=1e-9) and first.at("x1/Y").edge == "f"
+    assert len(found["second"]) == 2 and found["second"][0].end.arrival == pytest.approx(0.06, abs=1e-9)
 
 
 @pytest.mark.parametrize("case,cause", [("sta_cut.out", "stops before its last query"), ("sta_nopath.out", "found no path"),
@@ -64,8 +64,8 @@ def test_sta_log_that_is_cut_or_empty_fails(case, cause):
 
 
 def test_error_sign_and_size():
-    assert timing.error(0.9, 1.0) == pytest.approx(-0.1)
-    assert timing.error(1.1, 1.0) == pytest.approx(0.1)
+    assert timing.error(0.9, 1.0) == pytest.approx(-0.1, abs=1e-12)
+    assert timing.error(1.1, 1.0) == pytest.approx(0.1, abs=1e-12)
     with pytest.raises(timing.TimingError):
         timing.error(1.0, 0.0)
 
