@@ -146,7 +146,7 @@ def kit_inverter_at_reference(folder):
             for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the kit's current pfet_01v8_hvt model the kit inverter "
+RISING_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss (plan:miss:kit_inverter_rise): with the kit's current pfet_01v8_hvt model the kit inverter "
                                 "rises 24% slower (and its output slews 31% slower) than the kit's tt Liberty states")
 
 
@@ -179,6 +179,7 @@ def fake_runs(cell, grid, delays):
                     values = {"d1": delay * (1 + i + j), "d2": 1e-11, "s1": 1e-11 * (s + 1), "s2": 1e-11,
                               "qp1": -1e-15, "qb1": 0.0, "qp2": -1e-14, "qb2": 0.0, "qi1": -1e-15, "qi2": 1e-15,
                               "v1": high * vdd, "v2": (1 - high) * vdd}
+                    values.update({f"ql{edge}_{o.lower()}": 0.0 for o in cell.outputs for edge in "12"})
                     results[f"a{a}s{s}i{i}j{j}"] = (values, 1)
     leaks = {str(k): ({"leak": 1e-10}, 1) for k in range(2 ** len(cell.inputs))}
     return results, leaks
@@ -195,9 +196,51 @@ def test_tables_take_the_slowest_side_state(order):
     figures = ch.tables(cell, TT, grid, results, leaks, reference=(0, 0))
     _, table = figures["arcs"][0]
     slow = max(range(3), key=lambda s: delays[s])
-    assert table["cell_fall"][1][1] == pytest.approx(delays[slow] * 3 * 1e9)
+    assert table["cell_fall"][1][1] == pytest.approx(delays[slow] * 3 * 1e9, rel=1e-9)
     # the slew comes from the same side state as the delay
-    assert table["fall_transition"][1][1] == pytest.approx(1e-11 * (slow + 1) * 1e9)
+    assert table["fall_transition"][1][1] == pytest.approx(1e-11 * (slow + 1) * 1e9, rel=1e-9)
+
+
+def nand_figures():
+    cell = cells.Cell(name="case", inputs=["A", "B"], outputs={"Y": "!(A & B)"}, kit="sky130_fd_sc_hd__nand2_1")
+    grid = ([0.01, 0.02], [0.001, 0.002])
+    results, leaks = fake_runs(cell, grid, [1e-11])
+    return ch.tables(cell, TT, grid, results, leaks, reference=(0, 0)), ch.tables(cell, TT, grid, results, leaks, reference=(0, 0))
+
+
+@pytest.mark.parametrize("key,kind", [("cell_fall", "delay"), ("fall_transition", "slew")])
+@pytest.mark.parametrize("step,passes", [(0.999, True), (1.001, False)])
+def test_drift_stops_just_past_each_limit(key, kind, step, passes):
+    before, after = nand_figures()
+    table = after["arcs"][1][1][key]
+    table[1][0] *= 1 + ch.DRIFT_LIMITS[kind] * step
+    worst = ch.drift(before, after)
+    assert worst[kind][0] == pytest.approx(ch.DRIFT_LIMITS[kind] * step, rel=1e-6)
+    assert worst[kind][1] == f"B to Y (negative_unate) {key}[1][0]"
+    other = "slew" if kind == "delay" else "delay"
+    assert worst[other] == (0.0, None)
+    if passes:
+        ch.check_drift(worst)
+    else:
+        with pytest.raises(ch.CharacteriseError, match=rf"a {kind} moved by .* at B to Y .*{key}\[1\]\[0\], over the"):
+            ch.check_drift(worst)
+
+
+@pytest.mark.parametrize("damage,cause", [
+    (lambda figures: figures["arcs"][0][1]["cell_rise"][0].__setitem__(1, None), r"cell_rise\[0\]\[1\]: None is not a positive time"),
+    (lambda figures: figures["arcs"][0][1]["rise_transition"][1].__setitem__(0, math.nan), r"rise_transition\[1\]\[0\]: nan is not"),
+    (lambda figures: figures["arcs"][0][1]["cell_fall"][1].__setitem__(1, 0.0), r"cell_fall\[1\]\[1\]: 0.0 is not"),
+    (lambda figures: figures["arcs"][0][1]["cell_fall"].pop(), r"cell_fall tables differ in size"),
+    (lambda figures: figures["arcs"].pop(), r"do not hold the same arcs"),
+    (lambda figures: figures["arcs"].clear(), r"hold no arc to compare"),
+])
+def test_drift_of_missing_or_garbled_tables_stops(damage, cause):
+    before, after = nand_figures()
+    damage(after)
+    if not after["arcs"]:
+        before["arcs"].clear()
+    with pytest.raises(ch.CharacteriseError, match=cause):
+        ch.drift(before, after)
 
 
 def test_unsettled_output_stops_the_run():
@@ -223,6 +266,38 @@ def test_missing_measurement_names_the_file_and_line():
 def test_missing_run_names_the_file():
     with pytest.raises(ch.CharacteriseError, match=r"char_short.out: run a0s0i0j1 reported nothing"):
         ch.parse(CASES / "char_short.out", ["a0s0i0j0", "a0s0i0j1"], ["0", "1"])
+
+
+def test_result_line_without_values_names_the_file_and_line():
+    with pytest.raises(ch.CharacteriseError, match=r"char_novalues.out:4: RUN line of a0s0i0j0 has no values"):
+        ch.parse(CASES / "char_novalues.out", ["a0s0i0j0"], ["0", "1"])
+
+
+@pytest.mark.parametrize("line,cause", [
+    ("LEAK 1 ", r":3: LEAK line of 1 has no values"),
+    ("LEAK 1 other=1e-10", r":3: measurement leak of 1 is missing"),
+])
+def test_leakage_line_without_its_value_names_the_line(tmp_path, line, cause):
+    text = (CASES / "char_short.out").read_text().splitlines()
+    assert text[2].startswith("LEAK 1 ")
+    text[2] = line
+    path = tmp_path / "char.out"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(ch.CharacteriseError, match=cause):
+        ch.parse(path, ["a0s0i0j0"], ["0", "1"], ch.measured(cells.load("unripple_inv_1")))
+
+
+@pytest.mark.parametrize("gone", ["v2", "ql2_y"])
+def test_run_line_without_one_measurement_names_it(tmp_path, gone):
+    measured = ch.measured(cells.load("unripple_inv_1"))
+    whole = (CASES / "char_short.out").read_text().replace(" v2=1.8", " v2=1.8 ql1_y=-5.1E-16 ql2_y=1.7E-14")
+    path = tmp_path / "char.out"
+    path.write_text(whole)
+    results, _ = ch.parse(path, ["a0s0i0j0"], ["0", "1"], measured)
+    assert set(results["a0s0i0j0"][0]) == set(measured["RUN"])
+    path.write_text(re.sub(rf" {gone}=\S+", "", whole))
+    with pytest.raises(ch.CharacteriseError, match=rf"char.out:4: measurement {gone} of a0s0i0j0 is missing"):
+        ch.parse(path, ["a0s0i0j0"], ["0", "1"], measured)
 
 
 def test_missing_log_and_netlist_fail(tmp_path):
@@ -401,7 +476,7 @@ def slice_driven_ci(tmp_path_factory):
     return ideal, driven
 
 
-SLICE_DRIVEN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a slice's A to Y arc, with CI held by the previous "
+SLICE_DRIVEN_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss (plan:miss:slice_a_arc_driven): a slice's A to Y arc, with CI held by the previous "
                                       "slice's inverter instead of a source, is up to a third slower than its table")
 
 
@@ -435,7 +510,7 @@ def test_full_adder_worst_side_state_in_either_order(order):
     grid = ([0.01, 0.02], [0.001, 0.002])
     results, leaks = fake_runs(fa, grid, list(order))
     table = ch.tables(fa, TT, grid, results, leaks, reference=(0, 0))["arcs"][0][1]
-    assert table["cell_rise"][1][0] == pytest.approx(max(order) * 2 * 1e9)
+    assert table["cell_rise"][1][0] == pytest.approx(max(order) * 2 * 1e9, rel=1e-9)
 
 
 def test_full_adder_sum_delay_ignores_the_load_on_sn(tmp_path):
@@ -478,12 +553,16 @@ def test_every_transient_sets_the_load_of_every_output():
     blocks = text.split("\ntran ")[:-1]
     plan = ch.transients(fa, TT, grid)
     assert len(blocks) == len(plan)
-    for block, transient in zip(blocks, plan):
+    measures = text.split("\ntran ")[1:]
+    for block, measured, transient in zip(blocks, measures, plan):
         loads = dict(re.findall(r"alter cload_(\w+) = (\S+)", block.split("op\n")[-1].split("destroy all")[-1]))
         assert set(loads) == {o.lower() for o in fa.outputs}, transient
         assert {o.lower() for o in transient.group} == {"co", "s", "sn"}
         for output, value in loads.items():
-            assert float(value) == pytest.approx(grid[1][transient.j] * 1e-12), (transient, output)
+            assert float(value) == pytest.approx(grid[1][transient.j] * 1e-12, rel=1e-6), (transient, output)
+            # the charge that each load takes on each edge
+            for edge in "12":
+                assert re.search(rf"^meas tran ql{edge}_{output} integ i\(vload_{output}\) from=", measured, re.M), (transient, output)
 
 
 def test_transients_serve_every_arc_point_once():
@@ -512,22 +591,27 @@ def test_parts_cover_every_transient_once_in_order(size):
     assert [part.leakage for part in split] == [True] + [False] * (len(split) - 1)
 
 
-def test_energy_takes_off_the_load_of_every_output_that_rises():
+def test_energy_takes_off_the_charge_of_every_output_that_rises():
     # A rising with B and CI apart: CO and SN rise and S falls; A falling: S rises and CO and SN fall
     fa = cells.load("unripple_fa_1")
     grid = ([0.01], [0.01])
     results, leaks = fake_runs(fa, grid, [1e-11, 1e-11])
+    # a charge for each output and edge, each sum of them apart from every other
+    charges = {"ql1_co": 2e-16, "ql1_s": 3e-16, "ql1_sn": 5e-16, "ql2_co": 7e-16, "ql2_s": 11e-16, "ql2_sn": 13e-16}
+    for values, _ in results.values():
+        values.update(charges)
     figures = ch.tables(fa, TT, grid, results, leaks, reference=(0, 0))
     leak = 1e-10 * ch.window(0.01, 0.01, fa.settle_ns)[1]
-    load = 0.01e-12 * TT.vdd ** 2
     checked = 0
     for arc, table in figures["arcs"]:
         if (arc.pin, arc.output, arc.sense) == ("A", "CO", "positive_unate"):
             # the pin's rising edge (qp1 = -1 fC) charges the loads of CO and SN
-            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(1e-15 * TT.vdd - leak - 2 * load)
+            expected = (1e-15 - charges["ql1_co"] - charges["ql1_sn"]) * TT.vdd - leak
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9)
             checked += 1
         if (arc.pin, arc.output, arc.sense) == ("A", "S", "negative_unate"):
             # the pin's falling edge (qp2 = -10 fC) charges the load of S alone
-            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(1e-14 * TT.vdd - leak - load)
+            expected = (1e-14 - charges["ql2_s"]) * TT.vdd - leak
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9)
             checked += 1
     assert checked == 2

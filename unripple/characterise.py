@@ -37,7 +37,10 @@ PROGRESS_SECONDS = 30
 # ngspice set-up selects the HSPICE compatibility mode, which moves a delay by up to 5% at a large load,
 # so every run selects it too.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-MAX_STEP_SHARE = 100  # the largest time step, as a share of an edge's window
+MAX_STEP_SHARE = 25  # the largest time step, as a share of an edge's window
+# The charge tolerance bounds the truncation error on the cells' femtofarad nodes; at 1e-17 C it set
+# steps far shorter than the delays and slews need.
+OPTIONS = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"
 TRANSIENTS_PER_PROCESS = 200  # a larger sweep is split over several ngspice processes, each paying its own model load
 MODEL_FILES = [
     "continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
@@ -327,8 +330,9 @@ def deck(cell, corner, netlist, grid, ports=None, part=None):
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in cell.outputs:
-        lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
-    lines.append(".option noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+        # each load hangs on a source of its own, whose current gives the charge that the load takes
+        lines += [f"vload_{output.lower()} {output.lower()} load_{output.lower()} 0", f"cload_{output.lower()} load_{output.lower()} 0 1f"]
+    lines.append(f".option {OPTIONS}")
     lines += [".control", "set wr_singlescale"]
 
     # step through the leakage states
@@ -356,8 +360,7 @@ def deck(cell, corner, netlist, grid, ports=None, part=None):
             load = index_2[transient.j] if output in transient.group else index_2[0]
             lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
         # The maximum step only bounds the quiet stretches, because breakpoints and the truncation error
-        # set the step on the edges; a hundredth of the window cut the full adder's cost five times
-        # against a tenth of the ramp, with delays within 0.2% and slews within 1.6% (1 ps).
+        # set the step on the edges.
         lines.append(f"tran {ramp / 50:.4e} {end + 10e-12:.6e} 0 {span / MAX_STEP_SHARE:.4e}")
         shared = {
             "qp1": f"integ i(vvpwr) from={t0:.6e} to={t1:.6e}",
@@ -367,6 +370,10 @@ def deck(cell, corner, netlist, grid, ports=None, part=None):
             "qi1": f"integ i(v{pin}) from={t0:.6e} to={t1:.6e}",
             "qi2": f"integ i(v{pin}) from={t1:.6e} to={end:.6e}",
         }
+        for output in cell.outputs:
+            out = output.lower()
+            shared[f"ql1_{out}"] = f"integ i(vload_{out}) from={t0:.6e} to={t1:.6e}"
+            shared[f"ql2_{out}"] = f"integ i(vload_{out}) from={t1:.6e} to={end:.6e}"
         lines += [f"meas tran {name} {text}" for name, text in shared.items()]
         for k, (run_id, a, _, _, _) in enumerate(transient.runs):
             arc = found[a]
@@ -393,11 +400,20 @@ def deck(cell, corner, netlist, grid, ports=None, part=None):
 
 # run and read
 
-LINE = re.compile(r"^(RUN|LEAK) (\S+) (.*)$")
+LINE = re.compile(r"^(RUN|LEAK) (\S+)(.*)$")
 
 
-def parse(path, expected_runs, expected_leaks):
-    """Results of one deck's log; stops on a missing or garbled value, naming the file and line."""
+def measured(cell):
+    """The values that every result line of a cell's deck carries."""
+    loads = tuple(f"ql{edge}_{output.lower()}" for output in cell.outputs for edge in "12")
+    return {"RUN": ("d1", "d2", "s1", "s2", "v1", "v2", "qp1", "qb1", "qp2", "qb2", "qi1", "qi2") + loads, "LEAK": ("leak",)}
+
+
+def parse(path, expected_runs, expected_leaks, measured=None):
+    """Results of one deck's log; stops on a missing or garbled value, naming the file and line.
+
+    measured: {kind: names} that every RUN or LEAK line must carry; a line with no values always stops.
+    """
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path}: ngspice log is missing")
@@ -418,6 +434,11 @@ def parse(path, expected_runs, expected_leaks):
                 raise CharacteriseError(f"{path}:{number}: measurement {name} of {key} is missing or garbled ({text!r})") from None
             if not math.isfinite(values[name]):
                 raise CharacteriseError(f"{path}:{number}: measurement {name} of {key} is not finite")
+        if not values:
+            raise CharacteriseError(f"{path}:{number}: {kind} line of {key} has no values")
+        for name in (measured or {}).get(kind, ()):
+            if name not in values:
+                raise CharacteriseError(f"{path}:{number}: measurement {name} of {key} is missing")
         (results if kind == "RUN" else leaks)[key] = (values, f"{path}:{number}")
     for key in expected_runs:
         if key not in results:
@@ -471,7 +492,7 @@ def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=No
         raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {ngspice_error(log)}")
     expected = [r[0] for r in (runs(cell, corner, grid) if part is None else part.runs)]
     leakage_states = [str(k) for k, _ in enumerate(states(cell))] if part is None or part.leakage else []
-    return parse(log, expected, leakage_states)
+    return parse(log, expected, leakage_states, measured(cell))
 
 
 # turn runs into tables
@@ -518,15 +539,14 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
                     (rises if up else falls).append(first)
                     (falls if up else rises).append(second)
                     end_state = lambda pin_value: next(k for k, (st, _) in leakage.items() if st == with_pin(pin_value))
-                    # the supplies charge the load of every output that rises, at the load it carried in the run
-                    group = cell.group_of(arc.output)
-                    loads = {o: index_2[j] if o in group else index_2[0] for o in cell.outputs}
+                    # The supplies charge the load of every output that rises. Its charge is taken on the same
+                    # time points as theirs, so that the error of the sum cancels where the load takes most of it.
                     levels = {value: {o: logic.evaluate(functions[o], with_pin(value)) for o in cell.outputs} for value in (0, 1)}
                     for edge, charge, pin_value in (("1", values["qp1"] + values["qb1"], 1), ("2", values["qp2"] + values["qb2"], 0)):
                         supplied = -charge * vdd - leakage[end_state(pin_value)][1] * span
                         for o in cell.outputs:
                             if levels[pin_value][o] and not levels[1 - pin_value][o]:
-                                supplied -= loads[o] * 1e-12 * vdd * vdd
+                                supplied -= values[f"ql{edge}_{o.lower()}"] * vdd
                         output_rises = (edge == "1") == up
                         energy["rise" if output_rises else "fall"].append(supplied)
                     if (i, j) == reference:
@@ -543,6 +563,48 @@ def tables(cell, corner, grid, results, leaks, log="results", reference=None):
         fall = max(charge["fall"]) * 1e12
         figures["capacitance"][pin] = (rise, fall)
     return figures
+
+
+# compare two sets of tables
+
+DRIFT_LIMITS = {"delay": 0.005, "slew": 0.02}
+DRIFT_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+
+
+def drift(before, after):
+    """The largest relative change of a delay and of a slew between two figures of one cell at one corner.
+
+    Returns {"delay": (change, where), "slew": (change, where)}; stops where the arcs or the tables differ
+    in shape, or an entry is not a positive finite time.
+    """
+    named = [[(arc.pin, arc.output, arc.sense, arc.states, arc.partner) for arc, _ in figures["arcs"]] for figures in (before, after)]
+    if named[0] != named[1]:
+        raise CharacteriseError("the two sets of tables do not hold the same arcs")
+    if not named[0]:
+        raise CharacteriseError("the two sets of tables hold no arc to compare")
+    worst = {kind: (0.0, None) for kind in DRIFT_LIMITS}
+    for (arc, old), (_, new) in zip(before["arcs"], after["arcs"]):
+        for key, kind in DRIFT_TABLES.items():
+            if len(old[key]) != len(new[key]) or any(len(a) != len(b) for a, b in zip(old[key], new[key])):
+                raise CharacteriseError(f"{arc.pin} to {arc.output} ({arc.sense}): {key} tables differ in size")
+            for i, (row, other) in enumerate(zip(old[key], new[key])):
+                for j, (value, changed) in enumerate(zip(row, other)):
+                    where = f"{arc.pin} to {arc.output} ({arc.sense}) {key}[{i}][{j}]"
+                    for entry in (value, changed):
+                        if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry) or entry <= 0:
+                            raise CharacteriseError(f"{where}: {entry!r} is not a positive time")
+                    change = abs(changed - value) / value
+                    if change > worst[kind][0]:
+                        worst[kind] = (change, where)
+    return worst
+
+
+def check_drift(worst, limits=DRIFT_LIMITS):
+    """Stops where a delay or a slew moved by more than its limit."""
+    for kind, limit in limits.items():
+        change, where = worst[kind]
+        if change > limit:
+            raise CharacteriseError(f"a {kind} moved by {100 * change:.3f}% at {where}, over the {100 * limit:g}% allowed")
 
 
 # check the inputs

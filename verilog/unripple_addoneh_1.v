@@ -14,9 +14,9 @@ module unripple_addoneh_1 (Y, A, AN, CI);
 `endif
   assign Y = (A & ~CI);
   specify
-    (A => Y) = (0.1325, 0.1188);
-    (AN => Y) = (0.1325, 0.1188);
-    (CI => Y) = (0.1229, 0.1024);
+    (A => Y) = (0.1325, 0.1187);
+    (AN => Y) = (0.1326, 0.1187);
+    (CI => Y) = (0.1231, 0.1023);
   endspecify
 endmodule
 `endcelldefine

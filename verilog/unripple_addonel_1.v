@@ -14,8 +14,8 @@ module unripple_addonel_1 (Y, A, AN, CI);
 `endif
   assign Y = ~(A & CI);
   specify
-    (A => Y) = (0.1259, 0.1131);
-    (AN => Y) = (0.1259, 0.1131);
+    (A => Y) = (0.1260, 0.1131);
+    (AN => Y) = (0.1260, 0.1131);
     (CI => Y) = (0.1170, 0.0984);
   endspecify
 endmodule

@@ -12,7 +12,7 @@ module unripple_buf_2 (X, A);
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1186, 0.1277);
+    (A => X) = (0.1188, 0.1276);
   endspecify
 endmodule
 `endcelldefine

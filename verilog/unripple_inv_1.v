@@ -12,7 +12,7 @@ module unripple_inv_1 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0865, 0.0585);
+    (A => Y) = (0.0864, 0.0584);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module unripple_inv_2 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0753, 0.0517);
+    (A => Y) = (0.0752, 0.0516);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module unripple_inv_4 (Y, A);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0628, 0.0458);
+    (A => Y) = (0.0628, 0.0457);
   endspecify
 endmodule
 `endcelldefine

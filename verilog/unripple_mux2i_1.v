@@ -15,8 +15,8 @@ module unripple_mux2i_1 (Y, A0, A1, S);
   assign Y = ~((S & A1) | (~S & A0));
   specify
     (A0 => Y) = (0.1327, 0.1058);
-    (A1 => Y) = (0.1332, 0.0998);
-    (S => Y) = (0.1204, 0.1189);
+    (A1 => Y) = (0.1332, 0.0997);
+    (S => Y) = (0.1203, 0.1188);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module unripple_nand2_1 (Y, A, B);
 `endif
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.0985, 0.0671);
+    (A => Y) = (0.0985, 0.0670);
     (B => Y) = (0.1096, 0.0708);
   endspecify
 endmodule

@@ -96,11 +96,37 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 
 The ff corner is a `[[corner]]` of `signoff/unripple.toml` with its process, voltage and temperature, because the locked limits file holds tt and ss only.
 
-Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1.4% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less the CV<sup>2</sup> of every output that rises on that edge, at the load that it carried.
+Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1.4% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less VDD times the charge that the load of every output that rises on that edge takes. Each load hangs on a zero-volt source of its own, so its charge is summed over the same time points as the supplies' charge, and the error of the sum cancels where the load takes most of it. With the CV<sup>2</sup> of the load in its place, the rising energy of `unripple_inv_1` and `unripple_inv_2` at their largest loads was off by up to 9.4% of its table's largest entry with the settings of commit 58bab3b, and by up to 26% with the settings below (tt and ss, against a run with `reltol=1e-5`, `chgtol=1e-18` and a largest step of a 400th of the window). With the load's own charge and the settings below, the rising energy of `unripple_inv_1`, `unripple_inv_2`, `unripple_inv_4`, `unripple_buf_2` and `unripple_nand2_1` lies within 0.8% of that run.
 
 Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
 
-Every transient ends each edge's window after the input ramp plus a settling time (3 ns, or 8 ns for `unripple_fa_1`) plus 60 ns a pF of load, and its largest time step is a hundredth of that window. Breakpoints at the ramp's corners and ngspice's truncation error (`reltol=1e-4`) set the step on the edges themselves. Against a largest step of a tenth of the ramp, this took the cost of a full adder transient down five times at ss, with delays within 0.2% and slews within 1.6% (1 ps at the fastest point), measured on 98 of its transients from the RC netlist.
+Every transient ends each edge's window after the input ramp plus a settling time (3 ns, or 8 ns for `unripple_fa_1`) plus 60 ns a pF of load, and its largest time step is a 25th of that window. Breakpoints at the ramp's corners and ngspice's truncation error (`reltol=1e-4`, `chgtol=1e-16`) set the step on the edges themselves.
+
+Nearly all of a run's time goes to the transients of `unripple_fa_1`. The table gives the transients of each cell at each corner and the seconds that one takes, from two 2-core runs of every cell (`taskset -c 2,3 python3 -m unripple.characterise --workers 2`), one with the settings of commit 58bab3b (`chgtol=1e-17` and a largest step of a hundredth of the window, with the CV<sup>2</sup> energy) and one with the settings above. A process also spends 0.25 s to 0.6 s on loading the kit's models (about 0.35 s) and the netlist before its first simulation, which the seconds below leave out. Over the 42 processes of a run this comes to about 15 s of the 686 s that the processes take in all, so the run keeps one process for each cell and corner, or for each part of at most 200 transients, and includes the kit's model files whole.
+
+| cell | transients at each corner | processes at each corner | s a transient at 58bab3b (tt, ss, ff) | s a transient now (tt, ss, ff) |
+| --- | --- | --- | --- | --- |
+| `unripple_fa_1` | 588 | 3 | 0.50, 0.49, 0.51 | 0.34, 0.32, 0.33 |
+| `unripple_mux2i_1` | 294 | 2 | 0.083, 0.080, 0.092 | 0.048, 0.052, 0.057 |
+| `unripple_addoneh_1` | 147 | 1 | 0.047, 0.053, 0.047 | 0.023, 0.030, 0.031 |
+| `unripple_addonel_1` | 147 | 1 | 0.040, 0.049, 0.049 | 0.024, 0.032, 0.029 |
+| `unripple_nand2_1` | 98 | 1 | 0.034, 0.033, 0.043 | 0.028, 0.020, 0.026 |
+| `unripple_buf_2` | 49 | 1 | 0.058, 0.046, 0.052 | 0.038, 0.034, 0.038 |
+| `unripple_inv_1` | 49 | 1 | 0.026, 0.021, 0.015 | 0.011, 0.011, 0.011 |
+| `unripple_inv_2` | 49 | 1 | 0.038, 0.036, 0.026 | 0.019, 0.017, 0.028 |
+| `unripple_inv_4` | 49 | 1 | 0.070, 0.048, 0.052 | 0.038, 0.034, 0.030 |
+| `unripple_tiehi_1`, `unripple_tielo_1` | 0 (leakage alone) | 1 | | |
+
+The whole run took 525 s (8 min 45 s) with the settings of commit 58bab3b and 345 s (5 min 45 s) with the settings above, on the same netlists, while the machine's other cores were idle for most of each run. What else the machine runs moves these times by up to half as much again. With the same tolerances and step, a run took 529 s while `python -m unripple.timing` ran two ngspice processes on other cores.
+
+Against the settings of commit 58bab3b, no delay of `unripple_fa_1` at any arc point of its tables at tt or ss moved by more than 0.5%, and no slew by more than 2%. `python3 tests/cases/char_settings.py --workers 4` runs the full adder at tt and ss with the characteriser of that commit (`git show 58bab3b:unripple/characterise.py`) and with today's, prints the worst change of each kind and exits non-zero past either limit. It printed the figures below.
+
+| corner | worst delay change | at | worst slew change | at |
+| --- | --- | --- | --- | --- |
+| tt | 0.161% | B to CO, `cell_rise`, entry [2][2] | 1.041% | CI to SN, `fall_transition`, entry [0][2] |
+| ss | 0.243% | CI to S, `cell_fall`, entry [2][6] | 1.234% | CI to SN, `rise_transition`, entry [5][0] |
+
+In the same runs, the energies of the full adder moved by 1.2% of a table's largest entry or less, and its pin capacitances by 0.52% or less. Over the whole library at tt, ss and ff, the two 2-core runs above differ by 0.76% or less on a delay and 1.08% or less on a slew, and by up to 17% of a table's largest entry on the rising energy of the small cells at their largest loads, where the earlier figures were the ones off.
 
 Before the first simulation, the run reads the whole configuration and checks every input. It stops with the file and the cause where:
 
