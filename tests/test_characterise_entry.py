@@ -220,9 +220,9 @@ def boundary_gds(path, name, width, height=t.CELL_HEIGHT):
 
 def test_area_comes_from_the_drawn_boundary(tmp_path):
     inv = cells.load("unripple_inv_1")
-    assert ch.layout_area(boundary_gds(tmp_path / "five.gds", inv.name, 5 * t.SITE_WIDTH), inv) == pytest.approx(5 * 0.46 * 4.08)
+    assert ch.layout_area(boundary_gds(tmp_path / "five.gds", inv.name, 5 * t.SITE_WIDTH), inv) == pytest.approx(5 * 0.46 * 4.08, abs=1e-6)
     gds, _ = built("unripple_inv_1")
-    assert ch.layout_area(gds, inv) == pytest.approx(3 * 0.46 * 4.08)
+    assert ch.layout_area(gds, inv) == pytest.approx(3 * 0.46 * 4.08, abs=1e-6)
 
 
 @pytest.mark.parametrize("width,height,cause", [
@@ -348,7 +348,10 @@ def ngspice_children(runs):
 def interrupt_once_simulating(command, runs, polls=600):
     """Start a command, send its process group one Ctrl-C once an ngspice run under runs has started, and
     check that it exits 130 with every ngspice run stopped; returns the ngspice runs that had started."""
-    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # A shell that starts a job in the background (a runner started with & in a script) hands it SIGINT
+    # ignored, and Python then ignores Ctrl-C too; a terminal starts the command with SIGINT at its default.
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     for _ in range(polls):
         if ngspice_children(runs) or child.poll() is not None:
             break

@@ -111,12 +111,17 @@ def inverter_bench(netlist=Path("/none.spice"), driver=Path("/none.spice")):
     return compare.Bench(cell, TT, netlist, ports, 0.0531329, 0.00952062, ["A"], driver, ports)
 
 
-@pytest.mark.parametrize("case, message", [("inv_1_garbled.out", "d1r0 of t0 is missing or garbled"),
-                                           ("inv_1_cut.out", "run t0 reported nothing"),
-                                           ("inv_1_empty.out", "run t0 lacks d1d0, d1r0")])
+@pytest.mark.parametrize("case, message", [
+    pytest.param("inv_1_garbled.out", "d1r0 of t0 is missing or garbled", id="inv_1_garbled.out"),
+    pytest.param("inv_1_cut.out", "run t0 reported nothing", id="inv_1_cut.out"),
+    pytest.param("inv_1_empty.out", r"/inv_1_empty\.out:4: RUN line of t0 has no values", id="inv_1_empty.out"),
+    pytest.param("inv_1_lacking.out", r"/inv_1_lacking\.out:4: run t0 lacks d1d0, d1r0$", id="inv_1_lacking.out"),
+    pytest.param("inv_1_absent.out", r"/inv_1_absent\.out: ngspice log is missing", id="inv_1_absent.out"),
+])
 def test_garbled_or_cut_log_fails(case, message):
-    with pytest.raises(compare.CompareError, match=message):
+    with pytest.raises(compare.CompareError, match=message) as raised:
         compare.read(CASES / case, inverter_bench())
+    print(raised.value)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -145,21 +150,49 @@ def test_figures_take_the_slowest_toggle_in_either_order(order):
     results, leaks = nand_results(order, (1e-14, 3e-14), (2e-15, 2e-15))
     found = compare.figures(bench, results, leaks)
     slow = max(range(2), key=lambda t: order[t])
-    assert found["delay"]["ramp"]["Y", "fall"] == pytest.approx((order[slow] * 1e9, order[slow] / 4 * 1e9))
-    assert found["delay"]["driven"]["Y", "rise"] == pytest.approx((order[slow] / 2 * 1e9, 0.01))
+    assert found["delay"]["ramp"]["Y", "fall"] == pytest.approx((order[slow] * 1e9, order[slow] / 4 * 1e9), rel=1e-6)
+    assert found["delay"]["driven"]["Y", "rise"] == pytest.approx((order[slow] / 2 * 1e9, 0.01), rel=1e-6)
     # energy is the mean over toggles of the mean of the two edges: (10 / 2 + 30 / 2) / 2 fJ
-    assert found["energy"]["ramp"] == pytest.approx(10.0)
-    assert found["leakage"] == pytest.approx(2.5)
+    assert found["energy"]["ramp"] == pytest.approx(10.0, rel=1e-6)
+    # the supplies deliver only on the rising input edge here: (10 + 30) / 2 fJ, and nothing on the falling one
+    print(f"edge energies {found['edge_energy']}")
+    for mode in ("ramp", "driven"):
+        assert found["edge_energy"][mode] == pytest.approx((20.0, 0.0), rel=1e-6, abs=1e-9)
+    assert found["leakage"] == pytest.approx(2.5, rel=1e-6)
+
+
+def xor_results(charges):
+    """Y = A ^ B and results of its four toggles (A with B low, A with B high, B with A low, B with A high), where
+    charges[t] is (rising edge, falling edge) in C delivered by the pin's source."""
+    cell = cells.Cell(name="case", inputs=["A", "B"], outputs={"Y": "A ^ B"}, kit="sky130_fd_sc_hd__xor2_1")
+    found = compare.toggles(cell, ["A", "B"])
+    assert [(t.pin, t.state) for t in found] == [("A", {"B": 0}), ("A", {"B": 1}), ("B", {"A": 0}), ("B", {"A": 1})]
+    results = {}
+    for t, (toggle, (rise, fall)) in enumerate(zip(found, charges, strict=True)):
+        (_, follows), = toggle.outputs
+        values = {"qi1": -rise, "qi2": fall, "qd1": 0.0, "qd2": 0.0, "dp1": 1e-11, "dp2": 1e-11}
+        for mode in "rd":
+            values.update({f"qp{mode}1": -1e-14, f"qp{mode}2": -1e-14, f"qb{mode}1": 0.0, f"qb{mode}2": 0.0,
+                           f"d1{mode}0": 1e-10, f"d2{mode}0": 1e-10, f"s1{mode}0": 5e-11, f"s2{mode}0": 5e-11,
+                           f"v1{mode}0": 1.8 * follows, f"v2{mode}0": 1.8 * (1 - follows)})
+        results[f"t{t}"] = (values, f"case:{t}")
+    leaks = {str(k): ({"leak": 1e-9, "vY": 1.8 * (state["A"] ^ state["B"])}, f"case:l{k}")
+             for k, state in enumerate(ch.states(cell))}
+    return cell, results, leaks
 
 
 @pytest.mark.parametrize("order", [(1e-15, 3e-15), (3e-15, 1e-15)])
 def test_capacitance_takes_the_largest_side_state_in_either_order(order):
-    cell = dataclasses.replace(cells.load("unripple_nand2_1"), inputs=["A", "B"])
+    low, high = order
+    # each pin toggles in two side states: A's largest rising and largest falling charge lie in different
+    # states, and both of B's in one state, which order moves
+    cell, results, leaks = xor_results([(low, high), (high, low), (2 * low, 2 * low), (2 * high, 2 * high)])
     bench = compare.Bench(cell, TT, None, [], 0.05, 0.01, ["A", "B"])
-    results, leaks = nand_results((1e-10, 1e-10), (1e-14, 1e-14), order)
     found = compare.figures(bench, results, leaks)
-    assert found["capacitance"]["A"] == pytest.approx(order[0] / 1.8 * 1e15)
-    assert found["capacitance"]["B"] == pytest.approx(order[1] / 1.8 * 1e15)
+    # (3 fC + 3 fC) / 2 / 1.8 V on A and (6 fC + 6 fC) / 2 / 1.8 V on B, in either order
+    print(f"capacitance A {found['capacitance']['A']:.4f} fF, B {found['capacitance']['B']:.4f} fF")
+    assert found["capacitance"]["A"] == pytest.approx(3 / 1.8, rel=1e-6)
+    assert found["capacitance"]["B"] == pytest.approx(6 / 1.8, rel=1e-6)
 
 
 def test_output_that_does_not_settle_fails():
@@ -208,17 +241,35 @@ def test_ramp_delay_and_slew_match_the_characteriser(inverters):
         assert slew == pytest.approx(table_slew, rel=0.02)
 
 
-def test_energy_capacitance_and_leakage_match_the_characteriser(inverters):
+def test_energy_capacitance_and_leakage_match_the_characteriser(inverters, tmp_path):
+    _, _, out = inverters
     ours = inverters[0]["unripple_inv_1"]["tt"]["ours"]
-    load, vdd = 0.00952062e-12, 1.8
-    rise = table_value(LIB, "unripple_inv_1", "A", "rise_power", 2, 3) * 1e-12
-    fall = table_value(LIB, "unripple_inv_1", "A", "fall_power", 2, 3) * 1e-12
-    # the Liberty's internal energy leaves out the load's CV^2 on the rising edge and the leakage over the window
-    span = ch.window(0.0531329, 0.00952062)[1]
-    leak = ours["leakage"] * 1e-9
-    expected = (rise + load * vdd ** 2 + fall) / 2 + leak * span
-    print(f"energy {ours['energy']['ramp']:.3f} fJ against {expected * 1e15:.3f} fJ from the Liberty")
-    assert ours["energy"]["ramp"] == pytest.approx(expected * 1e15, rel=0.03)
+    cell = cells.load("unripple_inv_1")
+    slew, load, vdd = 0.0531329, 0.00952062, 1.8
+    span = ch.window(slew, load)[1]
+    # a second simulation: the characteriser at the reference point alone, on the netlist that the bench ran
+    grid = ([slew], [load])
+    results, leaks = ch.simulate(cell, TT, out / "extracted/unripple_inv_1.spice", grid, tmp_path / "char")
+    fresh = ch.tables(cell, TT, grid, results, leaks, reference=(0, 0))
+    (arc, table), = fresh["arcs"]
+    assert (arc.pin, arc.output, arc.sense) == ("A", "Y", "negative_unate")
+    leak = {state["A"]: power for state, power in fresh["leakage"].values()}
+    references = {
+        "the characteriser": (table["rise_power"][0][0] * 1e-12, table["fall_power"][0][0] * 1e-12),
+        "the Liberty": (table_value(LIB, "unripple_inv_1", "A", "rise_power", 2, 3) * 1e-12,
+                        table_value(LIB, "unripple_inv_1", "A", "fall_power", 2, 3) * 1e-12),
+    }
+    rising, falling = ours["edge_energy"]["ramp"]
+    for source, (rise, fall) in references.items():
+        # internal energy leaves out the leakage over the window, at the state that the edge ends in, and the
+        # load's CV^2 on the edge where Y rises, which is A falling
+        expected_rising = (fall + leak[1] * span) * 1e15
+        expected_falling = (rise + load * 1e-12 * vdd ** 2 + leak[0] * span) * 1e15
+        print(f"A rising: {rising:.3f} fJ against {expected_rising:.3f} fJ from {source}; "
+              f"A falling: {falling:.3f} fJ against {expected_falling:.3f} fJ")
+        assert rising == pytest.approx(expected_rising, abs=0.05)
+        assert falling == pytest.approx(expected_falling, rel=0.01)
+    assert ours["energy"]["ramp"] == pytest.approx((rising + falling) / 2, rel=1e-9)
     capacitance = cell_value("unripple_inv_1", "capacitance") * 1e3
     print(f"capacitance {ours['capacitance']['A']:.4f} fF against {capacitance:.4f} fF")
     assert ours["capacitance"]["A"] == pytest.approx(capacitance, rel=0.02)
@@ -258,13 +309,64 @@ def test_wider_input_slows_its_driver(inverters):
 def test_report_gives_ratios_of_ours_over_the_kit(inverters):
     done, pairs, _ = inverters
     text = compare.report(done, pairs, [TT], "a test run")
-    ours, theirs = done["unripple_inv_2"]["tt"]["ours"]["area"], done["unripple_inv_2"]["tt"]["kit"]["area"]
-    row = next(line for line in text.splitlines() if line.startswith("| `unripple_inv_2`") and "area" in line)
-    assert row.endswith(f"| {ours / theirs:.2f} |")
+    ours, theirs = done["unripple_inv_2"]["tt"]["ours"], done["unripple_inv_2"]["tt"]["kit"]
+    slowest = lambda figures, mode: max(figures["delay"][mode]["Y", edge][0] for edge in ("rise", "fall"))
+    ratios = [ours["area"] / theirs["area"], slowest(ours, "ramp") / slowest(theirs, "ramp"),
+              slowest(ours, "driven") / slowest(theirs, "driven"), ours["energy"]["driven"] / theirs["energy"]["driven"],
+              ours["leakage"] / theirs["leakage"]]
+    rows = [line for line in text.splitlines() if line.startswith("| `unripple_inv_2`")]
+    summary = "| `unripple_inv_2` | `sky130_fd_sc_hd__inv_2` | " + " | ".join(f"{r:.2f}" for r in ratios) + " |"
+    print(summary)
+    assert summary in rows
+    area = next(line for line in rows if "area" in line)
+    assert area.endswith(f"| {ours['area'] / theirs['area']:.2f} |")
     assert "## tt: tt, 1.80 V, 25 C" in text and "a test run" in text
 
 
-RISING_MISS = pytest.mark.xfail(strict=True, reason="listed miss (plan:miss:kit_inverter_rise): extracted with its wire "
+def side(area, leakage, capacitance, ramp, driven, energy):
+    """One side of an inverter pair: ramp and driven are {edge: (delay ns, slew ns)}, energy (ramp, driven) fJ."""
+    return {"area": area, "leakage": leakage, "capacitance": {"A": capacitance},
+            "delay": {"ramp": {("Y", e): v for e, v in ramp.items()}, "driven": {("Y", e): v for e, v in driven.items()}},
+            "energy": {"ramp": energy[0], "driven": energy[1]}}
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_report_ratios_against_a_hand_calculation(first, second):
+    # the five ratios of the summary differ from each other and from their inverses, and the slowest edge of
+    # each bench is the first edge on one side and the second on the other
+    ours = side(6.0, 30.0, 2.4, {first: (0.27, 0.05), second: (0.10, 0.04)},
+                {first: (0.30, 0.06), second: (0.35, 0.03)}, (10.0, 40.0))
+    theirs = side(4.8, 0.5, 1.6, {first: (0.09, 0.02), second: (0.15, 0.08)},
+                  {first: (0.50, 0.03), second: (0.10, 0.12)}, (20.0, 16.0))
+    found = {"unripple_inv_1": compare.pair(cells.load("unripple_inv_1"), kit("inv_1"))}
+    text = compare.report({"unripple_inv_1": {"tt": {"ours": ours, "kit": theirs}}}, found, [TT], "a test run")
+    rows = [line for line in text.splitlines() if line.startswith("| `unripple_inv_1` | `sky130_fd_sc_hd__inv_1` |")]
+    for row in rows:
+        print(row)
+    head = "| `unripple_inv_1` | `sky130_fd_sc_hd__inv_1` | "
+    # area 6 / 4.8, slowest ramp delay 0.27 / 0.15, slowest driven delay 0.35 / 0.50, driven energy 40 / 16,
+    # leakage 30 / 0.5
+    summary = head + "1.25 | 1.80 | 0.70 | 2.50 | 60.00 |"
+    # leakage, then the slowest rising and falling ramp delay: 0.27 / 0.09 on the first edge, 0.10 / 0.15 on the second
+    beside = {first: "3.00", second: "0.67"}
+    speed = head + f"60.00 | {beside['rise']} | {beside['fall']} |"
+    edges = {"ramp": {first: [("270", "90", "3.00"), ("50", "20", "2.50")],
+                      second: [("100", "150", "0.67"), ("40", "80", "0.50")]},
+             "driven": {first: [("300", "500", "0.60"), ("60", "30", "2.00")],
+                        second: [("350", "100", "3.50"), ("30", "120", "0.25")]}}
+    energy = {"ramp": ("10", "20", "0.50"), "driven": ("40", "16", "2.50")}
+    expected = [("area (um2)", "6", "4.8", "1.25"), ("leakage (nW)", "30", "0.5", "60.00"),
+                ("capacitance A / A (fF)", "2.4", "1.6", "1.50")]
+    for mode in ("ramp", "driven"):
+        for edge in ("rise", "fall"):
+            delay, slew = edges[mode][edge]
+            expected += [(f"{mode} delay Y {edge} (ps)", *delay), (f"{mode} slew Y {edge} (ps)", *slew)]
+        expected.append((f"{mode} energy (fJ)", *energy[mode]))
+    corner = [head + f"{figure} | {mine} | {theirs_} | {ratio} |" for figure, mine, theirs_, ratio in expected]
+    assert rows == [head + "A on A, Y on Y | none |", summary, speed, *corner]
+
+
+RISING_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss (plan:miss:kit_inverter_rise): extracted with its wire "
                                 "resistance, the kit inverter rises 32% slower (and its output slews 41% slower) than the kit's "
                                 "tt Liberty states")
 

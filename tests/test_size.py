@@ -1,9 +1,11 @@
 import dataclasses
+import json
 import math
 import shutil
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from unripple import cell as cells
@@ -62,7 +64,7 @@ def test_search_accepts_only_a_lower_j_that_passes_its_checks():
     score_round, rounds = fake_round(lambda c: abs(c["wn"] - 0.65) + abs(c["wp"] - 1.0))
     accepted, used = size.search(cell, score_round, lambda score: True, count=100, progress=lambda text: None)
     assert [s.sizes for s in accepted] == [START]
-    assert used == sum(len(r) for r in rounds) and rounds[-1][0]["wn"] == pytest.approx(0.64)
+    assert used == sum(len(r) for r in rounds) and rounds[-1][0]["wn"] == pytest.approx(0.64, abs=1e-9)
 
 
 def test_neighbours_keep_to_the_grid_and_one_finger():
@@ -73,26 +75,57 @@ def test_neighbours_keep_to_the_grid_and_one_finger():
     assert {"wn": 0.50, "wp": 0.94} in found and len(found) == 2  # 0.34 and 1.26 lie outside
 
 
-def figures(d, e, a):
-    corner = {"delay": {"driven": {("Y", "rise"): (d, 0.1), ("Y", "fall"): (d / 2, 0.1)}}, "energy": {"driven": e}}
-    return {"tt": corner, "ss": corner, "area": a}
+def figures(area, **corners):
+    """Figures of one side at each named corner: (rise delay, fall delay, driven energy); the ramp bench and
+    every slew carry other values, which J must not read."""
+    found = {"area": area}
+    for corner, (rise, fall, energy) in corners.items():
+        found[corner] = {"delay": {"driven": {("Y", "rise"): (rise, 0.9), ("Y", "fall"): (fall, 0.8)},
+                                   "ramp": {("Y", "rise"): (rise + 0.5, 0.9), ("Y", "fall"): (fall + 0.5, 0.8)}},
+                         "energy": {"driven": energy, "ramp": energy + 7.0}}
+    return found
 
 
-def test_objective_against_a_hand_calculation():
+@pytest.mark.parametrize("flip", [False, True])
+def test_objective_against_a_hand_calculation(flip):
     cell = cells.load("unripple_inv_1")
-    value, terms, _ = size.objective(cell, figures(0.2, 30.0, 6.0), figures(0.1, 20.0, 3.0))
-    assert terms["delay"] == pytest.approx(math.log(2)) and terms["energy"] == pytest.approx(math.log(1.5))
-    assert value == pytest.approx(math.log(2) + math.log(1.5) + math.log(2))
+    # at ss our slowest edge is the kit's fastest: rise, then fall when flipped; tt is faster, and its energy
+    # gives another ratio than ss's
+    edges = lambda one, other: (other, one) if flip else (one, other)
+    ours = figures(6.0, tt=(*edges(0.20, 0.08), 30.0), ss=(*edges(0.30, 0.14), 45.0))
+    kit = figures(3.0, tt=(*edges(0.05, 0.16), 20.0), ss=(*edges(0.10, 0.25), 12.0))
+    value, terms, shown = size.objective(cell, ours, kit)
+    # d = 0.30 / 0.25 at ss, e = 30 / 20 at tt, a = 6 / 3; the fastest edges give 0.14 / 0.10, tt gives
+    # 0.20 / 0.16, and ss's energy 45 / 12
+    print(f"J {value:.6f}, terms {terms}, figures {shown}")
+    assert shown == {"d": 0.30, "d_kit": 0.25, "e": 30.0, "e_kit": 20.0, "a": 6.0, "a_kit": 3.0}
+    assert terms["delay"] == pytest.approx(math.log(1.2), rel=1e-9)
+    assert terms["energy"] == pytest.approx(math.log(1.5), rel=1e-9)
+    assert terms["area"] == pytest.approx(math.log(2), rel=1e-9)
+    assert value == pytest.approx(math.log(1.2) + math.log(1.5) + math.log(2), rel=1e-9)
     weighted = dataclasses.replace(cell, weights={"delay": 2.0, "energy": 0.5, "area": 0.0})
-    value, _, _ = size.objective(weighted, figures(0.2, 30.0, 6.0), figures(0.1, 20.0, 3.0))
-    assert value == pytest.approx(2 * math.log(2) + 0.5 * math.log(1.5))
+    value, _, _ = size.objective(weighted, ours, kit)
+    assert value == pytest.approx(2 * math.log(1.2) + 0.5 * math.log(1.5), rel=1e-9)
+
+
+def positive(energy):
+    return figures(6.0, tt=(0.2, 0.1, energy), ss=(0.3, 0.1, 40.0))
 
 
 @pytest.mark.parametrize("energy", [0.0, -1e-3])
-def test_energy_at_or_below_zero_stops(energy):
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_energy_at_or_below_zero_stops(energy, side):
     cell = cells.load("unripple_inv_1")
+    found = {"ours": positive(30.0), "kit": positive(20.0)}
+    found[side] = positive(energy)
     with pytest.raises(size.SizeError, match="at or below zero"):
-        size.objective(cell, figures(0.2, energy, 6.0), figures(0.1, 20.0, 3.0))
+        size.objective(cell, found["ours"], found["kit"])
+
+
+def test_energy_just_above_zero_gives_a_value():
+    value, terms, _ = size.objective(cells.load("unripple_inv_1"), positive(1e-6), positive(20.0))
+    print(f"J {value:.4f}, energy term {terms['energy']:.4f}")
+    assert terms["energy"] == pytest.approx(math.log(1e-6 / 20.0), rel=1e-9)
 
 
 # write-back
@@ -137,7 +170,7 @@ def loop(evaluated, tmp_path):
 def test_a_stored_result_is_used_again(loop, evaluated):
     scores = loop.score_round([dict(START)])
     assert loop.runs == 0
-    assert scores[0].value == pytest.approx(evaluated[1].value)
+    assert scores[0].value == pytest.approx(evaluated[1].value, rel=1e-9)
 
 
 def test_removed_netlist_is_computed_again(loop, evaluated):
@@ -213,6 +246,34 @@ def test_accepted_sizing_passes_signoff_drc_and_lvs(loop):
     score = loop.score_round([dict(START)])[0]
     assert loop.accept(score), score.note
     assert score.note.startswith("signoff drc,lvs: SIGNOFF")
+
+
+def add_shape(path, layer, corner, opposite):
+    """One rectangle more in the top cell of a GDS file."""
+    library = gdstk.read_gds(str(path))
+    top, = library.top_level()
+    top.add(gdstk.rectangle(corner, opposite, layer=layer[0], datatype=layer[1]))
+    library.write_gds(str(path))
+
+
+@pytest.mark.parametrize("layer, corner, opposite, check", [
+    pytest.param((68, 20), (0.60, -0.24), (0.90, 4.32), "lvs", id="lvs"),  # met1 from rail to rail shorts VGND to VPWR
+    pytest.param((69, 20), (0.60, 1.95), (0.70, 2.05), "drc", id="drc"),  # met2 0.10 um wide, under the least 0.14 um
+])
+def test_damaged_layout_is_refused(loop, layer, corner, opposite, check):
+    job = loop.job(START)
+    # the copied configuration names the files of the evaluated folder, so the copy is given its own
+    config = size.configuration(job, ROOT)
+    assert str(job.folder / "gds") in config.read_text()
+    add_shape(job.folder / "gds/unripple_inv_1.gds", layer, corner, opposite)
+    score = size.Score(dict(START), 0.1, {}, {})
+    refused = not loop.accept(score)
+    report = json.loads((job.folder / "signoff-run/report.json").read_text())
+    failed = sorted(name for name, found in report["checks"].items() if found["status"] == "fail")
+    print(f"{check} damage: {score.note}; failed checks {failed}")
+    assert refused
+    assert score.note.startswith("signoff drc,lvs: SIGNOFF FAIL")
+    assert failed == [check]
 
 
 def test_one_ctrl_c_stops_every_child_and_writes_nothing(tmp_path):

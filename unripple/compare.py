@@ -329,6 +329,7 @@ def figures(bench, results, leaks):
 
     delay and slew: {mode: {(output, "rise" or "fall"): (ns, ns)}}, the slowest over the toggles
     energy: {mode: fJ}, the mean over the toggles of the mean of the rising and the falling input edge
+    edge_energy: {mode: (rising fJ, falling fJ)}, each input edge alone, the mean over the toggles
     capacitance: {pin: fF}, the mean of the rising and falling edge's charge over VDD, each the largest over side states
     leakage: nW, the mean over the legal input states
     driver: {pin: (rise ns, fall ns)}, the slowest delay of the pin's driver into it
@@ -366,16 +367,18 @@ def figures(bench, results, leaks):
                     pick = delays[name].setdefault((output, "rise" if rises else "fall"), [])
                     pick.append((values[f"d{edge}{mode}{k}"] * 1e9, values[f"s{edge}{mode}{k}"] * 1e9))
         for mode, name in MODES.items():
-            drawn = [-(values[f"qp{mode}{e}"] + values[f"qb{mode}{e}"] + (values[f"qd{e}"] if mode == "d" else 0)) * vdd
+            drawn = [-(values[f"qp{mode}{e}"] + values[f"qb{mode}{e}"] + (values[f"qd{e}"] if mode == "d" else 0)) * vdd * 1e15
                      for e in "12"]
-            energy[name].append(sum(drawn) / 2 * 1e15)
+            energy[name].append(drawn)
         charge[toggle.pin][0].append(abs(values["qi1"]) / vdd)
         charge[toggle.pin][1].append(abs(values["qi2"]) / vdd)
         driver[toggle.pin][0].append(values["dp1"] * 1e9)
         driver[toggle.pin][1].append(values["dp2"] * 1e9)
     return {
         "delay": {mode: {key: worst(found) for key, found in edges.items()} for mode, edges in delays.items()},
-        "energy": {mode: sum(found) / len(found) for mode, found in energy.items()},
+        "energy": {mode: sum(sum(edges) / 2 for edges in found) / len(found) for mode, found in energy.items()},
+        "edge_energy": {mode: tuple(sum(edges[e] for edges in found) / len(found) for e in range(2))
+                        for mode, found in energy.items()},
         "capacitance": {pin: (max(rise) + max(fall)) / 2 * 1e15 for pin, (rise, fall) in charge.items()},
         "leakage": sum(leakage) / len(leakage),
         "driver": {pin: (max(rise), max(fall)) for pin, (rise, fall) in driver.items()},
