@@ -226,9 +226,9 @@ The table below sets every compared path at tt from the two kinds of deck side b
 
 STA must agree with ngspice within 10% on the slowest true path, on each block's carry-in to carry-out for both edges, and on each block's slowest true path into P; the command exits 1 otherwise. It writes `build/block/timing/timing.json`, and `make report` puts its figures into `reports/adder16.md`. The STA side is compared with a hand reading of the Liberty table at a grid point, and one `buf_2` between two hand-written wires gives the same delay in STA and in the deck (`tests/test_timing.py`, at tt): within 0.5% with short wires (a 1% bound), and within 1.3% with a 2 kOhm, 17 fF output wire (a 3% bound), on which a deck with every wire resistance doubled read 10% slower than STA.
 
-In `make timing` on commit ffd71df with the sized cells (2026-12-20, 6 workers), all 39 comparisons were within 10%: the slowest true path within +1.0% to +3.1%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +2.9%, and the P-ready paths within -1.8% to +8.9% (ff, block 2, nearest the limit). `reports/adder16.md` gives every figure of that run.
+In `make timing` on commit 6e8b9f5 with the path decks and the Liberty files of that commit (2026-12-20, pinned to 2 cores), all 39 comparisons were within 10%: the slowest true path within +0.9% to +3.0%, the carry-in to carry-out within -4.7% (ss, block 3, falling) to +3.0%, and the P-ready paths within -1.3% to +9.0% (ff, block 2, falling, nearest the limit). `reports/adder16.md` gives every figure of that run.
 
-Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+299 ps at tt), and blocks 2 to 4 wait for the carry-in (-20, -17 and -249 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at every corner. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
+Each block's balance is the time that its S0, C0 and P are ready at its carry-out NAND and its muxes against the time that its carry-in arrives there, as the paper's Section III.A balances them. With these cells, block 1 (two bits) waits for its own sum at every corner (+299 ps at tt), and blocks 2 to 4 wait for the carry-in (-20, -18 and -249 ps at tt), so the block sizes 2, 2, 3, 4, 5 that the paper chose with 0.18 um gate delays do not balance these cells. The slowest true path runs from a[11] through block 4's ripple-carry adder to s[15] at every corner. STA's slowest path into P can be false, because a carry inside a block that moves one S0 bit moves the bits below it the other way and P holds; the report gives P's arrival on the slowest true path beside it.
 
 ### The add-one block as a bench of the specification
 
@@ -338,7 +338,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
 | timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two short wires in STA and in the deck within 1% and with a long output wire within 3%, block 4's carry-in to carry-out in its path deck and in the whole-block deck within 1%, the cut of a path deck on small netlists, each coupling capacitor once in the deck and to ground where the other net is outside it, the balance and the verdict with unequal values in both orders and just past 10%, and a cut or garbled SPEF or STA log failing |
 | the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
-| mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance equal to its charge with the select passing it, more than twice that with the select blocking it |
+| mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance within 2% of its charge with the select passing it, which is within 2% of its charge with the select blocking it, because the data pin drives only gates (cases just inside and just past 2%) |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
 | adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
 | the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `python -m unripple.taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
