@@ -104,10 +104,27 @@ def test_pin_capacitance_against_a_hand_calculation():
     lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
     measured = pin_value(lib, "unripple_inv_1", "A", "capacitance") * 1e-12
     print(f"hand {total * 1e15:.3f} fF, Liberty {measured * 1e15:.3f} fF")
-    assert measured == pytest.approx(total, rel=0.15)
+    assert measured == pytest.approx(total, rel=0.15, abs=0)
 
 
-def test_leakage_states_follow_the_off_devices(tmp_path):
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    """The characteriser's own figures of a cell at its reference point alone, run once a cell."""
+    done = {}
+
+    def run(name):
+        if name not in done:
+            cell = cells.load(name)
+            index_1, index_2 = ch.kit_grid(cell.kit, TT)
+            i, j = ch.reference_point(index_1, index_2)
+            grid = ([index_1[i]], [index_2[j]])
+            results, leaks = ch.simulate(cell, TT, extracted(name), grid, tmp_path_factory.mktemp(name))
+            done[name] = ch.tables(cell, TT, grid, results, leaks, reference=(0, 0))
+        return done[name]
+    return run
+
+
+def test_leakage_states_follow_the_off_devices(tmp_path, characterised):
     # each state leaks through the device that is off: the PMOS when A is high, the NMOS when A is low
     sizes = cells.load("unripple_inv_1").sizes
     deck = "\n".join([
@@ -122,10 +139,13 @@ def test_leakage_states_follow_the_off_devices(tmp_path):
     out = ngspice(deck, tmp_path)
     nmos_off, pmos_off = (float(v) for v in re.search(r"^OFF (\S+) (\S+)", out, re.M).groups())
     states = leakage(ROOT / "lib/unripple__tt_025C_1v80.lib", "unripple_inv_1")
-    print(f"nmos off {nmos_off:.3e} A, pmos off {pmos_off:.3e} A, Liberty {states}")
+    run = {("A" if state["A"] else "!A"): watts * 1e9 for state, watts in characterised("unripple_inv_1")["leakage"].values()}
+    print(f"nmos off {nmos_off:.4e} A, pmos off {pmos_off:.4e} A, times 1.8 V: {nmos_off * 1.8e9:.6f} and {pmos_off * 1.8e9:.6f} nW; "
+          f"Liberty {states} nW, this run {run} nW")
     assert (states["A"] > states["!A"]) == (pmos_off > nmos_off)
-    assert states["A"] * 1e-9 == pytest.approx(pmos_off * 1.8, rel=0.5)
-    assert states["!A"] * 1e-9 == pytest.approx(nmos_off * 1.8, rel=0.5)
+    for found in (states, run):
+        assert found["A"] == pytest.approx(pmos_off * 1.8e9, rel=0.02)
+        assert found["!A"] == pytest.approx(nmos_off * 1.8e9, rel=0.02)
 
 
 def kit_liberty_value(path, cell, key, i, j):
@@ -243,14 +263,27 @@ def test_drift_of_missing_or_garbled_tables_stops(damage, cause):
         ch.drift(before, after)
 
 
-def test_unsettled_output_stops_the_run():
+SETTLE_MARGIN = 0.02  # a share of VDD
+
+
+@pytest.mark.parametrize("step,settles", [(0.99, True), (1.01, False)], ids=["just-inside", "just-past"])
+@pytest.mark.parametrize("away", [1, -1], ids=["short-of-the-rail", "past-the-rail"])
+@pytest.mark.parametrize("name", ["v1", "v2"])
+def test_unsettled_output_stops_the_run(name, away, step, settles):
+    # A rising with B high: Y ends the first edge low (v1) and the second high (v2)
     cell = cells.Cell(name="case", inputs=["A", "B"], outputs={"Y": "!(A & B)"}, kit="sky130_fd_sc_hd__nand2_1")
     grid = ([0.01], [0.001])
     results, leaks = fake_runs(cell, grid, [1e-11])
     values, _ = results["a0s0i0j0"]
-    values["v2"] = TT.vdd * 0.9
-    with pytest.raises(ch.CharacteriseError, match="did not settle"):
+    target = values[name]
+    inward = 1 if target < TT.vdd / 2 else -1
+    values[name] = target + away * inward * SETTLE_MARGIN * step * TT.vdd
+    print(f"{name} = {values[name]:.6f} V against {target:.3f} V, {100 * abs(values[name] - target) / TT.vdd:.3f}% of VDD")
+    if settles:
         ch.tables(cell, TT, grid, results, leaks, "case.out", reference=(0, 0))
+    else:
+        with pytest.raises(ch.CharacteriseError, match=r"case.out:1: Y did not settle within [\d.]+ ns in run a0s0i0j0"):
+            ch.tables(cell, TT, grid, results, leaks, "case.out", reference=(0, 0))
 
 
 def test_garbled_output_names_the_file_and_line():
@@ -355,15 +388,31 @@ def test_mux_data_arcs_match_a_second_simulation(mux_deck):
         assert table_rise == pytest.approx(rise, rel=0.02)
 
 
-def test_mux_data_capacitance_is_the_same_at_either_select_level(mux_deck):
+MUX_CHARGE_BOUND = 0.02
+
+
+def test_mux_data_capacitance_is_its_charge_at_either_select_level(mux_deck):
     # a data pin drives only the gates of its clocked inverter, so its charge does not follow the select
     out = mux_deck
     charge = {float(level): abs(float(q)) / 1.8 * 1e12 for level, q in re.findall(r"^CHARGE (\S+) (\S+)$", out, re.M)}
+    assert sorted(charge) == [0.0, 1.8]
+    # S low passes A0 to Y
+    passing, blocking = charge[0.0], charge[1.8]
     lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
     rise = pin_value(lib, "unripple_mux2i_1", "A0", "rise_capacitance")
-    print(f"A0 rising: {charge} pF by select level, Liberty {rise:.6f} pF")
-    assert charge[0.0] == pytest.approx(charge[1.8], rel=0.1)
-    assert rise == pytest.approx(max(charge.values()), rel=0.02)
+    print(f"A0 rising: charge {passing:.7f} pF with S passing it, {blocking:.7f} pF with S blocking it "
+          f"({100 * (blocking / passing - 1):+.3f}%), Liberty {rise:.7f} pF ({100 * (rise / passing - 1):+.3f}%)")
+    assert rise == pytest.approx(passing, rel=0.02)
+    assert blocking == pytest.approx(passing, rel=MUX_CHARGE_BOUND)
+
+
+@pytest.mark.parametrize("step,holds", [(0.99, True), (1.01, False)], ids=["just-inside", "just-past"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["more", "less"])
+def test_mux_charge_bound_just_inside_and_past(step, holds, sign):
+    passing = 0.0027064
+    blocking = passing * (1 + sign * MUX_CHARGE_BOUND * step)
+    print(f"blocking {blocking:.7f} pF against passing {passing:.7f} pF")
+    assert (blocking == pytest.approx(passing, rel=MUX_CHARGE_BOUND)) == holds
 
 
 def energy_value(lib, cell, related, key, i, j):
@@ -377,16 +426,35 @@ def energy_value(lib, cell, related, key, i, j):
     return float(rows[i].split(",")[j])
 
 
-def test_slice_pass_gate_energy_matches_a_second_simulation(tmp_path):
-    deck = (CASES / "addonel_1_energy.sp").read_text()
-    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted("unripple_addonel_1")))
+@pytest.mark.parametrize("name,pin,case", [("unripple_inv_1", "A", "char_inv_1_energy.sp"), ("unripple_addonel_1", "CI", "char_addonel_1_energy.sp")],
+                         ids=["inv_1", "addonel_1"])
+def test_internal_energy_of_each_edge_matches_a_second_simulation(tmp_path, characterised, name, pin, case):
+    deck = (CASES / case).read_text()
+    deck = deck.replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{NETLIST}", str(extracted(name)))
     out = ngspice(deck, tmp_path)
-    rise, fall, source = (float(v) * 1e12 for v in re.search(r"^ENERGY (\S+) (\S+) (\S+)$", out, re.M).groups())
+    printed = [float(v) * 1e12 for v in re.search(r"^ENERGY (.*)$", out, re.M)[1].split()]
+    simulated = {"rise": printed[0], "fall": printed[1]}
+    figures = characterised(name)
+    (table,) = [table for arc, table in figures["arcs"] if arc.pin == pin]
     lib = ROOT / "lib/unripple__tt_025C_1v80.lib"
-    table = energy_value(lib, "unripple_addonel_1", "CI", "rise_power", 2, 3) + energy_value(lib, "unripple_addonel_1", "CI", "fall_power", 2, 3)
-    print(f"supplies give {rise + fall:.5f} pJ beyond leakage and CV2, the CI source gives {source:.5f} pJ on its rise, Liberty {table:.5f} pJ")
-    assert rise + fall > 0 and table > 0
-    assert table == pytest.approx(rise + fall, rel=0.03)
+    # both edges of both cells lie well away from zero, so each takes the relative bound
+    assert simulated["rise"] > 0.004 and simulated["fall"] < -0.0005
+    for edge, energy in simulated.items():
+        run = table[f"{edge}_power"][0][0]
+        committed = energy_value(lib, name, pin, f"{edge}_power", 2, 3)
+        print(f"{name} {pin} output {edge}: deck {energy:.6f} pJ, this run {run:.6f} pJ ({100 * (run / energy - 1):+.2f}%), "
+              f"Liberty {committed:.6f} pJ ({100 * (committed / energy - 1):+.2f}%)")
+        assert run == pytest.approx(energy, rel=0.03)
+        assert committed == pytest.approx(energy, rel=0.03)
+    if len(printed) > 2:
+        # the CI source's energy on its rise is the pin's rising capacitance times VDD squared
+        source = printed[2]
+        run = figures["capacitance"][pin][0] * TT.vdd ** 2
+        committed = pin_value(lib, name, pin, "rise_capacitance") * TT.vdd ** 2
+        print(f"{pin} source on its rise: deck {source:.6f} pJ, this run {run:.6f} pJ ({100 * (run / source - 1):+.2f}%), "
+              f"Liberty {committed:.6f} pJ ({100 * (committed / source - 1):+.2f}%)")
+        assert run == pytest.approx(source, rel=0.03)
+        assert committed == pytest.approx(source, rel=0.03)
 
 
 def test_slice_pass_node_reaches_the_rails_at_ss(tmp_path):
@@ -559,7 +627,7 @@ def test_every_transient_sets_the_load_of_every_output():
         assert set(loads) == {o.lower() for o in fa.outputs}, transient
         assert {o.lower() for o in transient.group} == {"co", "s", "sn"}
         for output, value in loads.items():
-            assert float(value) == pytest.approx(grid[1][transient.j] * 1e-12, rel=1e-6), (transient, output)
+            assert float(value) == pytest.approx(grid[1][transient.j] * 1e-12, rel=1e-6, abs=0), (transient, output)
             # the charge that each load takes on each edge
             for edge in "12":
                 assert re.search(rf"^meas tran ql{edge}_{output} integ i\(vload_{output}\) from=", measured, re.M), (transient, output)
@@ -607,11 +675,11 @@ def test_energy_takes_off_the_charge_of_every_output_that_rises():
         if (arc.pin, arc.output, arc.sense) == ("A", "CO", "positive_unate"):
             # the pin's rising edge (qp1 = -1 fC) charges the loads of CO and SN
             expected = (1e-15 - charges["ql1_co"] - charges["ql1_sn"]) * TT.vdd - leak
-            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9)
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9, abs=0)
             checked += 1
         if (arc.pin, arc.output, arc.sense) == ("A", "S", "negative_unate"):
             # the pin's falling edge (qp2 = -10 fC) charges the load of S alone
             expected = (1e-14 - charges["ql2_s"]) * TT.vdd - leak
-            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9)
+            assert table["rise_power"][0][0] * 1e-12 == pytest.approx(expected, rel=1e-9, abs=0)
             checked += 1
     assert checked == 2

@@ -137,7 +137,8 @@ def test_one_worker_is_the_least_count():
 
 # the configuration is read whole before any simulation
 
-@pytest.mark.parametrize("config,cause", [("no_tt.toml", "no tt corner"), ("no_vdd.toml", "corner ss has no vdd")])
+@pytest.mark.parametrize("config,cause", [("no_tt.toml", "no tt corner"), ("no_vdd.toml", "corner ss has no vdd"),
+                                          ("no_process.toml", "corner ss has no process"), ("no_temp.toml", "corner ss has no temp")])
 def test_incomplete_corners_stop_before_any_simulation(tmp_path, capsys, config, cause):
     path = f"tests/cases/characterise/{config}"
     with pytest.raises(ch.CharacteriseError, match=cause):
@@ -145,6 +146,39 @@ def test_incomplete_corners_stop_before_any_simulation(tmp_path, capsys, config,
     code, text = run_main(capsys, "unripple_inv_1", "--config", str(path), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"))
     assert code == 1 and cause in text
     assert not (tmp_path / "runs").exists() and not (tmp_path / "lib").exists()
+
+
+def kit_without(folder, absent):
+    """A kit folder that holds every model file of the configuration's corners but one, and the kit's Liberty."""
+    real = ch.pdk_root() / "sky130A"
+    models = folder / "sky130A/libs.tech/combined"
+    models.mkdir(parents=True)
+    (folder / "sky130A/libs.ref").symlink_to(real / "libs.ref")
+    for corner in ch.corners(ROOT):
+        for name in ch.MODEL_FILES:
+            relative = name.format(process=corner.process)
+            if relative != absent and not (models / relative).exists():
+                (models / relative).parent.mkdir(parents=True, exist_ok=True)
+                (models / relative).symlink_to(real / "libs.tech/combined" / relative)
+    return folder
+
+
+@pytest.mark.parametrize("absent,corner", [(None, None), ("corners/ss.spice", "ss"), ("continuous/parameters_res_nom.spice", "tt"),
+                                           ("corners/ff/specialized_cells.spice", "ff")])
+def test_missing_model_file_stops_before_any_simulation(tmp_path, monkeypatch, absent, corner):
+    built("unripple_inv_1")
+    monkeypatch.setenv("PDK_ROOT", str(kit_without(tmp_path / "pdk", absent)))
+    runs = tmp_path / "runs"
+    if absent is None:
+        _, jobs, _ = ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, ch.CONFIG)
+        print(f"every model file present: {len(jobs)} jobs planned")
+        assert len(jobs) == len(ch.corners(ROOT))
+        return
+    with pytest.raises(ch.CharacteriseError) as caught:
+        ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, ch.CONFIG)
+    print(caught.value)
+    assert re.fullmatch(rf".*/{re.escape(absent)}: model file of corner {corner} is missing", str(caught.value))
+    assert not runs.exists() and not (tmp_path / "views").exists()
 
 
 def test_missing_or_garbled_configuration_is_an_error(tmp_path):

@@ -1,5 +1,5 @@
-* unripple_addonel_1: energy of the CI to Y arc at one grid point, tt, supplies and CI source apart
-* {PDK_ROOT} and {NETLIST} are filled in by the test; the slew is 0.0531329 ns and the load 0.00889933 pF
+* unripple_addonel_1: energy of the CI to Y arc at one grid point, tt, each supply and the CI source apart
+* {PDK_ROOT} and {NETLIST} are filled in by the test; the slew is 0.0531329 ns and the load 0.00912787 pF
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .include {NETLIST}
@@ -12,7 +12,8 @@ vpwr vpwr 0 1.8
 va a 0 1.8
 van an 0 0
 vci ci 0 0
-cy y 0 8.89933f
+cy y 0 9.12787f
+.option reltol=1e-5 chgtol=1e-18
 
 .control
 set num_threads=1
@@ -24,7 +25,7 @@ op
 let leak_high = -(i(vpwr) + i(vpb)) * 1.8
 * CI rises at 1 ns (Y falls) and falls at 6 ns (Y rises), each a straight ramp of 0.0885548 ns
 alter @vci[pwl] = [ 0 0 1n 0 1.0885548n 1.8 6n 1.8 6.0885548n 0 ]
-tran 0.2p 11n
+tran 0.2p 11n 0 0.2p
 meas tran qp_fall integ i(vpwr) from=1n to=6n
 meas tran qb_fall integ i(vpb) from=1n to=6n
 meas tran qp_rise integ i(vpwr) from=6n to=11n
@@ -32,7 +33,7 @@ meas tran qb_rise integ i(vpb) from=6n to=11n
 meas tran qci_fall integ i(vci) from=1n to=6n
 meas tran qci_rise integ i(vci) from=6n to=11n
 let supply_fall = -(qp_fall + qb_fall) * 1.8 - op2.leak_high * 5n
-let supply_rise = -(qp_rise + qb_rise) * 1.8 - op1.leak_low * 5n - 8.89933f * 1.8 * 1.8
+let supply_rise = -(qp_rise + qb_rise) * 1.8 - op1.leak_low * 5n - 9.12787f * 1.8 * 1.8
 * the CI source charges X through the gate while CI rises, which the supplies do not count
 let source = -qci_fall * 1.8
 echo "ENERGY $&supply_rise $&supply_fall $&source"

@@ -1,0 +1,14 @@
+# corners of a specification where ss has no temperature
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.6

@@ -189,7 +189,7 @@ The N-well of every cell runs 0.19 um past both sides rather than stopping at th
 
 `make timing` runs `python -m unripple.timing`, which times the routed adder in OpenSTA (`sta`) at tt, ss and ff and simulates the same paths again in ngspice. `make block` writes the routed wires' parasitics with OpenRCX (`flow/parasitics.tcl`) from the kit's own rules in `libs.tech/openlane`, `nom` for tt, `max` for ss and `min` for ff, and STA reads the SPEF of each corner with the library's Liberty. Every input starts at time 0 of a virtual clock with the input transition of `sky130_fd_sc_hd__buf_2`'s reference point at that corner, and every output carries 5 fF.
 
-It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. Each compared path gets an ngspice deck of its own, which holds only the part of the block that the path needs, from the cells' RC netlists and the routed wires' resistors and capacitors in the SPEF:
+It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. Each simulated path gets an ngspice deck of its own, which holds only the part of the block that the path needs, from the cells' RC netlists and the routed wires' resistors and capacitors in the SPEF:
 
 | in the deck | why |
 | --- | --- |
@@ -328,9 +328,9 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | DRC (KLayout deck and Magic's full rules), abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views | `signoff run` |
 | margin spacings, side keep-outs and double contacts | the yield deck, on every cell in `make check`, with its own tests |
 | template, primitives, router, views | `pytest` |
-| characteriser against a second simulation | one `unripple_inv_1` arc at one grid point, as a hand-written ngspice deck, within 2% |
+| characteriser against a second simulation | one `unripple_inv_1` arc at one grid point, as a hand-written ngspice deck, within 2%, and the internal energy of each edge of `unripple_inv_1` and of the CI arc of `unripple_addonel_1`, in a fresh run and in the committed Liberty, within 3% of a deck that integrates each supply apart |
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
-| leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1` |
+| leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1`, and each state's leakage is the off device's current times VDD within 2% |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
 | sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs`, the write-back, and one Ctrl-C stopping every child |
 | the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
@@ -339,7 +339,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two short wires in STA and in the deck within 1% and with a long output wire within 3%, block 4's carry-in to carry-out in its path deck and in the whole-block deck within 1%, the cut of a path deck on small netlists, each coupling capacitor once in the deck and to ground where the other net is outside it, the balance and the verdict with unequal values in both orders and just past 10%, and a cut or garbled SPEF or STA log failing |
 | the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance within 2% of its charge with the select passing it, which is within 2% of its charge with the select blocking it, because the data pin drives only gates (cases just inside and just past 2%) |
-| slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy within 3% of a deck that integrates the supplies and the CI source apart |
+| slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy of each edge within 3% of a deck that integrates the supplies and the CI source apart, with the CI source's energy against the pin's rising capacitance times VDD<sup>2</sup> |
 | adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
 | the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `python -m unripple.taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
 | LEF cut obstructions and N-well edge | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, and each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour |
