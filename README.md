@@ -332,9 +332,9 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1`, and each state's leakage is the off device's current times VDD within 2% |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
-| sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs`, the write-back, and one Ctrl-C stopping every child |
+| sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation with different figures at tt and ss and the slowest edge on either side, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs` and a candidate with a short or a met2 spacing fault refused, the write-back, and one Ctrl-C stopping every child |
 | the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
-| comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, energy, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
+| comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the energy of each input edge against that Liberty and a fresh characteriser run within 1% or 0.05 fJ, the largest side state of a pin's capacitance and every ratio of the report against hand figures with the slowest edge on either side, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
 | timing of the routed block | `make timing` (STA against ngspice within 10%, in CI), with `tests/test_timing.py`: STA at a grid point equal to a hand reading of the table, one `buf_2` between two short wires in STA and in the deck within 1% and with a long output wire within 3%, block 4's carry-in to carry-out in its path deck and in the whole-block deck within 1%, the cut of a path deck on small netlists, each coupling capacitor once in the deck and to ground where the other net is outside it, the balance and the verdict with unequal values in both orders and just past 10%, and a cut or garbled SPEF or STA log failing |
 | the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
@@ -361,16 +361,16 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 1 min | 31 s |
-| extract every cell | 1 min | 13 s |
-| characterise at tt, ss and ff from RC netlists | 14 min | 12 min 26 s |
-| block netlist, place and route, GDS | 1 min | 41 s |
-| block timing, STA against ngspice at tt, ss and ff | 26 min | 24 min 49 s |
-| tests and yield deck | 9 min | 8 min 34 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 8 min | 7 min 26 s |
-| whole run | 60 min | 54 min 41 s |
+| install and draw every cell | 1 min | 42 s |
+| extract every cell | 1 min | 14 s |
+| characterise at tt, ss and ff from RC netlists | 8 min | 8 min 23 s |
+| block netlist, place and route, GDS | 1 min | 31 s |
+| block timing, STA against ngspice at tt, ss and ff, in path decks | 5 min | 3 min 34 s |
+| tests and yield deck, the test files spread over 2 workers | 9 min | 6 min 38 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 9 min | 6 min 49 s |
+| whole run | 35 min | 26 min 51 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 17cf100 (the sized cells, with the sizing loop's tests), pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while nothing else ran on the machine but a half-minute test on two of its other cores. The run at 96574bc, before the loop and the sizing, took 50 min 23 s while the sizing runs used six other cores, and the run at 2dcc43a took 46 min 48 s, so `make timing` is now the step to make cheaper before CI grows. The budgets add up to the 60 minutes of the whole run.
+The measured column is from `.ci/run` on a fresh clone of main at commit 7c45f3e, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20. Other test runs used four of the machine's other cores during its characterisation step, which took 5 min 45 s with the same settings on an otherwise idle machine (see Characterisation). The run at 17cf100, before the path decks and the cheaper characterisation, took 54 min 41 s, of which 24 min 49 s went to `make timing` and 12 min 26 s to characterisation. The budgets add up to the 35 minutes of the whole run, which leaves 25 minutes of the 60-minute limit for the flip-flop, the new adder cells and the larger test block.
 
 `make compare` and `make size` are not CI steps. The comparison's ORFS flows and whole-block ngspice runs took 652 s with 6 workers on commit 1f6c3d8 (421 s of it in ngspice) and 801 s with 4 on commit 47ef0df, and the six sizing runs took 29 min with 6 workers on commit 4e2ba59. CI runs their tests instead.
 
