@@ -332,7 +332,7 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | pin capacitance against a hand calculation | gate and overlap capacitance of `unripple_inv_1` from its drawn widths and the model's parameters, within 15% |
 | leakage states against the devices | the off currents of a lone `nfet_01v8` and `pfet_01v8` order the states of `unripple_inv_1`, and each state's leakage is the off device's current times VDD within 2% |
 | bench against the kit's own Liberty | the bench run on the extracted `sky130_fd_sc_hd__inv_1` at tt, within 15% at the reference point |
-| sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation with different figures at tt and ss and the slowest edge on either side, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs` and a candidate with a short or a met2 spacing fault refused, the write-back, and one Ctrl-C stopping every child |
+| sizing loop | `tests/test_size.py`: a removed netlist, a removed measurement and a changed bench source each computed again, a garbled netlist, a truncated measurement, a checksum mismatch and a garbled result each stopping, two candidates extracted at once with their own logs, the least J with a tie and unequal values in both orders, a run cut at its candidate count, J against a hand calculation with different figures at tt and ss and the slowest edge on either side, an energy at or below zero stopping, an accepted sizing passing `signoff run --only drc,lvs` and a candidate with a short between the rails or a met2 square under the minimum width refused, the write-back, and one Ctrl-C stopping every child |
 | the adders beside the kit's | `tests/test_adders.py`: the energy deck on one kit inverter into 1 pF against C VDD<sup>2</sup>/2 within 3%, STA through a hand-written SPEF against ngspice of the same deck within 5% (the kit inverters' case is the listed miss), the Liberty areas of a hand-written netlist and a placed-cell listing against hand sums, layout against Liberty area just inside and past 1%, the slowest path and settle picked in either order, and a missing file, a garbled SPEF, STA log, area listing or waveform file, a failed measurement and `nokit` failing |
 | comparison with the kit | `tests/test_compare.py`: the ramp delay, slew, capacitance and leakage of `unripple_inv_1` against the characteriser's Liberty (a second simulation) within 1% to 3%, the energy of each input edge against that Liberty and a fresh characteriser run within 1% or 0.05 fJ, the largest side state of a pin's capacitance and every ratio of the report against hand figures with the slowest edge on either side, the driven delay against a hand-written deck within 2%, a wider input slowing its driver, both areas against the kit's Liberty and the drawn boundary, the kit inverter against the kit's Liberty within 15%, a pair of opposite sense and swapped pins stopping, `nokit` failing, a cut or garbled log failing, and the slowest case picked in either order |
 | mux select arcs | S to Y with A1 held by `unripple_inv_1` within 5% of the table, and all four select arcs within 2% of the table after three histories (`tests/cases/mux2i_1_select_history.sp`) |
