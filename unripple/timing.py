@@ -357,7 +357,7 @@ def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, sle
     starts = [start] if isinstance(start, str) else list(start)
     ramp = slew * 1e-9 / (ch.THRESHOLD["high"] - ch.THRESHOLD["low"])
     t1, t2 = 1e-9, 1e-9 + edge_ns * 1e-9
-    port_bits = [b for port, width in netlist.inputs.items() for b in ([block.bit(port, i) for i in range(width)] if width else [port])]
+    port_bits = [bit for port, width in netlist.inputs.items() for bit in model._bits(port, width)]
     driven = {net for i in chosen for pin, net in _outputs(i)}
     read = {net for i in chosen for pin, net in _inputs(i)}
     for bit in [b for b in port_bits if b in read] + sorted(read - driven - set(port_bits)):
@@ -372,7 +372,7 @@ def spice_deck(netlist, nets, corner, root, extracted, vector, start, pairs, sle
             level = vector[bit] if bit in port_bits else cut.held[bit]
             lines.append(f"vin_{len(lines)} {node} 0 {level * vdd:g}")
     for port, width in netlist.outputs.items():
-        for bit in (block.bit(port, i) for i in range(width)) if width else [port]:
+        for bit in model._bits(port, width):
             if bit in touched:
                 lines.append(f"cout_{len(lines)} {spef.node_name(bit)} 0 {LOAD_PF * 1e-12:.6e}")
 
@@ -436,7 +436,7 @@ def error(sta, spice):
 def queries(netlist):
     """The STA queries of the check: (label, report_checks options, pins whose arrival counts)."""
     found = [(f"from {bit}", f"-from [get_ports {{{bit}}}] -group_path_count {WORST_PATHS} -endpoint_path_count {WORST_PATHS}", [])
-             for port, width in netlist.inputs.items() for bit in ([block.bit(port, i) for i in range(width)] if width else [port])]
+             for port, width in netlist.inputs.items() for bit in model._bits(port, width)]
     chain = carry_paths(netlist)
     # the carry chain from ci through every block's carry-in to the last carry-out, which one path deck holds
     throughs = [f"-through [get_pins {pin}]" for pin in [*(carry_in for _, carry_in, _ in chain), chain[-1][2]]]
