@@ -1,6 +1,8 @@
 # unripple library build
 
 PYTHON ?= python3
+# the checkout's own code, as the planted faults run it
+UNRIPPLE ?= $(PYTHON) -m unripple
 VIEWS ?= build/views
 GDS ?= build/gds
 # parallel ngspice, Magic, OpenROAD and sign-off runs: the cores this process may use
@@ -18,23 +20,23 @@ install:
 	$(PYTHON) -m pip install --quiet .
 
 draw:
-	$(PYTHON) -m unripple.build --views $(VIEWS) --gds $(GDS)
+	$(UNRIPPLE) draw --views $(VIEWS) --gds $(GDS)
 
 extract:
 	signoff extract -j $(JOBS) signoff/unripple.toml
 
 characterise:
-	$(PYTHON) -m unripple.characterise --views $(VIEWS) --workers $(JOBS)
+	$(UNRIPPLE) characterise --views $(VIEWS) --workers $(JOBS)
 
 # write the committed views (cells/, lef/, verilog/, lib/) again after a change to a description
 views:
-	$(PYTHON) -m unripple.build --views . --gds $(GDS)
+	$(UNRIPPLE) draw --views . --gds $(GDS)
 	signoff extract -j $(JOBS) signoff/unripple.toml
-	$(PYTHON) -m unripple.characterise --views . --workers $(JOBS)
+	$(UNRIPPLE) characterise --views . --workers $(JOBS)
 
 # the 16-bit adder in its wrapper, as Verilog and SPICE in build/block
 netlist:
-	$(PYTHON) -m unripple.block --out $(BLOCK)
+	$(UNRIPPLE) block --out $(BLOCK)
 
 # place and route it in OpenROAD, merge the cells' GDS under the routing, and measure the taps
 block: netlist
@@ -42,34 +44,34 @@ block: netlist
 		openroad -exit -no_init -threads $(JOBS) flow/block.tcl
 	$(PYTHON) flow/merge_gds.py $(BLOCK)/adder16.def $(BLOCK)/adder16.gds --design adder16 --tech $(KLAYOUT_TECH) \
 		--lef $(TECH_LEF) lef/unripple12t.lef lef/unripple_*.lef --gds $(GDS)/*.gds
-	$(PYTHON) -m unripple.taps $(BLOCK)/adder16.def
+	$(UNRIPPLE) taps $(BLOCK)/adder16.def
 	for rules in min nom max; do \
 		BLOCK_DESIGN=adder16 BLOCK_OUT=$(BLOCK) RCX_RULES=$$rules openroad -exit -no_init flow/parasitics.tcl || exit 1; \
 	done
 
 # STA of the routed block at every corner against ngspice of the same paths
 timing:
-	$(PYTHON) -m unripple.timing --out $(BLOCK)/timing --workers $(JOBS)
+	$(UNRIPPLE) timing --out $(BLOCK)/timing --workers $(JOBS)
 
 # write reports/adder16.md again from the last block and timing runs
 report:
-	$(PYTHON) -m unripple.blockreport $(BLOCK)/adder16.def --out reports/adder16.md \
+	$(UNRIPPLE) report $(BLOCK)/adder16.def --out reports/adder16.md \
 		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)" \
 		--timing $(BLOCK)/timing/timing.json \
 		--timing-run "\`make timing\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
 
 # the central cells and the 16-bit adder beside the kit's, into reports/kit_comparison.md and reports/adder16_vs_kit.md
 compare:
-	$(PYTHON) -m unripple.compare --workers $(JOBS)
+	$(UNRIPPLE) compare --workers $(JOBS)
 
 # size one cell's transistors against its kit cell, as in make size CELL=unripple_fa_1
 size:
 	@test -n "$(CELL)" || { echo "make size needs CELL=NAME"; exit 2; }
-	$(PYTHON) -m unripple.size $(CELL) --workers $(JOBS)
+	$(UNRIPPLE) size $(CELL) --workers $(JOBS)
 
 # the switch-level model of the adder over every input of widths 1 to 10
 model:
-	$(PYTHON) -m unripple.model
+	$(UNRIPPLE) model
 
 # each step prints its wall time
 TIMED = start=$$(date +%s); trap 'echo "--- $@: $$(( $$(date +%s) - start )) s"' EXIT;
@@ -79,7 +81,7 @@ test:
 	@$(TIMED) $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 yield:
-	@$(TIMED) $(PYTHON) -m unripple.yield_deck --library $(GDS)
+	@$(TIMED) $(UNRIPPLE) yield --library $(GDS)
 
 signoff:
 	@$(TIMED) signoff run -j $(JOBS) signoff/unripple.toml

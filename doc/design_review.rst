@@ -39,7 +39,7 @@ First review
        ``signoff run`` logic passes on them. ``unripple/switch.py`` leaves an undriven inner node
        floating without failing (``tests/test_switch.py::test_nand2_inner_node_may_float``) and
        starts a tie cell's held node from its stated value
-       (``::test_tie_cells_need_their_power_up_value``). ``python -m unripple.model`` judges
+       (``::test_tie_cells_need_their_power_up_value``). ``unripple model`` judges
        floating and contention only on cell outputs: every width from 1 to 10 holds over every
        input, which includes C and P both low at each select NAND
        (``tests/test_model.py::test_widths_one_to_ten_and_the_adder_hold``), and a slice whose
@@ -50,7 +50,7 @@ First review
      - high
      - Results are keyed by the hash of their sources, each candidate has its own folder, and each
        round accepts only its least J.
-     - ``python -m unripple.size`` keys a result by the description's content with the candidate's
+     - ``unripple size`` keys a result by the description's content with the candidate's
        variables, not by its file, so a write-back leaves it current
        (``tests/test_size.py::test_write_back_sets_the_sizes_and_keeps_the_key``). Each candidate
        has its own folder (``::test_two_candidates_extract_at_once``), and a round accepts its least
@@ -61,7 +61,7 @@ First review
        input device to the zone limit.
      - high
      - Every input of the sizing and comparison benches is driven through the extracted kit ``inv_2``.
-     - The comparison bench (``python -m unripple.compare``) drives every input through an
+     - The comparison bench (``unripple compare``) drives every input through an
        extracted kit ``inv_2`` and counts the driver's supply in the driven energy.
        ``tests/test_compare.py::test_wider_input_slows_its_driver`` shows that ``inv_2``'s larger
        input slows its driver on both edges and costs the driver more energy than ``inv_1``'s.
@@ -125,7 +125,7 @@ First review
      - ``tapcell -distance 14`` puts taps 28 um apart in a row, not 14 um.
      - low
      - The plan states the real placement, which keeps every cell within 15 um of a tap.
-     - ``flow/block.tcl`` places taps with ``tapcell -distance 14``, ``python -m unripple.taps``
+     - ``flow/block.tcl`` places taps with ``tapcell -distance 14``, ``unripple taps``
        measures the worst distance of the routed 16-bit block from its DEF (13.04 um, see
        ``reports/adder16.md``) in ``make block``, ``tests/test_taps.py`` checks the measure
        against a hand calculation and with a shared and an unshared well, and the ``signoff run``
@@ -177,14 +177,14 @@ shortest simulation that would show it.
        but the node between the devices of the inverter that is off floats, and after it had been
        discharged the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns
        and 13.3 fF). Block-level figures of these two muxes are not quoted: the first ngspice deck
-       of ``unripple.timing`` counted every coupling capacitor twice, since SPEF lists it under
+       of ``unripple.blocks.timing`` counted every coupling capacitor twice, since SPEF lists it under
        both nets, and that is mended and tested. Fixed at the cause: each data pin drives only the gates of its own inverter, whose output
        reaches Y through a transmission gate (10 devices, 13 sites), and every inner node is driven
        at all times (73.73 ps driven against 73.80 ps ideal with the sized cells, and every select arc the same after
        any of three histories).
      - Fixed. ``tests/test_characterise.py::test_mux_select_arc_holds_with_a_driven_data_pin``,
        ``::test_mux_select_arc_holds_after_any_history`` (four select arcs, three histories),
-       ``python -m unripple.timing`` in CI (STA against ngspice on every block's carry-in to
+       ``unripple timing`` in CI (STA against ngspice on every block's carry-in to
        carry-out, P-ready path and slowest true path at tt, ss and ff), and the ``signoff run``
        arcs of ``mux2i_1``. The same question asked of the slices' A to Y arc, whose CI is held by
        the previous slice, is a listed miss: A opening the gate onto a high CI (``addonel_1``) takes
@@ -197,7 +197,7 @@ shortest simulation that would show it.
      - Rule for the loop: a result's key holds the hashes of the bench and measurement source, the
        reference slew and load, the driver netlist and the extraction tool's version, and the
        kit's reference results are keyed the same way.
-     - ``python -m unripple.size`` keys every result, the kit cell's too, that way.
+     - ``unripple size`` keys every result, the kit cell's too, that way.
        ``tests/test_size.py::test_changed_bench_source_is_computed_again`` changes the bench's
        hash and finds both the candidate and the kit cell computed again.
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from unripple import cell as cells
-from unripple import layout
+from unripple.layout import place as layout
 
 _DRAWN = {}
 

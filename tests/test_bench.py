@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from unripple import block
+from unripple.blocks import adder as block
 
 ROOT = Path(__file__).resolve().parents[1]
 WIDTH = block.BENCH_WIDTH
@@ -17,7 +17,7 @@ def test_committed_deck_is_the_generated_one():
     committed = (ROOT / block.BENCH).read_text()
     generated = block.bench_deck()
     print(f"{block.BENCH}: {len(committed.splitlines())} lines committed, {len(generated.splitlines())} generated")
-    assert committed == generated, f"run python -m unripple.block --bench {block.BENCH} and commit the deck"
+    assert committed == generated, f"run unripple block --bench {block.BENCH} and commit the deck"
 
 
 def test_command_writes_the_deck(tmp_path, capsys):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from unripple import block
+from unripple.blocks import adder as block
 from unripple import cell as cells
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -3,10 +3,10 @@ import re
 
 import pytest
 
-from unripple import build
+from unripple.layout import build
 from unripple import files
-from unripple import layout
-from unripple import router
+from unripple.layout import place as layout
+from unripple.layout import router
 
 
 def run(capsys, *argv):

@@ -1,9 +1,9 @@
 import pytest
 
 from unripple import cell as cells
-from unripple import layout
-from unripple import views
-from unripple import yield_deck
+from unripple.layout import place as layout
+from unripple.layout import views
+from unripple.layout import yield_deck
 
 DESCRIPTIONS = cells.all_cells()
 

@@ -7,12 +7,13 @@ from pathlib import Path
 import pytest
 
 from unripple import cell as cells
-from unripple import characterise as ch
+from unripple import config
+from unripple.characterise import arcs as ch
 from unripple import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+TT = next(c for c in config.corners(ROOT) if c.name == "tt")
 
 
 def table_value(lib, cell, related, key, i, j):
@@ -342,9 +343,9 @@ def test_missing_log_and_netlist_fail(tmp_path):
 
 
 def test_corner_names_follow_the_kit():
-    names = {c.name: c.lib_name for c in ch.corners(ROOT)}
+    names = {c.name: c.lib_name for c in config.corners(ROOT)}
     assert names == {"tt": "unripple__tt_025C_1v80", "ss": "unripple__ss_100C_1v60", "ff": "unripple__ff_n40C_1v95"}
-    assert all(c.kit_lib().is_file() for c in ch.corners(ROOT))
+    assert all(c.kit_lib().is_file() for c in config.corners(ROOT))
 
 
 def test_wrong_kit_cell_fails():
@@ -458,7 +459,7 @@ def test_internal_energy_of_each_edge_matches_a_second_simulation(tmp_path, char
 
 
 def test_slice_pass_node_reaches_the_rails_at_ss(tmp_path):
-    ss = next(c for c in ch.corners(ROOT) if c.name == "ss")
+    ss = next(c for c in config.corners(ROOT) if c.name == "ss")
     for name, idle in (("unripple_addonel_1", 0), ("unripple_addoneh_1", 1)):
         description = cells.load(name)
         lines = ch.header(ss, f"pass node of {name} at ss") + [f'.include "{extracted(name)}"']

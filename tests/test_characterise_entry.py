@@ -12,15 +12,16 @@ import gdstk
 import pytest
 
 from unripple import cell as cells
-from unripple import characterise as ch
-from unripple import liberty
-from unripple import netlist as netlists
-from unripple import runner
+from unripple import config
+from unripple.characterise import arcs as ch
+from unripple.characterise import liberty
+from unripple.characterise import netlist as netlists
+from unripple.characterise import runner
 from unripple import template as t
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/characterise"
-TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+TT = next(c for c in config.corners(ROOT) if c.name == "tt")
 LIBS = ["unripple__tt_025C_1v80.lib", "unripple__ss_100C_1v60.lib"]
 
 
@@ -28,7 +29,7 @@ def built(name):
     """The drawn layout and the extracted netlist of a cell, made where missing."""
     gds, netlist = ROOT / f"build/gds/{name}.gds", ROOT / f"build/extracted/{name}.spice"
     if not gds.is_file():
-        subprocess.run([sys.executable, "-m", "unripple.build", name, "--views", "build/views", "--gds", "build/gds"], cwd=ROOT, check=True)
+        subprocess.run([sys.executable, "-m", "unripple", "draw", name, "--views", "build/views", "--gds", "build/gds"], cwd=ROOT, check=True)
     if not netlist.is_file() or netlist.stat().st_mtime < gds.stat().st_mtime:
         subprocess.run(["signoff", "extract", "signoff/unripple.toml", name], cwd=ROOT, check=True)
     return gds, netlist
@@ -137,12 +138,12 @@ def test_one_worker_is_the_least_count():
 
 # the configuration is read whole before any simulation
 
-@pytest.mark.parametrize("config,cause", [("no_tt.toml", "no tt corner"), ("no_vdd.toml", "corner ss has no vdd"),
-                                          ("no_process.toml", "corner ss has no process"), ("no_temp.toml", "corner ss has no temp")])
-def test_incomplete_corners_stop_before_any_simulation(tmp_path, capsys, config, cause):
-    path = f"tests/cases/characterise/{config}"
-    with pytest.raises(ch.CharacteriseError, match=cause):
-        ch.corners(ROOT, path)
+@pytest.mark.parametrize("config_file,cause", [("no_tt.toml", "no tt corner"), ("no_vdd.toml", "corner ss has no vdd"),
+                                               ("no_process.toml", "corner ss has no process"), ("no_temp.toml", "corner ss has no temp")])
+def test_incomplete_corners_stop_before_any_simulation(tmp_path, capsys, config_file, cause):
+    path = f"tests/cases/characterise/{config_file}"
+    with pytest.raises(config.ConfigError, match=cause):
+        config.corners(ROOT, path)
     code, text = run_main(capsys, "unripple_inv_1", "--config", str(path), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"))
     assert code == 1 and cause in text
     assert not (tmp_path / "runs").exists() and not (tmp_path / "lib").exists()
@@ -150,11 +151,11 @@ def test_incomplete_corners_stop_before_any_simulation(tmp_path, capsys, config,
 
 def kit_without(folder, absent):
     """A kit folder that holds every model file of the configuration's corners but one, and the kit's Liberty."""
-    real = ch.pdk_root() / "sky130A"
+    real = config.pdk_root() / "sky130A"
     models = folder / "sky130A/libs.tech/combined"
     models.mkdir(parents=True)
     (folder / "sky130A/libs.ref").symlink_to(real / "libs.ref")
-    for corner in ch.corners(ROOT):
+    for corner in config.corners(ROOT):
         for name in ch.MODEL_FILES:
             relative = name.format(process=corner.process)
             if relative != absent and not (models / relative).exists():
@@ -170,36 +171,36 @@ def test_missing_model_file_stops_before_any_simulation(tmp_path, monkeypatch, a
     monkeypatch.setenv("PDK_ROOT", str(kit_without(tmp_path / "pdk", absent)))
     runs = tmp_path / "runs"
     if absent is None:
-        _, jobs, _ = ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, ch.CONFIG)
+        _, jobs, _ = ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, config.CONFIG)
         print(f"every model file present: {len(jobs)} jobs planned")
-        assert len(jobs) == len(ch.corners(ROOT))
+        assert len(jobs) == len(config.corners(ROOT))
         return
     with pytest.raises(ch.CharacteriseError) as caught:
-        ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, ch.CONFIG)
+        ch.prepare(["unripple_inv_1"], ROOT, tmp_path / "views", "build/extracted", runs, config.CONFIG)
     print(caught.value)
     assert re.fullmatch(rf".*/{re.escape(absent)}: model file of corner {corner} is missing", str(caught.value))
     assert not runs.exists() and not (tmp_path / "views").exists()
 
 
 def test_missing_or_garbled_configuration_is_an_error(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="absent.toml: missing"):
-        ch.corners(tmp_path, "absent.toml")
+    with pytest.raises(config.ConfigError, match="absent.toml: missing"):
+        config.corners(tmp_path, "absent.toml")
     (tmp_path / "bad.toml").write_text("[[corner]\nname = tt\n")
-    with pytest.raises(ch.CharacteriseError, match="bad.toml: not readable as TOML"):
-        ch.corners(tmp_path, "bad.toml")
+    with pytest.raises(config.ConfigError, match="bad.toml: not readable as TOML"):
+        config.corners(tmp_path, "bad.toml")
 
 
 def test_corner_that_names_another_liberty_file_is_an_error(tmp_path):
     (tmp_path / "config.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\nlib = ["lib/other.lib"]\n')
-    with pytest.raises(ch.CharacteriseError, match="names lib"):
-        ch.corners(tmp_path, "config.toml")
+    with pytest.raises(config.ConfigError, match="names lib"):
+        config.corners(tmp_path, "config.toml")
 
 
 def test_corner_given_twice_with_other_values_is_an_error(tmp_path):
     (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
     (tmp_path / "config.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "tt"\nvdd = 1.7\n')
-    with pytest.raises(ch.CharacteriseError, match="vdd = 1.7"):
-        ch.corners(tmp_path, "config.toml")
+    with pytest.raises(config.ConfigError, match="vdd = 1.7"):
+        config.corners(tmp_path, "config.toml")
 
 
 def test_failure_at_one_corner_writes_no_liberty(tmp_path, monkeypatch):
@@ -407,7 +408,7 @@ def test_one_ctrl_c_stops_every_child_and_fails(tmp_path):
     for name in ("unripple_inv_1", "unripple_nand2_1", "unripple_inv_2"):
         built(name)
     runs = tmp_path / "runs"
-    command = [sys.executable, "-m", "unripple.characterise", "unripple_inv_1", "unripple_nand2_1", "unripple_inv_2",
+    command = [sys.executable, "-m", "unripple", "characterise", "unripple_inv_1", "unripple_nand2_1", "unripple_inv_2",
                "--views", str(tmp_path / "views"), "--runs", str(runs), "--workers", "2"]
     started = interrupt_once_simulating(command, runs)
     for pid in started:

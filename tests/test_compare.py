@@ -8,14 +8,15 @@ from pathlib import Path
 import pytest
 
 from unripple import cell as cells
-from unripple import characterise as ch
-from unripple import compare
+from unripple import config
+from unripple.characterise import arcs as ch
+from unripple.study import compare
 from tests.test_characterise import kit_liberty_value, table_value
 from tests.test_characterise_entry import interrupt_once_simulating
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/compare"
-TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+TT = next(c for c in config.corners(ROOT) if c.name == "tt")
 KIT_LIB = TT.kit_lib()
 LIB = ROOT / "lib/unripple__tt_025C_1v80.lib"
 
@@ -391,7 +392,7 @@ def test_bad_kit_pins_stop_the_description(kit_pins):
 def test_one_ctrl_c_stops_every_child_and_writes_no_report(tmp_path):
     out = tmp_path / "run"
     report = tmp_path / "report.md"
-    command = [sys.executable, "-m", "unripple.compare", "unripple_inv_1", "unripple_nand2_1", "unripple_mux2i_1", "--part",
+    command = [sys.executable, "-m", "unripple", "compare", "unripple_inv_1", "unripple_nand2_1", "unripple_mux2i_1", "--part",
                "cells", "--out", str(out), "--report", str(report), "--workers", "2"]
     interrupt_once_simulating(command, out, polls=1200)
     assert not report.exists()

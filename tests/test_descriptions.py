@@ -5,7 +5,7 @@ import pytest
 from tests.cases.description_variants import VARIANTS
 from unripple import cell as cells
 from unripple import devices
-from unripple import layout
+from unripple.layout import place as layout
 
 
 def least(kind):

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from unripple import block
-from unripple import model
+from unripple.blocks import adder as block
+from unripple.blocks import model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/model"

@@ -1,8 +1,8 @@
 import dataclasses
 
 from unripple import cell as cells
-from unripple import padsearch
-from unripple import layout
+from unripple.layout import padsearch
+from unripple.layout import place as layout
 
 
 def test_search_finds_pads_that_route():

@@ -1,6 +1,6 @@
 import pytest
 
-from unripple import router
+from unripple.layout import router
 from unripple import template as t
 from tests.cases import router_cases as cases
 
@@ -61,7 +61,8 @@ def test_every_port_covers_two_pin_grid_points(drawn):
 
 
 def test_split_gate_column_routes(tmp_path):
-    from unripple import layout, yield_deck
+    from unripple.layout import place as layout
+    from unripple.layout import yield_deck
     description = cases.split_cell()
     columns = __import__("unripple.cell", fromlist=["place"]).place(description)
     split = [c for c in columns if c.j % 2 and c.nets["nfet"] and c.nets["pfet"] and c.nets["nfet"] != c.nets["pfet"]]

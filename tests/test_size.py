@@ -9,7 +9,7 @@ import gdstk
 import pytest
 
 from unripple import cell as cells
-from unripple import size
+from unripple.study import size
 from tests.test_characterise_entry import interrupt_once_simulating
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -281,7 +281,7 @@ def test_one_ctrl_c_stops_every_child_and_writes_nothing(tmp_path):
     description = (ROOT / "unripple/cells/nand2_1.py").read_text()
     report = ROOT / "reports/sizing/unripple_nand2_1.md"
     before = report.read_text() if report.is_file() else None
-    command = [sys.executable, "-m", "unripple.size", "unripple_nand2_1", "--out", str(out), "--workers", "2"]
+    command = [sys.executable, "-m", "unripple", "size", "unripple_nand2_1", "--out", str(out), "--workers", "2"]
     interrupt_once_simulating(command, out, polls=1200)
     assert (ROOT / "unripple/cells/nand2_1.py").read_text() == description
     assert (report.read_text() if report.is_file() else None) == before

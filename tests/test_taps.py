@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from unripple import deffile
-from unripple import taps
+from unripple.blocks import deffile
+from unripple.blocks import taps
 from unripple import template as t
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from unripple import cell as cells
-from unripple import layout
-from unripple import router
+from unripple.layout import place as layout
+from unripple.layout import router
 from unripple import template as t
 
 ROOT = Path(__file__).resolve().parents[1]

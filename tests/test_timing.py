@@ -6,16 +6,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from unripple import block
-from unripple import characterise as ch
-from unripple import model
-from unripple import runner
-from unripple import spef
-from unripple import timing
+from unripple.blocks import adder as block
+from unripple import config
+from unripple.characterise import arcs as ch
+from unripple.blocks import model
+from unripple.characterise import runner
+from unripple.blocks import spef
+from unripple.blocks import timing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/timing"
-TT = next(c for c in ch.corners(ROOT) if c.name == "tt")
+TT = next(c for c in config.corners(ROOT) if c.name == "tt")
 
 
 def test_spef_spells_out_the_name_map_and_units():
@@ -357,7 +358,7 @@ def one_block_plan(p_ready, s_ready, data_arrivals=(0.2, 0.3)):
     asked = [("s1", "", data_pins)]
     worst = path(("a[1]", "r", 0.0), ("s[1]", "f", 0.9))
     ready = {1: path(("a[1]", "r", 0.0), ("b1_nand_co/B", "f", 0.4))}
-    corner = ch.Corner("tt", "tt", 1.8, 25.0)
+    corner = config.Corner("tt", "tt", 1.8, 25.0)
     return timing.Plan(corner, paths, asked, worst, 0.9, [(1, "c_in/Y", "b1_mux_co/Y")], ready, {})
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from unripple import template as t
-from unripple import yield_deck
+from unripple.layout import yield_deck
 from tests.cases import yield_cases as cases
 
 SPACED = {"diff": "difftap", "tap": "difftap", "poly": "poly", "licon": "licon", "li1": "li1",

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from unripple import cell as cells
-from unripple import yield_deck
+from unripple.layout import yield_deck
 from tests.cases import yield_cases
 from tests.cases import yield_files
 
@@ -188,7 +188,7 @@ def test_command_line_ends_each_refusal_in_an_error_line(tmp_path):
              yield_files.cut(tmp_path / "cut.gds", source, 40),
              yield_cases.write(tmp_path / "open.gds", [], boundary=None), tmp_path / "absent.gds"]
     for path in paths:
-        result = subprocess.run([sys.executable, "-m", "unripple.yield_deck", str(path)], cwd=ROOT, capture_output=True, text=True)
+        result = subprocess.run([sys.executable, "-m", "unripple", "yield", str(path)], cwd=ROOT, capture_output=True, text=True)
         print(path.name, result.returncode, result.stdout, result.stderr)
         assert result.returncode == 1
         assert "Traceback" not in result.stderr

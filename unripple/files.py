@@ -4,16 +4,28 @@ import os
 from pathlib import Path
 
 
+class WriteError(OSError):
+    pass
+
+
 def replace(path, write):
     """Write a file through write(partial), a temporary path in the same folder, then rename it onto its name.
 
     An interrupted write leaves the earlier file, or none, and never a part of the new one.
     """
     path = Path(path)
+    if path.is_dir():
+        raise WriteError(f"{path}: is a folder, not a file")
+    if not path.parent.is_dir():
+        raise WriteError(f"{path}: its folder {path.parent} does not exist")
     partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
     try:
         write(partial)
         os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        # name the file asked for, never the temporary one
+        raise WriteError(f"{path}: cannot be written ({error.strerror or error})") from None
     except BaseException:
         partial.unlink(missing_ok=True)
         raise

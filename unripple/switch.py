@@ -1,7 +1,5 @@
 """Switch-level evaluation of a cell description"""
 
-from . import cell as cells
-
 SUPPLY = {"VGND": 0, "VNB": 0, "VPWR": 1, "VPB": 1}
 FLOAT, CLASH = "z", "x"
 PASSES = 16

@@ -1,6 +1,6 @@
 # I/O constraints of the library's routed adder
 
-# a virtual clock, as unripple.timing gives it
+# a virtual clock, as unripple.blocks.timing gives it
 create_clock -name virtual -period 100
 set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]

@@ -10,19 +10,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from unripple import cell as cells  # noqa: E402
-from unripple import characterise as ch  # noqa: E402
+from unripple import cell as cells
+from unripple.characterise import arcs as ch  # noqa: E402
 
 BASELINE = "58bab3b"
+# the flat modules that an earlier characteriser imports, under their names of today
+FLAT_MODULES = {"devices": "unripple.devices", "files": "unripple.files", "liberty": "unripple.characterise.liberty",
+                "logic": "unripple.logic", "netlist": "unripple.characterise.netlist", "runner": "unripple.characterise.runner",
+                "template": "unripple.template", "views": "unripple.layout.views", "yield_deck": "unripple.layout.yield_deck"}
 CELL = "unripple_fa_1"
 CORNERS = ("tt", "ss")
 
 
 def earlier(commit):
-    """unripple.characterise as it stood at a commit, beside today's modules."""
+    """The characteriser as it stood at a commit, beside today's modules."""
     source = subprocess.run(["git", "show", f"{commit}:unripple/characterise.py"], cwd=ROOT, capture_output=True, text=True)
     if source.returncode:
         raise ch.CharacteriseError(f"git show {commit}:unripple/characterise.py failed: {source.stderr.strip()}")
+    for name, today in FLAT_MODULES.items():
+        sys.modules.setdefault(f"unripple.{name}", importlib.import_module(today))
     spec = importlib.util.spec_from_loader(f"unripple.characterise_{commit}", loader=None)
     module = importlib.util.module_from_spec(spec)
     module.__package__ = "unripple"

@@ -2,7 +2,7 @@
 
 from unripple import template as t
 from unripple.geometry import Rect
-from unripple.router import Shape, Terminal
+from unripple.layout.router import Shape, Terminal
 
 STRIPS = {"nfet": (380, 1070), "pfet": (2905, 3595)}
 
@@ -45,7 +45,7 @@ def split_cell():
 def boxed_split_column():
     """A split column whose neighbours carry other nets straight through the channel on both sides."""
     from unripple.geometry import Rect
-    from unripple.router import GateGroup, Shape
+    from unripple.layout.router import GateGroup, Shape
     x = t.nm(t.column_x(1))
     fixed = []
     for j, net in ((0, "P"), (2, "Q")):

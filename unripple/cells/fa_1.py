@@ -50,7 +50,7 @@ CELL = Cell(
     # CO, S and SN are measured in one transient: no output's delay moves by more than 1% with another's load,
     # because SN has an inverter pair of its own on sm.
     together=[["CO", "S", "SN"]],
-    # The contacts of the fifteen gate groups, as `python -m unripple.padsearch unripple_fa_1
+    # The contacts of the fifteen gate groups, as `unripple padsearch unripple_fa_1
     # --sites 26 --seed 2` finds them; the router wires the nets from there.
     sites=26,
     pads=[(2.28, 0.275), (2.28, 0.965), (1.80, 1.655), (1.80, 2.345), (2.28, 2.805), (1.80, 3.265),

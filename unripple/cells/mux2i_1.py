@@ -32,7 +32,7 @@ CELL = Cell(
     pmos_order=["MPS", "MP0", "MPT0", "MPT1", "MP1"],
     kit="sky130_fd_sc_hd__mux2i_1",
     wide=["a0n", "Y", "a1n"],
-    # The contacts of the seven gate groups, as `python -m unripple.padsearch unripple_mux2i_1 --sites 13
+    # The contacts of the seven gate groups, as `unripple padsearch unripple_mux2i_1 --sites 13
     # --seed 1` finds them at 13 sites (the least width at which it routes); the router wires the nets from there.
     sites=13,
     pads=[(2.280, 0.275), (1.800, 0.965), (1.715, 1.655), (2.280, 1.655), (1.715, 3.035), (2.280, 2.575), (2.280, 3.725)],

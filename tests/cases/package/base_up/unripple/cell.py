@@ -1,0 +1,3 @@
+"""Base"""
+
+from .layout import draw

@@ -1,0 +1,3 @@
+"""Layout"""
+
+from .. import cell

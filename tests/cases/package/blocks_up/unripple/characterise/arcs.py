@@ -1,0 +1,3 @@
+"""Characterise"""
+
+from ..layout import draw

@@ -1,0 +1,4 @@
+"""Study"""
+
+import unripple.blocks.timing
+from ..blocks import timing as blocks_timing

@@ -1,0 +1,4 @@
+"""Characterise"""
+
+from ..layout import draw
+from ..blocks import timing

@@ -1,0 +1,4 @@
+"""Layout"""
+
+from .. import cell
+from ..characterise import arcs

@@ -1,0 +1,3 @@
+"""Characterise"""
+
+from . import arcs

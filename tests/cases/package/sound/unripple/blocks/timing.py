@@ -1,0 +1,4 @@
+"""Blocks"""
+
+from ..characterise import arcs
+from unripple.layout.draw import *

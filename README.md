@@ -24,7 +24,7 @@ The add-one slices take the sum bit on A and its complement on AN, which the sig
 
 Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 73.73 ps against 73.80 ps (tt, RC netlist, sized cells, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
-The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less (tt, RC netlist, sized cells). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `python -m unripple.padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
+The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less (tt, RC netlist, sized cells). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `unripple padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
 The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
@@ -67,7 +67,7 @@ From that description:
 
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
-3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `python -m unripple.build --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `python -m unripple.padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
+3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `unripple draw --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `unripple padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
 4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal and every mcon cut under OBS, so that a router keeps its own cuts 0.19 um from them) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
 The GDS goes to `build/gds/` and is never committed. Every file is written to a temporary name in its folder and then renamed, so an interrupted build (Ctrl-C, exit 130) never leaves a half-written view. The build checks that it can write into `--views` and `--gds` before it draws anything.
@@ -82,7 +82,7 @@ The rules below are drawn on top of the kit's rules and checked by the project's
 | side keep-outs | no shape within the keep-out of a cell's left or right side, except the rails, well and implants |
 | double contacts | a diffusion licon, a poly contact, an mcon or a via stands alone only where its landing cannot hold two at the margin spacing |
 
-A diffusion contact's landing is its source or drain region, because the li1 over it can always be lengthened. A poly contact's, an mcon's and a via's landing is the overlap of the two layers that it joins, because a track may have to pass beside it. The rail contacts are a fixed array of one cut a site and are not counted. Run it on any GDS with `python -m unripple.yield_deck FILE...`, or on the whole library with `python -m unripple.yield_deck --library build/gds`, which looks for `NAME.gds` of every described cell and fails on a missing one. It prints each finding and exits non-zero on a finding, a missing file, a file that is not a whole GDS stream or a cell without a boundary, and each error names the file.
+A diffusion contact's landing is its source or drain region, because the li1 over it can always be lengthened. A poly contact's, an mcon's and a via's landing is the overlap of the two layers that it joins, because a track may have to pass beside it. The rail contacts are a fixed array of one cut a site and are not counted. Run it on any GDS with `unripple yield FILE...`, or on the whole library with `unripple yield --library build/gds`, which looks for `NAME.gds` of every described cell and fails on a missing one. It prints each finding and exits non-zero on a finding, a missing file, a file that is not a whole GDS stream or a cell without a boundary, and each error names the file.
 
 ## Characterisation
 
@@ -102,7 +102,7 @@ Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `
 
 Every transient ends each edge's window after the input ramp plus a settling time (3 ns, or 8 ns for `unripple_fa_1`) plus 60 ns a pF of load, and its largest time step is a 25th of that window. Breakpoints at the ramp's corners and ngspice's truncation error (`reltol=1e-4`, `chgtol=1e-16`) set the step on the edges themselves.
 
-Nearly all of a run's time goes to the transients of `unripple_fa_1`. The table gives the transients of each cell at each corner and the seconds that one takes, from two 2-core runs of every cell (`taskset -c 2,3 python3 -m unripple.characterise --workers 2`), one with the settings of commit 58bab3b (`chgtol=1e-17` and a largest step of a hundredth of the window, with the CV<sup>2</sup> energy) and one with the settings above. A process also spends 0.25 s to 0.6 s on loading the kit's models (about 0.35 s) and the netlist before its first simulation, which the seconds below leave out. Over the 42 processes of a run this comes to about 15 s of the 686 s that the processes take in all, so the run keeps one process for each cell and corner, or for each part of at most 200 transients, and includes the kit's model files whole.
+Nearly all of a run's time goes to the transients of `unripple_fa_1`. The table gives the transients of each cell at each corner and the seconds that one takes, from two 2-core runs of every cell (`taskset -c 2,3 unripple characterise --workers 2`), one with the settings of commit 58bab3b (`chgtol=1e-17` and a largest step of a hundredth of the window, with the CV<sup>2</sup> energy) and one with the settings above. A process also spends 0.25 s to 0.6 s on loading the kit's models (about 0.35 s) and the netlist before its first simulation, which the seconds below leave out. Over the 42 processes of a run this comes to about 15 s of the 686 s that the processes take in all, so the run keeps one process for each cell and corner, or for each part of at most 200 transients, and includes the kit's model files whole.
 
 | cell | transients at each corner | processes at each corner | s a transient at 58bab3b (tt, ss, ff) | s a transient now (tt, ss, ff) |
 | --- | --- | --- | --- | --- |
@@ -117,7 +117,7 @@ Nearly all of a run's time goes to the transients of `unripple_fa_1`. The table 
 | `unripple_inv_4` | 49 | 1 | 0.070, 0.048, 0.052 | 0.038, 0.034, 0.030 |
 | `unripple_tiehi_1`, `unripple_tielo_1` | 0 (leakage alone) | 1 | | |
 
-The whole run took 525 s (8 min 45 s) with the settings of commit 58bab3b and 345 s (5 min 45 s) with the settings above, on the same netlists, while the machine's other cores were idle for most of each run. What else the machine runs moves these times by up to half as much again. With the same tolerances and step, a run took 529 s while `python -m unripple.timing` ran two ngspice processes on other cores.
+The whole run took 525 s (8 min 45 s) with the settings of commit 58bab3b and 345 s (5 min 45 s) with the settings above, on the same netlists, while the machine's other cores were idle for most of each run. What else the machine runs moves these times by up to half as much again. With the same tolerances and step, a run took 529 s while `unripple timing` ran two ngspice processes on other cores.
 
 Against the settings of commit 58bab3b, no delay of `unripple_fa_1` at any arc point of its tables at tt or ss moved by more than 0.5%, and no slew by more than 2%. `python3 tests/cases/char_settings.py --workers 4` runs the full adder at tt and ss with the characteriser of that commit (`git show 58bab3b:unripple/characterise.py`) and with today's, prints the worst change of each kind and exits non-zero past either limit. It printed the figures below.
 
@@ -138,13 +138,13 @@ Before the first simulation, the run reads the whole configuration and checks ev
 
 The netlist's ports are joined to the bench by name, in the order of its `.subckt` line. A cell's area is read from the boundary of its drawn GDS, the same drawing that the netlist was extracted from. A failed simulation (with the ngspice log's first error line), a missing or garbled measurement, or an output that does not settle within its window stops the run and every other simulation. One Ctrl-C (or SIGTERM) stops every ngspice process that the run started and exits with 130.
 
-The Liberty and Verilog files are written only when every corner is complete, each whole or not at all. A run on some cells keeps every other cell of a Liberty file that is already there, so `python -m unripple.characterise unripple_inv_1` updates that cell in the committed files and leaves the rest as they were. A file written for other conditions (or by another version of the characteriser) is merged only when the run characterises every cell that it holds.
+The Liberty and Verilog files are written only when every corner is complete, each whole or not at all. A run on some cells keeps every other cell of a Liberty file that is already there, so `unripple characterise unripple_inv_1` updates that cell in the committed files and leaves the rest as they were. A file written for other conditions (or by another version of the characteriser) is merged only when the run characterises every cell that it holds.
 
 The Verilog model of each cell has a `specify` block whose delays are the tt Liberty's values at the reference point, which is the nearest kit cell's third input transition and fourth load (0.0531 ns at tt and ff, and 0.0794 ns at ss).
 
 ## The add-one adder
 
-An adder is a list of blocks from the least significant. The first is a plain ripple-carry adder on the adder's carry-in. Every later block adds with one ripple-carry adder whose carry-in is 0 (from `unripple_tielo_1`) and corrects its sum S0 with the single-inverter add-one chain of "An Area Efficient 64-bit Square Root Carry-select Adder for Low Power Applications" (Section III.B). `python -m unripple.block` writes the adder as structural Verilog and as a SPICE netlist of the same instances (`build/block/adder16.v` and `adder16.spice` for the default blocks 2, 2, 3, 4, 5). Neither is derived from a layout.
+An adder is a list of blocks from the least significant. The first is a plain ripple-carry adder on the adder's carry-in. Every later block adds with one ripple-carry adder whose carry-in is 0 (from `unripple_tielo_1`) and corrects its sum S0 with the single-inverter add-one chain of "An Area Efficient 64-bit Square Root Carry-select Adder for Low Power Applications" (Section III.B). `unripple block` writes the adder as structural Verilog and as a SPICE netlist of the same instances (`build/block/adder16.v` and `adder16.spice` for the default blocks 2, 2, 3, 4, 5). Neither is derived from a layout.
 
 Each net carries the paper's quantity for bit j of block k:
 
@@ -168,7 +168,7 @@ The routed block is the adder in a wrapper that drives it as the paper's testben
 
 The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,434, because its full adder (32 devices) restores S and CO with inverters and drives SN from the sum node through an inverter pair of its own, its mux puts an inverter on each data pin and has its own select inverter (10 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
 
-`python -m unripple.model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `python -m unripple.model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
+`unripple model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `unripple model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
 
 Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose command is the model. Each is a patch under `tests/faults/` that `signoff run` applies to a copy.
 
@@ -181,13 +181,13 @@ Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose comm
 
 `make block` writes the 16-bit adder in its wrapper (`build/block/adder16.v`), places and routes it in OpenROAD with `flow/block.tcl`, merges the cells' GDS under the routing with `flow/merge_gds.py`, and measures the taps. The flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), the site and the library's LEFs. It makes the sky130hd routing tracks, rows of `unripple12t` at 40% utilisation, pins on met2 and met3, taps, met1 follow-pin rails on the cells' rails with met4 and met5 straps, global and detailed placement, fillers, global routing and detailed routing. It stops when detailed routing leaves a violation. The merge reads the DEF through the layer map of the sky130hd platform's KLayout technology file, which must be at `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt`. The `[routed]` section of `signoff/unripple.toml` points `signoff run` at `build/block/adder16.odb` and `adder16.gds`, and the routed check runs DRC with the kit's KLayout deck and with Magic, and LVS against the block's netlist.
 
-The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `python -m unripple.taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run.
+The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `unripple taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run.
 
 The N-well of every cell runs 0.19 um past both sides rather than stopping at the side, and the flow places no end caps. The kit's cells are drawn the same way, so a row needs no extra cell at either end, and the rule holds at every row end whatever cell the placer puts there.
 
 ### Timing
 
-`make timing` runs `python -m unripple.timing`, which times the routed adder in OpenSTA (`sta`) at tt, ss and ff and simulates the same paths again in ngspice. `make block` writes the routed wires' parasitics with OpenRCX (`flow/parasitics.tcl`) from the kit's own rules in `libs.tech/openlane`, `nom` for tt, `max` for ss and `min` for ff, and STA reads the SPEF of each corner with the library's Liberty. Every input starts at time 0 of a virtual clock with the input transition of `sky130_fd_sc_hd__buf_2`'s reference point at that corner, and every output carries 5 fF.
+`make timing` runs `unripple timing`, which times the routed adder in OpenSTA (`sta`) at tt, ss and ff and simulates the same paths again in ngspice. `make block` writes the routed wires' parasitics with OpenRCX (`flow/parasitics.tcl`) from the kit's own rules in `libs.tech/openlane`, `nom` for tt, `max` for ss and `min` for ff, and STA reads the SPEF of each corner with the library's Liberty. Every input starts at time 0 of a virtual clock with the input transition of `sky130_fd_sc_hd__buf_2`'s reference point at that corner, and every output carries 5 fF.
 
 It asks STA for the 20 slowest paths from each input, both edges of every add-one block's carry-in to carry-out, and the 4 slowest paths into the P pin of each block's carry-out NAND from each of the block's operand bits. For each of these kinds it takes the slowest path that a vector carries edge for edge: the switch-level model (`unripple/switch.py`) is run on 2,000 seeded vectors (half of them with every block's S0 all ones) with the path's start low and then high, and a vector counts only when every net along the path takes the edge that STA gives it. Each simulated path gets an ngspice deck of its own, which holds only the part of the block that the path needs, from the cells' RC netlists and the routed wires' resistors and capacitors in the SPEF:
 
@@ -200,13 +200,13 @@ It asks STA for the 20 slowest paths from each input, both edges of every add-on
 | the cells that the outputs of every switching cell drive | each switching cell swings into its real load, which sets the charge that its input draws |
 | the routed wire of every net that a cell of the deck touches | each coupling capacitor once (SPEF lists it under both nets), and to ground where the other net is not in the deck, as STA holds it |
 
-Every other input of the deck's cells is held by a source at its level, at the pin of the cell that drives it in the block, and every output port in the deck carries 5 fF. The deck measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. Each edge of the start is given 1.5 times the path's STA delay and half a nanosecond more. One deck holds the carry chain from ci to the adder's carry-out, with ci toggling, and every block's carry-in to carry-out is measured on it, because each of those paths is a part of the chain. That makes six decks a corner. Each corner's decks start on one pool, the largest first, while the next corner's STA runs, and the run prints each deck as it starts and ends. `python -m unripple.timing --whole-block` runs the earlier decks instead, three a corner of the whole block: one for the slowest true path, one for the carry chain, and one for the P-ready paths of all blocks with their starts toggling together. It is not a CI step.
+Every other input of the deck's cells is held by a source at its level, at the pin of the cell that drives it in the block, and every output port in the deck carries 5 fF. The deck measures the path from the start port (or the carry-in pin) to the end at 50% of the supply. Each edge of the start is given 1.5 times the path's STA delay and half a nanosecond more. One deck holds the carry chain from ci to the adder's carry-out, with ci toggling, and every block's carry-in to carry-out is measured on it, because each of those paths is a part of the chain. That makes six decks a corner. Each corner's decks start on one pool, the largest first, while the next corner's STA runs, and the run prints each deck as it starts and ends. `unripple timing --whole-block` runs the earlier decks instead, three a corner of the whole block: one for the slowest true path, one for the carry chain, and one for the P-ready paths of all blocks with their starts toggling together. It is not a CI step.
 
 Each deck runs with ngspice's relative tolerance at 1e-3 (`--reltol` sets it). Against 1e-4, which the whole-block decks used, this halved the cost of the path decks of all three corners (3 min 31 s against 7 min 20 s on 2 cores) and moved none of the 39 delays by more than 0.17% (ff, block 2's falling carry).
 
 On block 4's carry-in to carry-out at tt, the carry chain's path deck and the whole-block deck with the same vector and window give the same delay within 1% on both edges (`tests/test_timing.py`), with 59 of the block's 147 cells in the path deck. In a trial run at tt with reltol 1e-4, a path deck without the loads of the switching cells' outputs read that path 4.6% slower than the whole block (272.8 ps against 260.9 ps rising), because each `nand2_1` on the carry-in then swung into no load.
 
-The table below sets every compared path at tt from the two kinds of deck side by side, each from one run on the routed block and the Liberty files of commit fdc4ed5 (2026-12-20, pinned to 2 cores). The whole-block column is `python -m unripple.timing --whole-block --corners tt` with reltol 1e-4 on the tree of commit fdc4ed5 (7 min 17 s). The path deck column is `python -m unripple.timing` at every corner on the tree of commit 4b94e2d (3 min 31 s for all three corners).
+The table below sets every compared path at tt from the two kinds of deck side by side, each from one run on the routed block and the Liberty files of commit fdc4ed5 (2026-12-20, pinned to 2 cores). The whole-block column is `unripple timing --whole-block --corners tt` with reltol 1e-4 on the tree of commit fdc4ed5 (7 min 17 s). The path deck column is `unripple timing` at every corner on the tree of commit 4b94e2d (3 min 31 s for all three corners).
 
 | path | from | to | output edge | STA (ps) | whole-block deck (ps) | path deck (ps) | path deck against whole |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: |
@@ -232,11 +232,11 @@ Each block's balance is the time that its S0, C0 and P are ready at its carry-ou
 
 ### The add-one block as a bench of the specification
 
-`benches/addone_block.sp` is the width-5 add-one block of the routed wrapper, written by `python -m unripple.block --bench benches/addone_block.sp`: every operand and carry bit through `unripple_buf_2`, every output through `unripple_inv_2` into `unripple_inv_4`, and 16 vectors of 3.6 ns, which hold every carry-select case (C toggling with S0 all ones, and with its first zero at each position) and a seeded set of others. `signoff run` fills in each cell's extracted netlist and runs it at every corner and in 10 mismatch samples at tt. It prints `errors`, the outputs that are wrong at the end of a vector, and `carry_ps`, the slowest ci to co where ci alone changes with S0 all ones. The rows `addone_block_errors` (max 0 at every corner), `addone_block_mismatch` (max 0 in 10 samples at tt) and `addone_block_carry` (a stretch row) are in `signoff/unripple.toml`.
+`benches/addone_block.sp` is the width-5 add-one block of the routed wrapper, written by `unripple block --bench benches/addone_block.sp`: every operand and carry bit through `unripple_buf_2`, every output through `unripple_inv_2` into `unripple_inv_4`, and 16 vectors of 3.6 ns, which hold every carry-select case (C toggling with S0 all ones, and with its first zero at each position) and a seeded set of others. `signoff run` fills in each cell's extracted netlist and runs it at every corner and in 10 mismatch samples at tt. It prints `errors`, the outputs that are wrong at the end of a vector, and `carry_ps`, the slowest ci to co where ci alone changes with S0 all ones. The rows `addone_block_errors` (max 0 at every corner), `addone_block_mismatch` (max 0 in 10 samples at tt) and `addone_block_carry` (a stretch row) are in `signoff/unripple.toml`.
 
 ## Comparison with the kit
 
-`python -m unripple.compare` (`make compare`) measures each central cell beside its nearest `sky130_fd_sc_hd` cell and writes `reports/kit_comparison.md`. Then it measures the routed 16-bit adder beside the adders that the kit's ORFS flow makes, and writes `reports/adder16_vs_kit.md`. It needs `make draw` and `make block` first, and `--part cells` or `--part adders` runs one half.
+`unripple compare` (`make compare`) measures each central cell beside its nearest `sky130_fd_sc_hd` cell and writes `reports/kit_comparison.md`. Then it measures the routed 16-bit adder beside the adders that the kit's ORFS flow makes, and writes `reports/adder16_vs_kit.md`. It needs `make draw` and `make block` first, and `--part cells` or `--part adders` runs one half.
 
 A pair is chosen by function, never by name. A description's `kit` names the kit cell and `kit_pins` maps each pin whose name differs. `unripple_addonel_1` (Y = !(A & CI)) goes beside `sky130_fd_sc_hd__nand2_1` with CI on B, `unripple_addoneh_1` (Y = A & !CI) beside `sky130_fd_sc_hd__and2b_1` with CI on A_N, and `unripple_fa_1` beside `sky130_fd_sc_hd__fa_1`. AN of the slices and SN of the full adder have no counterpart. Before anything runs, the command reads each kit cell's pins and functions from the kit's Liberty at every corner and stops when the two cells differ on a paired output for any legal input. It also stops on a kit cell that the kit does not have.
 
@@ -268,7 +268,7 @@ These figures come from the run that `reports/adder16_vs_kit.md` names, which ex
 
 ## Sizing
 
-`python -m unripple.size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. Each slice gives each stage variables of its own (its transmission gate, its pull device and its output inverter). The full adder and the mux keep one width for their NMOS row and one for their PMOS row, because their gate contacts sit at places that a pad search found, and those places hold only while the fingers of a row share diffusion, which fingers of unequal width never do. A first run with the full adder's carry stage, sum stage and output inverters apart, and with the mux's select inverter, data inverters and transmission gates apart, accepted none of the mux's 36 candidates, of which the three whose logs were read had not drawn (7 pads given for 9 gate groups), and was stopped in the full adder's first round.
+`unripple size CELL` (`make size CELL=NAME`) tunes the widths of a cell's size variables (the `sizes` of its description) against its nearest kit cell. Each slice gives each stage variables of its own (its transmission gate, its pull device and its output inverter). The full adder and the mux keep one width for their NMOS row and one for their PMOS row, because their gate contacts sit at places that a pad search found, and those places hold only while the fingers of a row share diffusion, which fingers of unequal width never do. A first run with the full adder's carry stage, sum stage and output inverters apart, and with the mux's select inverter, data inverters and transmission gates apart, accepted none of the mux's 36 candidates, of which the three whose logs were read had not drawn (7 pads given for 9 gate groups), and was stopped in the full adder's first round.
 
 The loop minimises
 
@@ -290,7 +290,7 @@ Each candidate works in its own run folder, `build/size/CELL/c-KEY`. It is drawn
 
 A result records the checksum of the extracted netlist and of the bench's measurement output. A result whose key has changed is stale and is computed again, as is one whose netlist or measurement was removed. A derived file that is present but cannot be parsed, or that differs from its checksum, stops the loop with an error that names the file, and no accepted sizing is written.
 
-The central cells were sized by one run each of `python -m unripple.size CELL` with the default 36 candidates, on commit 4e2ba59, and `reports/sizing/CELL.md` gives every accepted sizing of each run. The drawn area did not move, because no accepted candidate changed a cell's width in sites, so only the delay and energy terms fell. A candidate is drawn with at most 40 pad placements a width, against the build's 400, and the netlists that `make views` extracted from the sized descriptions are the same, line for line, as those of the accepted candidates.
+The central cells were sized by one run each of `unripple size CELL` with the default 36 candidates, on commit 4e2ba59, and `reports/sizing/CELL.md` gives every accepted sizing of each run. The drawn area did not move, because no accepted candidate changed a cell's width in sites, so only the delay and energy terms fell. A candidate is drawn with at most 40 pad placements a width, against the build's 400, and the netlists that `make views` extracted from the sized descriptions are the same, line for line, as those of the accepted candidates.
 
 | cell | kit cell | sizes before (um) | sizes after (um) | delay term | energy term | area term | J before | J after |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -313,7 +313,7 @@ To install the package, draw every cell, extract it with `signoff extract` and c
 
 Characterisation is the long part of `make library`, nearly all of it in `unripple_fa_1`; the CI table below gives its time on 2 cores. `JOBS` sets the ngspice workers, the cores of `signoff extract` and `signoff run` (default: the cores that the process may use, as `nproc` reports them), as in `make library JOBS=2`.
 
-The module commands (`python -m unripple.build` and `python -m unripple.characterise`) write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
+The module commands (`unripple draw` and `unripple characterise`) write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
 
 To run the tests, the yield deck on every drawn cell and the whole sign-off:
 
@@ -340,8 +340,8 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | the add-one block | the `addone_block` bench of `signoff run` spec (no wrong output at any corner or in 10 mismatch samples), and `tests/test_bench.py` on its vectors |
 | mux data arcs and data capacitance | A0 to Y and A1 to Y at one grid point within 2% of a hand-written deck, and the data pin's capacitance within 2% of its charge with the select passing it, which is within 2% of its charge with the select blocking it, because the data pin drives only gates (cases just inside and just past 2%) |
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy of each edge within 3% of a deck that integrates the supplies and the CI source apart, with the CI source's energy against the pin's rising capacitance times VDD<sup>2</sup> |
-| adder logic | `python -m unripple.model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
-| the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `python -m unripple.taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
+| adder logic | `unripple model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
+| the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `unripple taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
 | LEF cut obstructions and N-well edge | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, and each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour |
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
 | bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
