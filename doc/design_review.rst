@@ -109,13 +109,13 @@ First review
      - high
      - One ngspice process per cell and corner steps through the arcs, side states and points, and
        one cell's characterisation is timed on 2 cores before the grid is fixed.
-     - ``unripple/characterise.py`` runs one single-threaded ngspice process per cell and corner.
+     - ``unripple/characterise/arcs.py`` runs one single-threaded ngspice process per cell and corner.
        The timed run of ``unripple_nand2_1`` on 2 cores and the CI budget table are in the README.
    * - 10
      - The 64-bit adder of this library holds about 2,940 transistors against the paper's 2,535.
      - medium
      - The count and its reason are reported beside the paper's.
-     - ``unripple/block.py`` counts 3,434 for the 64-bit adder (SN of the full adder has an
+     - ``unripple/blocks/adder.py`` counts 3,434 for the 64-bit adder (SN of the full adder has an
        inverter pair of its own on the sum node, 32 devices a bit, and the mux has an inverter on each
        data pin, 10 devices) and 850 for the 16-bit one, and the README
        gives both beside the paper's 2,535.

@@ -67,14 +67,14 @@ From that description:
 
 1. `unripple/cell.py` folds wide devices into fingers that fit their zone and lie in a model bin, and chains the fingers into columns that share diffusion.
 2. `unripple/devices.py` draws the diffusion, the gates and the diffusion contacts, with two licons wherever the finger can hold them at the margin spacing.
-3. `unripple/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `unripple draw --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `unripple padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
-4. `unripple/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal and every mcon cut under OBS, so that a router keeps its own cuts 0.19 um from them) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
+3. `unripple/layout/router.py` places each gate group's poly contact on one of the two channel rows (a split gate column contacts its NMOS half at y = 1.715 and its PMOS half at y = 2.28), then wires every net in li1 (a trunk on a row with stubs from the contacts) or in met1 on an interior track with mcons. A net that no such pattern can carry goes to `unripple/layout/maze.py`, a grid maze router in li1 and met1 that jogs round gate pads and crosses the channel wherever a column is free. The router tries at most 400 pad placements at each width, or the count that `unripple draw --attempts N` gives. Where a channel cannot be routed in that count, the cell is widened a site at a time, up to three sites, and then the router stops with an error that names the nets. Gates that no pad fits are named too. While it searches, the router prints the cell, the width in sites, the placements tried and the nets that the best attempt so far leaves unrouted. One placement of a cell as large as `unripple_fa_1` can take 10 to 20 s, so a cell without fixed pad places is best tried first with a small count. A description can fix the places of its gate contacts (`pads`), which `unripple padsearch CELL --sites N --seed S` searches for in a seeded order, a given number of attempts at most.
+4. `unripple/layout/views.py` writes the schematic (`cells/CELL.spice`), the LEF (`lef/CELL.lef`, signal pins on li1, all other metal and every mcon cut under OBS, so that a router keeps its own cuts 0.19 um from them) and a Verilog model (`verilog/CELL.v`). The schematic is written from the description alone and never from the layout.
 
 The GDS goes to `build/gds/` and is never committed. Every file is written to a temporary name in its folder and then renamed, so an interrupted build (Ctrl-C, exit 130) never leaves a half-written view. The build checks that it can write into `--views` and `--gds` before it draws anything.
 
 ## Drawing for yield
 
-The rules below are drawn on top of the kit's rules and checked by the project's own KLayout deck, `unripple/yield_deck.py`:
+The rules below are drawn on top of the kit's rules and checked by the project's own KLayout deck, `unripple/layout/yield_deck.py`:
 
 | rule | value |
 | --- | --- |
@@ -86,7 +86,7 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 
 ## Characterisation
 
-`unripple/characterise.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the sign-off configuration (`signoff/unripple.toml` and the limits file that it includes). The configuration sets `parasitics = "rc"`, so every cell with devices is extracted and characterised with its wire resistance as well as its capacitance. The tap and fill cells keep the capacitance alone, because Magic's resistance extraction can fail on a cell without a MOS device.
+`unripple/characterise/arcs.py` simulates the netlist that `signoff extract` writes for each cell, with the kit's models in `libs.tech/combined`, at every corner of the sign-off configuration (`signoff/unripple.toml` and the limits file that it includes). The configuration sets `parasitics = "rc"`, so every cell with devices is extracted and characterised with its wire resistance as well as its capacitance. The tap and fill cells keep the capacitance alone, because Magic's resistance extraction can fail on a cell without a MOS device.
 
 | corner | process | VDD | temperature | Liberty file |
 | --- | --- | --- | --- | --- |
@@ -303,23 +303,61 @@ The central cells were sized by one run each of `unripple size CELL` with the de
 
 The full adder's energy fell from 112.4 to 100.9 fJ (the kit's is 56.6 fJ), and 4 of its 36 candidates did not draw at their fixed contact places. Every cell still costs more energy than its kit cell at these weights, and the area term, which the 12-track template sets, is the largest positive term of every cell.
 
+## Package and command
+
+The package is split by stage, so that data flows one way: a cell description is drawn, its views are written, it is extracted and characterised, and blocks are built from the characterised cells.
+
+| part | holds |
+| --- | --- |
+| `unripple/cells/` | one description a cell |
+| `unripple/cell.py`, `switch.py`, `logic.py` | the description and its checks, the switch-level solve, Boolean functions |
+| `unripple/template.py`, `devices.py`, `geometry.py`, `files.py` | the template's numbers, the device rules, rectangles and whole-file writes |
+| `unripple/config.py` | the sign-off configuration as every stage reads it (corners, Liberty names, the kit's folders) |
+| `unripple/layout/` | cell placement (`place.py`), the channel and maze routers, views, the build, the pad search and the yield deck |
+| `unripple/characterise/` | decks and measurements (`arcs.py`), the process pool, the extracted-netlist reader and the Liberty writer |
+| `unripple/blocks/` | adder netlists (`adder.py`), the switch-level model, DEF and SPEF readers, taps, timing and the block report |
+| `unripple/study/` | the comparison with the kit, the adders beside the kit's, and the sizing loop |
+
+The template and the device rules sit beside the description, because its checks (folding into fingers, the width in sites) read them. A module imports only from its own part or a lower one, in the order of the table, and no two modules import each other, even inside a function. `tests/test_package.py` walks every import of the package and fails on an import from a higher part or on an import circle, with a case just past each rule under `tests/cases/package/`.
+
+One command, `unripple`, is the user's entry, with a verb a stage. `unripple VERB --help` gives the options of each.
+
+| verb | what it does | Makefile target |
+| --- | --- | --- |
+| `draw` | draws the cells and writes their GDS, LEF, SPICE and Verilog views | `draw`, `views` |
+| `characterise` | characterises the extracted cells into Liberty and timed Verilog | `characterise`, `views` |
+| `block` | writes an add-one carry-select adder as Verilog and SPICE | `netlist` |
+| `model` | checks the adder netlists by the switch-level model | `model` |
+| `timing` | checks STA of the routed block against ngspice | `timing` |
+| `report` | writes the report of a routed block | `report` |
+| `taps` | measures the worst distance from a cell's diffusion to a tap of its well | `block` |
+| `compare` | measures the central cells and the 16-bit adder beside the kit's | `compare` |
+| `adders` | the adders half of `compare` on its own | |
+| `size` | sizes a cell's transistors against the kit's cell | `size` |
+| `padsearch` | searches gate contact places that let a cell route | |
+| `yield` | checks cells against the margin and double-contact rules | `yield` |
+
+`python3 -m unripple VERB` runs the same code from a checkout. The Makefile uses that form (its `UNRIPPLE` variable), and so do the planted faults of `signoff/unripple.toml`, because `signoff run` applies a fault's patch to a copy of the project and runs the fault's command in that copy, where the installed console script would run the unpatched package. `tests/test_faults.py` applies each fault's patch to a copy, checks that it applies without offset or fuzz, and runs its command there, which must fail and print the fault's message, while a clean copy passes. Runs made before the package was split are named in this README and in `reports/` with the command of today that runs the same stage.
+
 ## Using it
 
-You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`. Python 3.11 or later installs the rest (gdstk, numpy, klayout, pytest and pytest-xdist, which spreads the test files over `JOBS` workers).
+You need the tools of the machine's `chip` image: Magic, Netgen, KLayout, ngspice, OpenROAD, OpenSTA (`sta`), GNU `patch` and the sign-off command `signoff`, which this project needs and does not install. `PDK_ROOT` must point at the folder that holds `sky130A`, and `FLOW_HOME` at the ORFS `flow` folder, whose sky130hd KLayout technology merges the block's GDS. Python 3.11 or later installs the rest (gdstk, numpy, klayout, pytest and pytest-xdist, which spreads the test files over `JOBS` workers).
 
-To install the package, draw every cell, extract it with `signoff extract` and characterise it, with every view in `build/views`:
+To install the package, draw every cell, extract it with `signoff extract` and characterise it, with every view in `build/views`, and then write, place, route and time the 16-bit test block in `build/block`:
 
     make library
 
 Characterisation is the long part of `make library`, nearly all of it in `unripple_fa_1`; the CI table below gives its time on 2 cores. `JOBS` sets the ngspice workers, the cores of `signoff extract` and `signoff run` (default: the cores that the process may use, as `nproc` reports them), as in `make library JOBS=2`.
 
-The module commands (`unripple draw` and `unripple characterise`) write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
+Each target depends on the files that it reads, so a step runs again only after a change to what it reads. A step whose outputs are many files leaves an empty file in `build/stamps` when it ends, and a step that fails or is stopped leaves no target behind. The sources of each stage are the prerequisites of that stage, so a change to `unripple/study/` redraws nothing, while a change to a cell description draws, extracts and characterises again. A new adder netlist removes the routed files of the earlier one before it is written, so a routed block and its netlist always belong together.
+
+`unripple draw` and `unripple characterise` write into the committed views (`cells/`, `lef/`, `verilog/` and `lib/`) unless you give `--views FOLDER`. The Makefile's targets give `--views build/views`, except `make views`.
 
 To run the tests, the yield deck on every drawn cell and the whole sign-off:
 
     make check
 
-The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed off. Until every part of the plan is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason. `make views` writes the committed views again after a change to a description, and the sign-off's `rebuilt` check compares them with the views that `make library` writes into `build/views`.
+On a fresh clone, `make check` alone first builds what it reads, as `make library` does. The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed off. Until every part of the plan is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason. `make views` writes the committed views again after a change to a description, and the sign-off's `rebuilt` check compares them with the views that `make library` writes into `build/views`.
 
 ## Verification
 
@@ -344,6 +382,9 @@ The sign-off is `signoff run signoff/unripple.toml`. Only SIGNOFF PASS is signed
 | the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `unripple taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
 | LEF cut obstructions and N-well edge | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, and each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour |
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
+| package floors | `tests/test_package.py`: no import from a higher part and no import circle in the package, with one case a rule just past it, a lazy circle inside a function, and a garbled module failing |
+| the command | `tests/test_cli.py`: every verb's help under its own name, the command alone and an unknown verb as usage errors, and a verb's own exit codes |
+| planted faults | `tests/test_faults.py`: each fault's patch applies to a copy without offset or fuzz, and its command fails there with the fault's message while a clean copy passes; `signoff run` plants them again |
 | bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
 
 ### Listed misses
