@@ -1,5 +1,8 @@
 import collections
+import os
 import re
+import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -89,3 +92,156 @@ def test_nets_carry_the_paper_quantities():
     slices = {i.name: i.cell for i in netlist.instances if "_slice_" in i.name}
     assert slices == {"b1_slice_1": "unripple_addonel_1", "b1_slice_2": "unripple_addoneh_1",
                       "b1_slice_3": "unripple_addonel_1", "b1_slice_4": "unripple_addoneh_1"}
+
+
+# bad input to the command
+
+CASES = ROOT / "tests/cases/block"
+ROOT_USER = os.geteuid() == 0
+
+
+def run_main(capsys, *argv):
+    code = block.main(list(argv))
+    captured = capsys.readouterr()
+    print(f"block {' '.join(argv)[:120]}: exit {code}\n{captured.out[-400:]}{captured.err}")
+    assert "Traceback" not in captured.err and ".partial" not in captured.err
+    return code, captured.err
+
+
+def usage_error(capsys, *argv):
+    with pytest.raises(SystemExit) as stopped:
+        block.main(list(argv))
+    err = capsys.readouterr().err
+    print(f"block {' '.join(argv)[:120]}: exit {stopped.value.code}: {err.splitlines()[-1]}")
+    assert stopped.value.code == 2
+    return err
+
+
+def routed_block(folder):
+    """A folder as make block leaves it: adder16.v and adder16.spice from the generator, with a routed DEF and ODB."""
+    assert block.main(["--out", str(folder)]) == 0
+    shutil.copy(CASES / "adder16.def", folder / "adder16.def")
+    # the guard reads only that the ODB is there
+    (folder / "adder16.odb").write_bytes(b"")
+    return {path.name: path.read_bytes() for path in folder.iterdir()}
+
+
+def test_a_different_netlist_never_replaces_a_routed_one(tmp_path, capsys):
+    before = routed_block(tmp_path)
+    capsys.readouterr()
+    code, err = run_main(capsys, "--bare", "--out", str(tmp_path))
+    assert code == 1
+    assert f"{tmp_path} holds the routed block adder16 ({tmp_path / 'adder16.def'}, {tmp_path / 'adder16.odb'})" in err
+    assert "remove the routed block or give another --out" in err
+    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+
+
+@pytest.mark.parametrize("routed", ["adder16.def", "adder16.odb"])
+def test_either_routed_file_alone_guards_the_netlist(tmp_path, capsys, routed):
+    routed_block(tmp_path)
+    (tmp_path / ({"adder16.def", "adder16.odb"} - {routed}).pop()).unlink()
+    before = (tmp_path / "adder16.v").read_text()
+    capsys.readouterr()
+    code, err = run_main(capsys, "--sizes", "4,4,4,4", "--out", str(tmp_path))
+    assert code == 1 and f"({tmp_path / routed})" in err
+    assert (tmp_path / "adder16.v").read_text() == before
+
+
+def test_the_same_netlist_is_written_again_beside_a_routed_block(tmp_path, capsys):
+    before = routed_block(tmp_path)
+    capsys.readouterr()
+    code, _ = run_main(capsys, "--out", str(tmp_path))
+    assert code == 0
+    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+
+
+def test_a_changed_spice_netlist_beside_a_routed_block_is_refused(tmp_path, capsys):
+    routed_block(tmp_path)
+    spice = tmp_path / "adder16.spice"
+    spice.write_text(spice.read_text().replace("xb0_fa_0 ", "xb0_fa_0_old "))
+    capsys.readouterr()
+    code, err = run_main(capsys, "--out", str(tmp_path))
+    assert code == 1 and f"{spice} would be replaced" in err
+
+
+@pytest.mark.parametrize("sizes,fault", [
+    ("33", "block size 33 is not a whole number from 1 to 32"),
+    ("2,2,3,4,5,6,7,8,9,10,8,1", "12 blocks make 65 bits, more than 64"),
+    (",".join(["1"] * 65), "65 blocks of a bit or more make more than 64 bits"),
+    (",".join(["2"] * 2000), "2000 blocks of a bit or more make more than 64 bits"),
+    ("2,0", "block size 0 is not a whole number from 1 to 32"),
+])
+def test_sizes_past_a_bound_are_a_usage_error(capsys, sizes, fault):
+    start = time.time()
+    err = usage_error(capsys, "--sizes", sizes, "--out", "unused")
+    assert fault in err
+    assert time.time() - start < 1
+
+
+@pytest.mark.parametrize("sizes", [[32], [1] * 64, block.ADDER64, [32, 32]])
+def test_sizes_at_each_bound_make_an_adder(sizes):
+    netlist = block.adder(sizes, f"adder{sum(sizes)}")
+    print(f"{len(sizes)} blocks, {sum(sizes)} bits: {len(netlist.instances)} instances")
+    assert netlist.inputs["a"] == sum(sizes) <= block.MOST_BITS
+
+
+@pytest.mark.parametrize("sizes", [[33], [1] * 65, [*block.ADDER64, 1]])
+def test_adder_refuses_sizes_past_a_bound(sizes):
+    with pytest.raises(block.BlockError):
+        block.adder(sizes, "case")
+
+
+@pytest.mark.parametrize("sizes,name", [("2,2,3,4,6", "adder16"), ("2,2,3,4,5", "adder17"), ("2,2,3,4,5", "adder016")])
+def test_an_adder_name_must_give_its_width(tmp_path, capsys, sizes, name):
+    err = usage_error(capsys, "--sizes", sizes, "--name", name, "--out", str(tmp_path))
+    assert f"module name {name!r} gives a width other than the adder's" in err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("sizes,name,written", [("2,2,3,4,6", None, "adder17"), ("2,2,3,4,6", "adder17", "adder17"),
+                                                ("2,2,3,4,6", "wide", "wide"), ("2,2,3,4,5", None, "adder16")])
+def test_the_default_name_and_other_names_still_work(tmp_path, capsys, sizes, name, written):
+    code, _ = run_main(capsys, "--sizes", sizes, *(["--name", name] if name else []), "--out", str(tmp_path))
+    assert code == 0 and (tmp_path / f"{written}.v").is_file()
+
+
+def test_a_missing_out_folder_is_made(tmp_path, capsys):
+    code, _ = run_main(capsys, "--out", str(tmp_path / "new/block"))
+    assert code == 0 and (tmp_path / "new/block/adder16.v").is_file()
+
+
+def unwritable(tmp_path, kind):
+    """A path of the kind: a file, a path under a file, or a folder without write permission."""
+    if kind == "file":
+        path = tmp_path / "taken"
+        path.write_text("")
+    elif kind == "under a file":
+        (tmp_path / "taken").write_text("")
+        path = tmp_path / "taken/sub"
+    else:
+        if ROOT_USER:
+            pytest.skip("runs as root, where a folder of mode 0o555 can still be written; 'under a file' stands in")
+        path = tmp_path / "read_only"
+        path.mkdir()
+        path.chmod(0o555)
+    return path
+
+
+@pytest.mark.parametrize("kind", ["file", "under a file", "read-only"])
+def test_an_out_folder_that_cannot_be_written_is_named(tmp_path, capsys, kind):
+    out = unwritable(tmp_path, kind)
+    code, err = run_main(capsys, "--out", str(out))
+    assert code == 1 and f"block failed: {out} " in err
+
+
+@pytest.mark.parametrize("kind", ["folder", "missing folder", "under a file", "read-only"])
+def test_a_bench_path_that_cannot_be_written_is_named(tmp_path, capsys, kind):
+    if kind == "folder":
+        path = tmp_path
+    elif kind == "missing folder":
+        path = tmp_path / "missing/addone_block.sp"
+    else:
+        path = unwritable(tmp_path, kind) / "addone_block.sp"
+    code, err = run_main(capsys, "--bench", str(path))
+    assert code == 1 and f"block failed: {path}: " in err
+    assert not (tmp_path / "missing").exists()

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import pytest
 
 from unripple.blocks import report as blockreport
 from unripple.blocks import deffile
+from unripple.blocks import taps
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/taps"
@@ -81,3 +83,124 @@ def test_timing_result_that_cannot_be_read_fails(tmp_path, text, cause):
         path.write_text(text)
     with pytest.raises(blockreport.ReportError, match=cause):
         blockreport.timing_section(path, "run")
+
+
+# a report without timing over one with it
+
+def test_report_without_timing_keeps_a_report_with_timing(tmp_path, capsys):
+    # the committed report, written again from the routed block where it is built, else from the small case
+    definition = BLOCK / "adder16.def" if (BLOCK / "adder16.def").is_file() else CASES / "routed.def"
+    out = tmp_path / "adder16.md"
+    out.write_text((ROOT / "reports/adder16.md").read_text())
+    earlier = out.read_text()
+    print(f"report of {definition} over a copy of reports/adder16.md")
+    assert blockreport.main([str(definition), "--lef", str(ROOT / "lef"), "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert f"report failed: {out}: its timing section would be lost" in err and "Traceback" not in err
+    assert out.read_text() == earlier
+
+
+def test_report_with_or_without_timing_where_nothing_is_lost(tmp_path, capsys):
+    out = tmp_path / "report.md"
+    arguments = [str(CASES / "routed.def"), "--lef", str(ROOT / "lef"), "--out", str(out)]
+    # a new report without timing, and again over itself, which holds no timing section
+    assert blockreport.main(arguments) == 0 and blockreport.main(arguments) == 0
+    assert "## Timing" not in out.read_text()
+    # with timing, and again with timing over it
+    timing = ["--timing", str(ROOT / "tests/cases/timing/result.json")]
+    assert blockreport.main(arguments + timing) == 0 and blockreport.main(arguments + timing) == 0
+    assert "\n## Timing\n" in out.read_text()
+    # then without timing over it: the bound just past
+    with_timing = out.read_text()
+    assert blockreport.main(arguments) == 1 and out.read_text() == with_timing
+    print(capsys.readouterr().err)
+
+
+# a DEF cut short
+
+def cut(lines, drop=None, replace=None, keep=None):
+    """The lines of a DEF with one line dropped, one line replaced, or only the first keep lines."""
+    if keep is not None:
+        return lines[:keep]
+    if drop is not None:
+        assert drop in lines
+        return [line for line in lines if line != drop]
+    old, new = replace
+    assert old in lines
+    return [new if line == old else line for line in lines]
+
+
+ROUTED = (CASES / "routed.def").read_text().splitlines()
+CUTS = {
+    "half": (dict(keep=len(ROUTED) // 2), r":8: the COMPONENTS section has no END COMPONENTS; the file ends at line 11, cut short"),
+    "half of the nets": (dict(keep=19), r":14: the NETS section has no END NETS; the file ends at line 19, cut short"),
+    "no END DESIGN": (dict(drop="END DESIGN"), r": no END DESIGN line; the file ends at line 22, cut short"),
+    "no END NETS": (dict(drop="END NETS"), r":14: the NETS section has no END NETS before line 22"),
+    "no END COMPONENTS": (dict(drop="END COMPONENTS"), r":8: the COMPONENTS section has no END COMPONENTS before line 13"),
+    "one net more": (dict(replace=("NETS 2 ;", "NETS 3 ;")), r":14: NETS says 3 and lists 2"),
+    "one net fewer": (dict(replace=("NETS 2 ;", "NETS 1 ;")), r":14: NETS says 1 and lists 2"),
+    "one component more": (dict(replace=("COMPONENTS 4 ;", "COMPONENTS 5 ;")), r":8: COMPONENTS says 5 and lists 4"),
+}
+
+
+@pytest.mark.parametrize("name", CUTS)
+def test_def_cut_short_fails_in_taps_and_report(tmp_path, capsys, name):
+    options, cause = CUTS[name]
+    path = tmp_path / "cut.def"
+    path.write_text("\n".join(cut(ROUTED, **options)) + "\n")
+    with pytest.raises(deffile.DefError, match=re.escape(str(path)) + cause):
+        deffile.read(path)
+    errors = []
+    for command in (taps.main, blockreport.main):
+        assert command([str(path), "--lef", str(ROOT / "lef")]) == 1
+        errors.append(capsys.readouterr().err)
+    print(name, *errors)
+    assert all(re.search(re.escape(str(path)) + cause, err) and "Traceback" not in err for err in errors)
+
+
+def test_whole_def_of_the_cuts_is_read():
+    # the bound: the case that every cut above is taken from reads whole
+    design = deffile.read(CASES / "routed.def")
+    assert len(design.placed) == 4 and design.vias == 3
+
+
+def test_routed_block_cut_in_half_fails(tmp_path, capsys):
+    # the routed block where it is built, else the small routed case
+    source = BLOCK / "adder16.def" if (BLOCK / "adder16.def").is_file() else CASES / "routed.def"
+    lines = source.read_text().splitlines()
+    path = tmp_path / "half.def"
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    print(f"{source} cut after line {len(lines) // 2} of {len(lines)}")
+    errors = []
+    for command, prefix in ((taps.main, "taps failed"), (blockreport.main, "report failed")):
+        assert command([str(path), "--lef", str(ROOT / "lef")]) == 1
+        errors.append((prefix, capsys.readouterr().err))
+    print(*(err for _, err in errors))
+    assert all(err.startswith(f"{prefix}: {path}") and "cut short" in err and "Traceback" not in err for prefix, err in errors)
+
+
+# an --out that cannot be written
+
+def test_out_that_cannot_be_written_names_the_path_given(tmp_path, capsys):
+    arguments = [str(CASES / "routed.def"), "--lef", str(ROOT / "lef"), "--out"]
+    folder, missing = tmp_path / "folder", tmp_path / "missing" / "report.md"
+    folder.mkdir()
+    cases = [(folder, "is a folder, not a file"), (missing, f"its folder {missing.parent} does not exist")]
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    if os.access(locked, os.W_OK):
+        # as root a folder of mode 0o555 takes writes, so the folder here is a file
+        (tmp_path / "a file").write_text("")
+        cases.append((tmp_path / "a file" / "report.md", f"its folder {tmp_path / 'a file'} does not exist"))
+    else:
+        cases.append((locked / "report.md", "cannot be written (Permission denied)"))
+    errors = []
+    for out, cause in cases:
+        assert blockreport.main(arguments + [str(out)]) == 1
+        errors.append(capsys.readouterr().err)
+    print(*errors)
+    assert errors == [f"report failed: {out}: {cause}\n" for out, cause in cases]
+    locked.chmod(0o755)
+    assert not list(tmp_path.rglob("*.partial"))

@@ -1,3 +1,9 @@
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -105,3 +111,146 @@ def test_carry_out_fault_is_worded_by_its_case(tmp_path):
     print(failed)
     assert any("carry-out wrong when C = 1 and S0 is all ones" in line for line in failed)
     assert not any("equation (5)" in line for line in failed)
+
+
+# bad input to the command, and the 64-bit adder
+
+BLOCK_CASES = ROOT / "tests/cases/block"
+
+
+def usage_error(capsys, *argv):
+    with pytest.raises(SystemExit) as stopped:
+        model.main(list(argv))
+    err = capsys.readouterr().err
+    print(f"model {' '.join(argv)[:120]}: exit {stopped.value.code}: {err.splitlines()[-1]}")
+    assert stopped.value.code == 2
+    return err
+
+
+def test_a_different_adder_never_replaces_a_routed_one(tmp_path, capsys):
+    assert block.main(["--out", str(tmp_path)]) == 0
+    shutil.copy(BLOCK_CASES / "adder16.def", tmp_path / "adder16.def")
+    before = (tmp_path / "adder16.v").read_text()
+    capsys.readouterr()
+    code, text = run_main(capsys, "--widths", "1", "--sizes", "4,4,4,4", "--out", str(tmp_path))
+    assert code == 1
+    assert f"model failed: {tmp_path} holds the routed block adder16 ({tmp_path / 'adder16.def'})" in text
+    assert "remove the routed block or give another --out" in text
+    assert (tmp_path / "adder16.v").read_text() == before
+    # the same adder is written again and judged
+    code, text = run_main(capsys, "--widths", "1", "--samples", "100", "--out", str(tmp_path))
+    assert code == 0 and (tmp_path / "adder16.v").read_text() == before
+
+
+@pytest.mark.parametrize("widths,fault", [("5-3", "the range '5-3' holds no width"), ("1,4-2", "the range '4-2' holds no width"),
+                                          ("", "'' is not a list of widths"), (",", "',' is not a list of widths")])
+def test_widths_that_hold_no_width_are_a_usage_error(capsys, widths, fault):
+    assert fault in usage_error(capsys, "--widths", widths)
+
+
+@pytest.mark.parametrize("widths,wanted", [("3-5", [3, 4, 5]), ("5-5", [5]), ("1,4-4", [1, 4])])
+def test_widths_of_a_range_up_or_of_one_width(widths, wanted):
+    assert model.parse_widths(widths) == wanted
+
+
+def test_sizes_past_the_bounds_stop_before_any_run(capsys):
+    start = time.time()
+    err = usage_error(capsys, "--widths", "1", "--sizes", ",".join(["2"] * 2000))
+    assert "2000 blocks of a bit or more make more than 64 bits" in err
+    err = usage_error(capsys, "--widths", "1", "--sizes", "2,2,3,4,5,6,7,8,9,10,8,1")
+    assert "12 blocks make 65 bits, more than 64" in err
+    assert "block size 33 is not a whole number from 1 to 32" in usage_error(capsys, "--sizes", "33")
+    assert time.time() - start < 1
+
+
+@pytest.mark.parametrize("seed", ["-5", "-1", "x"])
+def test_a_seed_below_zero_is_a_usage_error(capsys, seed):
+    assert "argument --seed" in usage_error(capsys, f"--seed={seed}")
+
+
+def test_seed_zero_runs(tmp_path, capsys):
+    code, text = run_main(capsys, "--seed=0", "--widths", "1", "--samples", "50", "--out", str(tmp_path))
+    assert code == 0 and "model: every check holds" in text
+
+
+def operands(values, width):
+    return [sum(int(values[block.bit(port, i)][n]) << i for i in range(width)) for port in ("a", "b")
+            for n in range(len(values["ci"]))]
+
+
+@pytest.mark.parametrize("sizes", [block.ADDER64, [32, 32]])
+def test_the_64_bit_adder_is_judged_bit_for_bit(tmp_path, sizes):
+    netlist = block.adder(sizes, "adder64", wrapped=True)
+    found = model.Model(model.read_verilog(block.write(netlist, tmp_path)[0]))
+    values = model.select_cases(sizes, 300, 7)
+    count = len(values["ci"])
+    nets = found.run(values)
+    # Python integers, beside the model's bit by bit sum
+    a, b = (sum(values[block.bit(port, i)].astype(object) << i for i in range(64)) for port in ("a", "b"))
+    s = sum(nets[block.bit("s", i)].astype(object) << i for i in range(64)) + (nets["co"].astype(object) << 64)
+    wanted = a + b + values["ci"].astype(object)
+    carried = sum(1 for total in wanted if total >> 64)
+    print(f"{sizes}: {count} vectors, {carried} carry out of bit 63, largest a {max(a):#x}")
+    assert count >= 300 and carried > 0 and max(a) >> 63
+    assert list(s) == list(wanted)
+    assert model.judge(found, values, "adder64") == []
+
+
+def test_a_wrong_carry_out_of_the_64_bit_adder_is_caught(tmp_path):
+    netlist = block.adder(block.ADDER64, "adder64", wrapped=True)
+    # the last output stage of co drives it inverted
+    for instance in netlist.instances:
+        if instance.name == "w_inv4_co":
+            instance.cell, instance.pins = "unripple_buf_2", {"A": "co_mid", "X": "co"}
+    found = model.Model(model.read_verilog(block.write(netlist, tmp_path)[0]))
+    failed = model.judge(found, model.select_cases(block.ADDER64, 300, 7), "adder64")
+    print(failed)
+    assert any("sum and carry-out differ from a + b + ci" in line for line in failed)
+
+
+@pytest.mark.parametrize("sizes,fault", [([32, 32], None), ([1, *block.ADDER64], "an adder of 65 bits"),
+                                         ([31, 33], "an adder of 64 bits with add-one blocks of [33] bits")])
+def test_a_netlist_file_past_the_bounds_is_refused(tmp_path, capsys, monkeypatch, sizes, fault):
+    # write the netlist past the generator's own bounds
+    monkeypatch.setattr(block, "MOST_BITS", 65)
+    monkeypatch.setattr(block, "MOST_BLOCK_BITS", 33)
+    path = block.write(block.adder(sizes, f"adder{sum(sizes)}", wrapped=True), tmp_path)[0]
+    monkeypatch.undo()
+    code, text = run_main(capsys, "--netlist", str(path), "--samples", "200")
+    if fault is None:
+        assert code == 0 and "model: every check holds" in text
+    else:
+        assert code == 1 and f"model failed: {path}: {fault}" in text and "past the model's bounds, 64 bits and 32 bits a block" in text
+
+
+@pytest.mark.parametrize("kind", ["file", "under a file", "read-only", "missing"])
+def test_an_out_folder_that_cannot_be_written_is_named(tmp_path, capsys, kind):
+    out = {"file": tmp_path / "taken", "under a file": tmp_path / "taken/sub", "read-only": tmp_path / "read_only",
+           "missing": tmp_path / "new/model"}[kind]
+    (tmp_path / "taken").write_text("")
+    if kind == "read-only":
+        if os.geteuid() == 0:
+            pytest.skip("runs as root, where a folder of mode 0o555 can still be written; 'under a file' stands in")
+        out.mkdir()
+        out.chmod(0o555)
+    code, text = run_main(capsys, "--widths", "1", "--samples", "10", "--out", str(out))
+    if kind == "missing":
+        assert code == 0 and (out / "adder16.v").is_file()
+    else:
+        assert code == 1 and f"model failed: {out} " in text and ".partial" not in text
+
+
+def test_ctrl_c_stops_the_model_with_one_line(tmp_path):
+    command = [sys.executable, "-m", "unripple", "model", "--out", str(tmp_path)]
+    # a terminal starts the command with SIGINT at its default, and its Ctrl-C goes to the whole process group
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    first = child.stdout.readline()
+    print(f"first line: {first.strip()}")
+    assert first.startswith("width 1:")
+    os.killpg(child.pid, signal.SIGINT)
+    out, err = child.communicate(timeout=60)
+    print(out[-400:], err)
+    assert child.returncode == 130
+    assert err == "model interrupted\n"
+    assert "every check holds" not in out

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -295,3 +296,182 @@ def test_report_names_the_candidates_that_did_not_draw():
                        [({"wn": 0.81, "wp": 1.0}, "no room for nets A, Y")])
     assert "1 of the candidates did not draw" in text and "wn 0.81, wp 1.00: no room for nets A, Y" in text
     assert "| description | 0.65 | 1.00 | 200.0 | 27.00 | 5.63 | -0.2000 | +0.0300 | +0.4000 | +0.2000 |" in text
+
+
+# the committed record
+
+CASES = ROOT / "tests/cases/size"
+
+
+def test_a_short_run_is_refused_before_it_starts(tmp_path):
+    report = ROOT / "reports/sizing/unripple_inv_1.md"
+    description = ROOT / "unripple/cells/inv_1.py"
+    before = report.read_bytes(), description.read_bytes()
+    out = tmp_path / "run"
+    command = [sys.executable, "-m", "unripple", "size", "unripple_inv_1", "--candidates", "1", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 1 and "Traceback" not in done.stderr
+    assert "reports/sizing/unripple_inv_1.md: records 7 sizing rows from 36 candidates" in done.stderr
+    assert "nothing was run" in done.stderr and "--report" in done.stderr
+    assert (report.read_bytes(), description.read_bytes()) == before
+    assert not out.exists()
+
+
+def test_a_run_may_not_hold_fewer_candidates_than_its_report():
+    print(size.recorded(CASES / "two_rows.md"))
+    assert size.recorded(CASES / "two_rows.md") == (2, 5)
+    assert size.recorded(ROOT / "reports/sizing/unripple_nand2_1.md") == (4, 27)
+    assert size.check_record(CASES / "two_rows.md", 5) == (2, 5)
+    with pytest.raises(size.SizeError, match=r"two_rows.md: records 2 sizing rows from 5 candidates, and a run of at most 4"):
+        size.check_record(CASES / "two_rows.md", 4)
+    assert size.check_record(CASES / "no_such_report.md", 1) is None
+
+
+def test_a_run_that_gives_fewer_rows_or_candidates_is_not_written():
+    path = CASES / "two_rows.md"
+    size.check_outcome(path, (2, 5), 2, 5, "out")
+    size.check_outcome(path, None, 1, 1, "out")
+    for rows, used in ((1, 5), (2, 4)):
+        with pytest.raises(size.SizeError, match=rf"records 2 sizing rows from 5 candidates, and this run gave {rows} from {used}"):
+            size.check_outcome(path, (2, 5), rows, used, "out")
+
+
+class FakeLoop:
+    """A loop whose J is a function of the sizes, and whose every check passes."""
+
+    def __init__(self, values):
+        self.cell = inverter()
+        self.kit = cells.load("unripple_inv_1")
+        self.failed, self.out = [], Path("out")
+        shown = {"d": 0.2, "d_kit": 0.25, "e": 27.0, "e_kit": 26.0, "a": 5.63, "a_kit": 3.75}
+        terms = {"delay": 0.0, "energy": 0.0, "area": 0.0}
+        self.score_round = lambda candidates: [size.Score(c, values(c), terms, shown) for c in candidates]
+        self.accept = lambda score: True
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("values, written", [(lambda c: c["wn"] + c["wp"] / 100, True), (lambda c: 1.0, False)],
+                         ids=["more rows", "fewer rows"])
+def test_the_outcome_is_held_to_the_report_before_writing(tmp_path, monkeypatch, values, written):
+    report = tmp_path / "two_rows.md"
+    shutil.copyfile(CASES / "two_rows.md", report)
+    backs = []
+    monkeypatch.setattr(size, "Loop", lambda *args, **kwargs: FakeLoop(values))
+    monkeypatch.setattr(size, "write_back", lambda path, sizes: backs.append(sizes))
+    if written:
+        accepted, used = size.size("unripple_inv_1", tmp_path, count=5, run="a test run", report_path=report)
+        print(f"{len(accepted)} rows from {used}")
+        assert size.recorded(report) == (len(accepted), 5) and len(accepted) >= 2 and backs
+    else:
+        with pytest.raises(size.SizeError, match="records 2 sizing rows from 5 candidates, and this run gave 1 from 5"):
+            size.size("unripple_inv_1", tmp_path, count=5, run="a test run", report_path=report)
+        assert report.read_bytes() == (CASES / "two_rows.md").read_bytes() and not backs
+
+
+def test_an_unreadable_report_stops(tmp_path):
+    garbled = tmp_path / "garbled.md"
+    garbled.write_bytes((CASES / "two_rows.md").read_bytes().replace(b"The run", b"The \xff\xfe run"))
+    with pytest.raises(size.SizeError, match=r"garbled.md: not UTF-8 text"):
+        size.check_record(garbled, 36)
+    with pytest.raises(size.SizeError, match=r"other.md: not a report of unripple size"):
+        size.check_record(CASES / "other.md", 36)
+    cut = tmp_path / "cut.md"
+    cut.write_text((CASES / "two_rows.md").read_text()[:400])
+    with pytest.raises(size.SizeError, match=r"cut.md: not a report of unripple size"):
+        size.check_record(cut, 36)
+    with pytest.raises(size.SizeError, match=r"is a folder"):
+        size.check_record(tmp_path, 36)
+
+
+# the JSON files of a candidate's folder
+
+READERS = {"failed": (size.read_failed, "failed.json", "failed_list.json", "holds a JSON list, not an object"),
+           "marker": (size.read_marker, "failed.json", "layout_number.json", "its field 'key' is a JSON int, not a str"),
+           "result": (size.read_result, "result.json", "result_strings.json", "its files entry 'netlist' is not a pair"),
+           "job": (size.read_job, "job.json", "job_points.json", "its points entry 'tt' is not a pair")}
+
+
+@pytest.mark.parametrize("kind", READERS)
+def test_a_bad_json_file_stops_naming_it(tmp_path, kind):
+    reader, good, wrong, problem = READERS[kind]
+    assert reader(CASES / good)["key" if kind != "job" else "layout"] == "5" * 64
+    text = (CASES / good).read_text()
+    (tmp_path / "cut.json").write_text(text[:len(text) // 2])
+    for name, cause in ((CASES / "garbled.json", "not UTF-8 text"), (CASES / wrong, problem), (tmp_path / "cut.json", "not JSON")):
+        with pytest.raises(size.SizeError) as found:
+            reader(name)
+        print(found.value)
+        assert str(found.value).startswith(f"{name}: unreadable ") and cause in str(found.value)
+
+
+def a_job(folder):
+    key = "5" * 64
+    return size.Job(folder, inverter(), dict(START), False, key, {"tt": key, "ss": key}, {}, ["A"], 2.0, folder / "driver.spice")
+
+
+@pytest.mark.parametrize("name", ["garbled.json", "failed_list.json"])
+def test_a_bad_failed_record_stops_the_loop(tmp_path, name):
+    shutil.copyfile(CASES / name, tmp_path / "failed.json")
+    shutil.copyfile(CASES / "failed.json", tmp_path / "good.json")
+    loop = object.__new__(size.Loop)
+    loop.corners, loop.runs = [], 0
+    with pytest.raises(size.SizeError, match=rf"{tmp_path / 'failed.json'}: unreadable record of a candidate that did not draw"):
+        loop.figures([a_job(tmp_path)])
+    (tmp_path / "good.json").rename(tmp_path / "failed.json")
+    assert loop.figures([a_job(tmp_path)]) == [(None, "no room for nets A, Y")]
+
+
+def test_a_garbled_failed_record_of_a_candidate_exits_1(tmp_path):
+    """A run whose kit cell is marked as not drawn, so that it reaches its candidate without a simulation."""
+    cell = cells.load("unripple_inv_1")
+    out = tmp_path / "run"
+    driver = out / "unripple_inv_1/driver/extracted/sky130_fd_sc_hd__inv_2.spice"
+    driver.parent.mkdir(parents=True)
+    driver.write_text("* a driver that this run never simulates\n")
+    (out / "unripple_inv_1/kit").mkdir()
+    (out / "unripple_inv_1/kit/failed.json").write_text(json.dumps({"key": size.kit_layout_key(cell.kit), "reason": "a test"}))
+    candidate = out / f"unripple_inv_1/c-{size.layout_key(cell, cell.sizes)[:16]}"
+    candidate.mkdir()
+    shutil.copyfile(CASES / "garbled.json", candidate / "failed.json")
+    command = [sys.executable, "-m", "unripple", "size", "unripple_inv_1", "--candidates", "1", "--out", str(out),
+               "--report", str(tmp_path / "report.md")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 1 and "Traceback" not in done.stderr
+    assert f"sizing failed: {candidate / 'failed.json'}: unreadable record of a candidate that did not draw, not UTF-8 text" in done.stderr
+    assert not (tmp_path / "report.md").exists()
+
+
+@pytest.mark.parametrize("name, cause", [("garbled.json", "not UTF-8 text"), ("job_points.json", "its points entry 'tt' is not a pair")])
+def test_a_bad_job_file_exits_1(tmp_path, monkeypatch, capsys, name, cause):
+    monkeypatch.chdir(ROOT)
+    shutil.copyfile(CASES / name, tmp_path / "job.json")
+    assert size.main(["--evaluate", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"evaluation failed: {tmp_path / 'job.json'}: unreadable job, {cause}" in error
+
+
+@pytest.mark.parametrize("name, cause", [("garbled.json", "not UTF-8 text"), ("layout_number.json", "its field 'key' is a JSON int")])
+def test_a_bad_layout_marker_exits_1(tmp_path, monkeypatch, capsys, name, cause):
+    monkeypatch.chdir(ROOT)
+    shutil.copyfile(CASES / "job.json", tmp_path / "job.json")
+    shutil.copyfile(CASES / name, tmp_path / "layout.json")
+    assert size.main(["--evaluate", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"evaluation failed: {tmp_path / 'layout.json'}: unreadable layout marker, {cause}" in error
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["job.json", "layout.json"]
+
+
+@pytest.mark.parametrize("name, cause", [("garbled.json", "not UTF-8 text"), ("result_strings.json", "its files entry .netlist. is not a pair")])
+def test_a_bad_result_stops(tmp_path, name, cause):
+    corner = type("Corner", (), {"name": "tt"})
+    shutil.copyfile(CASES / "result.json", tmp_path / "result-tt.json")
+    assert size.stored(a_job(tmp_path), corner) is None  # its files are missing, so it is computed again
+    shutil.copyfile(CASES / name, tmp_path / "result-tt.json")
+    with pytest.raises(size.SizeError, match=rf"result-tt.json: unreadable result, {cause}"):
+        size.stored(a_job(tmp_path), corner)

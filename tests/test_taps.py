@@ -57,3 +57,26 @@ def test_missing_or_garbled_def_fails(capsys, case, cause):
     assert taps.main([str(CASES / case)]) == 1
     err = capsys.readouterr().err
     assert cause in err and "Traceback" not in err
+
+
+ONE_ROW = (CASES / "one_row.def").read_text()
+
+
+@pytest.mark.parametrize("old,new,cause", [
+    ("END COMPONENTS\n", "", ":7: the COMPONENTS section has no END COMPONENTS before line 10 ('END DESIGN')"),
+    ("END DESIGN\n", "", ": no END DESIGN line; the file ends at line 10, cut short"),
+    ("COMPONENTS 2 ;", "COMPONENTS 1 ;", ":7: COMPONENTS says 1 and lists 2"),
+    ("COMPONENTS 2 ;", "COMPONENTS 3 ;", ":7: COMPONENTS says 3 and lists 2"),
+    ("", "", None),
+])
+def test_def_cut_short_fails_and_the_whole_one_passes(tmp_path, capsys, old, new, cause):
+    # one_row.def with one END line left out or its count off by one; as it is, it passes
+    path = tmp_path / "one_row.def"
+    path.write_text(ONE_ROW.replace(old, new) if old else ONE_ROW)
+    code = taps.main([str(path), "--lef", str(ROOT / "lef")])
+    captured = capsys.readouterr()
+    print(code, captured.out, captured.err)
+    if cause is None:
+        assert code == 0 and "within" in captured.out
+    else:
+        assert code == 1 and captured.err == f"taps failed: {path}{cause}\n"

@@ -442,3 +442,68 @@ def test_plan_of_the_routed_block_gives_one_deck_a_path(tmp_path):
     assert labels(plan.decks["carry"]) == ["carry1", "carry2", "carry3", "carry4"]
     for k in range(1, 5):
         assert labels(plan.decks[f"ready{k}"]) == [f"ready{k}"]
+
+
+# a run that compares no path
+
+EARLIER = '{"earlier": "result"}\n'
+
+
+@pytest.mark.parametrize("argv", [["--corners"], ["--corners", "--out", "{out}"], ["--out", "{out}", "--corners"]])
+def test_corners_without_a_name_is_a_usage_error(monkeypatch, tmp_path, capsys, argv):
+    (tmp_path / "timing.json").write_text(EARLIER)
+    monkeypatch.setattr(timing, "check", lambda **options: pytest.fail("timing ran with no corner named"))
+    with pytest.raises(SystemExit) as stopped:
+        timing.main([word.replace("{out}", str(tmp_path)) for word in argv])
+    err = capsys.readouterr().err
+    print(err)
+    assert stopped.value.code == 2 and "--corners: expected at least one argument" in err
+    assert (tmp_path / "timing.json").read_text() == EARLIER
+
+
+def test_check_with_no_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "read_verilog", lambda path: block.Netlist("case", {}, {}))
+    with pytest.raises(timing.TimingError, match="no corner chosen"):
+        timing.check(root=ROOT, corners=[], out=tmp_path)
+    monkeypatch.setattr(config, "corners", lambda root: [])
+    with pytest.raises(timing.TimingError, match="the configuration lists no corner"):
+        timing.check(root=ROOT, out=tmp_path)
+
+
+def test_corner_outside_the_configuration_still_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "read_verilog", lambda path: block.Netlist("case", {}, {}))
+    with pytest.raises(timing.TimingError, match="corners tt, xx are not all in the configuration"):
+        timing.check(root=ROOT, corners=["tt", "xx"], out=tmp_path)
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_result_of_no_path_never_replaces_the_earlier_one(monkeypatch, tmp_path, capsys, count):
+    # one compared path writes its result; none fails and leaves the earlier result as it was
+    (tmp_path / "timing.json").write_text(EARLIER)
+    rows = [timing.Compared("tt", "slowest true path", "a", "y", "r", 1.0, 1.0)][:count]
+    monkeypatch.setattr(timing, "check", lambda **options: (rows, {"tt": {1: (0.6, 0.5, 0.4)}} if count else {}, {"tt": 1.0} if count else {}))
+    code = timing.main(["--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(count, code, captured.out, captured.err)
+    if count:
+        assert code == 0 and "timing: 1 of 1 within 10%" in captured.out
+        assert (tmp_path / "timing.json").read_text() != EARLIER
+    else:
+        assert code == 1 and f"timing failed: no path was compared; {tmp_path / 'timing.json'} is left as it was" in captured.err
+        assert "0 of 0" not in captured.out and (tmp_path / "timing.json").read_text() == EARLIER
+
+
+def test_a_corner_named_twice_is_one_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "read_verilog", lambda path: block.Netlist("case", {}, {}))
+    with pytest.raises(timing.TimingError, match="corners tt, tt, xx are not all in the configuration"):
+        timing.check(root=ROOT, corners=["tt", "tt", "xx"], out=tmp_path)
+
+    class Planned(Exception):
+        pass
+
+    def planned(root, netlist, corner, *args, **kwargs):
+        raise Planned(corner.name)
+
+    monkeypatch.setattr(timing, "plan_corner", planned)
+    with pytest.raises(Planned, match="tt"):
+        timing.check(root=ROOT, corners=["tt", "tt"], out=tmp_path)

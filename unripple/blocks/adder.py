@@ -15,6 +15,14 @@ from .. import files
 ADDER16 = [2, 2, 3, 4, 5]
 ADDER64 = [2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 8]
 PAPER_TRANSISTORS_64 = 2535
+# An adder has at most 64 bits, in blocks of at most 32, so that the model holds its operands in uint64 and a
+# block's sum and carry in int64.
+MOST_BITS = 64
+MOST_BLOCK_BITS = 32
+
+# a routed block beside its netlist NAME.v, as flow/block.tcl writes it
+ROUTED = (".def", ".odb")
+ROUTED_ALSO = (".gds", "_final.v", "_*.spef")
 
 # sign-off bench of one add-one block
 BENCH = "benches/addone_block.sp"
@@ -57,14 +65,6 @@ class Netlist:
 
 def bit(port, index):
     return f"{port}[{index}]"
-
-
-def check_sizes(sizes):
-    if not sizes:
-        raise BlockError("an adder needs at least one block")
-    for size in sizes:
-        if isinstance(size, bool) or not isinstance(size, int) or size < 1:
-            raise BlockError(f"block size {size!r} is not a whole number of at least 1")
 
 
 def ripple_block(netlist, k, size, first, carry_in, carry_out, a, b, s):
@@ -146,6 +146,18 @@ def adder(sizes, name, ripple_first=True, wrapped=False):
     return netlist
 
 
+def check_sizes(sizes):
+    if not sizes:
+        raise BlockError("an adder needs at least one block")
+    if len(sizes) > MOST_BITS:
+        raise BlockError(f"{len(sizes)} blocks of a bit or more make more than {MOST_BITS} bits, the most an adder may have")
+    for size in sizes:
+        if isinstance(size, bool) or not isinstance(size, int) or not 1 <= size <= MOST_BLOCK_BITS:
+            raise BlockError(f"block size {size!r} is not a whole number from 1 to {MOST_BLOCK_BITS}")
+    if sum(sizes) > MOST_BITS:
+        raise BlockError(f"{len(sizes)} blocks make {sum(sizes)} bits, more than {MOST_BITS}, the most an adder may have")
+
+
 # views of a netlist
 
 def _ports(netlist):
@@ -213,13 +225,49 @@ def check_uses(netlist, listed):
         raise BlockError(f"{netlist.name} does not use {', '.join(missing)}, which the sign-off configuration lists")
 
 
+def routed_files(folder, name):
+    """The files of a routed block named name in folder, or [] where it holds none beside NAME.v."""
+    folder = Path(folder)
+    routed = [folder / f"{name}{suffix}" for suffix in ROUTED if (folder / f"{name}{suffix}").exists()]
+    if not routed or not (folder / f"{name}.v").is_file():
+        return []
+    also = sorted(path for pattern in ROUTED_ALSO for path in folder.glob(f"{name}{pattern}"))
+    return routed + also
+
+
+def _same_text(path, text):
+    try:
+        return path.read_text() == text
+    except (OSError, UnicodeDecodeError):
+        return False
+
+
+def check_routed(folder, name, texts):
+    """Stop where folder holds a routed block named name and a text of texts ({suffix: text}) differs from its file.
+
+    The same text may be written again, so that an unchanged generator runs again beside its routed block.
+    """
+    folder = Path(folder)
+    routed = routed_files(folder, name)
+    if not routed:
+        return
+    differ = [folder / f"{name}{suffix}" for suffix, text in texts.items()
+              if (folder / f"{name}{suffix}").exists() and not _same_text(folder / f"{name}{suffix}", text)]
+    if differ:
+        raise BlockError(f"{folder} holds the routed block {name} ({', '.join(map(str, routed))}), and "
+                         f"{' and '.join(map(str, differ))} would be replaced by a different netlist that was never routed; "
+                         f"remove the routed block or give another --out")
+
+
 def write(netlist, folder):
     folder = Path(folder)
     fault = files.writable(folder)
     if fault:
         raise BlockError(f"{folder} {fault}")
+    texts = {".v": verilog(netlist), ".spice": spice(netlist)}
+    check_routed(folder, netlist.name, texts)
     written = []
-    for suffix, text in ((".v", verilog(netlist)), (".spice", spice(netlist))):
+    for suffix, text in texts.items():
         path = folder / f"{netlist.name}{suffix}"
         files.write_text(path, text)
         written.append(path)
@@ -344,10 +392,8 @@ def bench_deck(width=BENCH_WIDTH, vectors=None, period=BENCH_PERIOD_PS, ramp=BEN
 
 
 def write_bench(path, width=BENCH_WIDTH):
+    """Write the deck to path, in a folder that is there already; files.WriteError names the path where it cannot."""
     path = Path(path)
-    fault = files.writable(path.parent)
-    if fault:
-        raise BlockError(f"{path.parent} {fault}")
     files.write_text(path, bench_deck(width))
     return path
 
@@ -364,10 +410,21 @@ def parse_sizes(text):
     return sizes
 
 
+def check_name(name, sizes):
+    """Why name cannot be the module of an adder of these sizes, or None."""
+    if not re.fullmatch(r"[A-Za-z_]\w*", name):
+        return f"module name {name!r} is not a Verilog name"
+    width = sum(sizes)
+    if re.fullmatch(r"adder\d+", name) and name != f"adder{width}":
+        return f"module name {name!r} gives a width other than the adder's {width} bits (blocks {','.join(map(str, sizes))})"
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unripple block", description="Write an add-one carry-select adder as Verilog and SPICE.")
-    parser.add_argument("--sizes", type=parse_sizes, default=ADDER16, help="block sizes from the least significant (default: 2,2,3,4,5)")
-    parser.add_argument("--name", default=None, help="module name (default: adderN)")
+    parser.add_argument("--sizes", type=parse_sizes, default=ADDER16,
+                        help=f"block sizes from the least significant, each 1 to {MOST_BLOCK_BITS}, at most {MOST_BITS} bits in all (default: 2,2,3,4,5)")
+    parser.add_argument("--name", default=None, help="module name (default: adderN); a name adderN must give the adder's width")
     parser.add_argument("--out", default="build/block", help="folder that receives NAME.v and NAME.spice")
     parser.add_argument("--bare", action="store_true", help="leave out the input buffers and output inverters of the routed block")
     parser.add_argument("--bench", metavar="FILE", help=f"write only the sign-off deck of one add-one block of width {BENCH_WIDTH} (as {BENCH})")
@@ -375,20 +432,21 @@ def main(argv=None):
     if args.bench:
         try:
             path = write_bench(args.bench)
-        except (BlockError, cells.CellError) as error:
+        except (BlockError, cells.CellError, OSError) as error:
             print(f"block failed: {error}", file=sys.stderr, flush=True)
             return 1
         print(f"wrote {path}: {len(bench_vectors())} vectors of {BENCH_PERIOD_PS} ps", flush=True)
         return 0
     name = args.name or f"adder{sum(args.sizes)}"
-    if not re.fullmatch(r"[A-Za-z_]\w*", name):
-        parser.error(f"module name {name!r} is not a Verilog name")
+    fault = check_name(name, args.sizes)
+    if fault:
+        parser.error(fault)
     try:
         netlist = adder(args.sizes, name, wrapped=not args.bare)
         if not args.bare:
             check_uses(netlist, row_cells())
         written = write(netlist, args.out)
-    except (BlockError, cells.CellError) as error:
+    except (BlockError, cells.CellError, OSError) as error:
         print(f"block failed: {error}", file=sys.stderr, flush=True)
         return 1
     counts = netlist.counts()

@@ -6,6 +6,13 @@ from pathlib import Path
 
 ORIENTATIONS = ("N", "S", "FN", "FS")
 NOT_VIAS = {"NEW", "RECT", "MASK", "VIRTUAL"}
+# the sections that a count line opens and an END line closes
+SECTIONS = ("VIAS", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS", "PINPROPERTIES", "BLOCKAGES", "SLOTS",
+            "FILLS", "SPECIALNETS", "NETS", "SCANCHAINS", "GROUPS", "STYLES")
+OPENING = re.compile(rf"({'|'.join(SECTIONS)}) (\d+) ;|(PROPERTYDEFINITIONS)")
+CLOSING = re.compile(rf"END ({'|'.join(SECTIONS)}|PROPERTYDEFINITIONS|DESIGN)")
+ENTRY = re.compile(r"(?:^|;)\s*-(?=\s|$)")
+COMMENT = re.compile(r"(?:^|\s)#.*")
 
 
 class DefError(ValueError):
@@ -48,6 +55,7 @@ def read(path):
     if not path.is_file():
         raise DefError(f"{path}: missing")
     text = path.read_text(errors="replace")
+    check_sections(path, text)
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
     if not units:
         raise DefError(f"{path}: no UNITS DISTANCE MICRONS line")
@@ -79,6 +87,36 @@ def read(path):
         for statement in section[2].split(";"):
             _route(statement, scale, design, path)
     return design
+
+
+def check_sections(path, text):
+    """Stop on a DEF that is cut short: no END DESIGN, a section without its END, or a count that its entries miss."""
+    opened, last = None, 0  # (name, count, line, entries) of the open section
+    for number, line in enumerate(text.splitlines(), 1):
+        last = number
+        content = COMMENT.sub("", line).strip()
+        if not content:
+            continue
+        opening, closing = OPENING.fullmatch(content), CLOSING.fullmatch(content)
+        if opened and (opening or closing and closing[1] != opened[0]):
+            raise DefError(f"{path}:{opened[2]}: the {opened[0]} section has no END {opened[0]} before line {number} ({content!r})")
+        if opening:
+            name = opening[1] or opening[3]
+            opened = [name, int(opening[2]) if opening[2] else None, number, 0]
+        elif closing and closing[1] == "DESIGN":
+            return
+        elif closing and not opened:
+            raise DefError(f"{path}:{number}: END {closing[1]} closes no {closing[1]} section")
+        elif closing:
+            name, count, start, entries = opened
+            if count is not None and entries != count:
+                raise DefError(f"{path}:{start}: {name} says {count} and lists {entries}")
+            opened = None
+        elif opened:
+            opened[3] += len(ENTRY.findall(content))
+    if opened:
+        raise DefError(f"{path}:{opened[2]}: the {opened[0]} section has no END {opened[0]}; the file ends at line {last}, cut short")
+    raise DefError(f"{path}: no END DESIGN line; the file ends at line {last}, cut short")
 
 
 def _route(statement, scale, design, path):

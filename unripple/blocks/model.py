@@ -286,19 +286,15 @@ def judge(model, values, label, quiet=False, total=None):
     nets = model.run(values)
     netlist = model.netlist
     width = netlist.inputs["a"]
-    a = sum(values[block.bit("a", i)].astype(np.int64) << i for i in range(width))
-    b = sum(values[block.bit("b", i)].astype(np.int64) << i for i in range(width))
-    ci = values["ci"].astype(np.int64)
     s_bits = np.stack([nets[block.bit("s", i)] for i in range(width)], axis=1).astype(bool)
     co = nets["co"].astype(bool)
-    count = total or len(ci)
+    count = total or len(values["ci"])
     lines, failed = [], []
 
     def first(where):
         return model.describe(nets, int(np.flatnonzero(where)[0]))
 
-    total = (s_bits.astype(np.int64) * (1 << np.arange(width, dtype=np.int64))).sum(axis=1) + (co.astype(np.int64) << width)
-    wrong = total != a + b + ci
+    wrong = wrong_sums(values, s_bits, co)
     if wrong.any():
         failed.append(f"{label}: sum and carry-out differ from a + b + ci, first at {first(wrong)}")
     else:
@@ -344,6 +340,20 @@ def judge(model, values, label, quiet=False, total=None):
     return failed
 
 
+def wrong_sums(values, s_bits, co):
+    """Where the sum bits and carry-out differ from a + b + ci, added bit by bit.
+
+    An adder of 64 bits gives a sum of 65, more than an int64 or a uint64 holds.
+    """
+    carry = values["ci"].astype(bool)
+    wrong = np.zeros(len(carry), dtype=bool)
+    for i in range(s_bits.shape[1]):
+        a, b = values[block.bit("a", i)].astype(bool), values[block.bit("b", i)].astype(bool)
+        wrong |= s_bits[:, i] != (a ^ b ^ carry)
+        carry = a & b | carry & (a ^ b)
+    return wrong | (co != carry)
+
+
 def _equation_order(name):
     found = re.fullmatch(r"\((\d+)\)", name)
     return (0, int(found[1])) if found else (1, name)
@@ -372,10 +382,13 @@ def select_cases(sizes, samples, seed):
     S0 to all ones or to all ones but one bit, on a or on b, with the bits above drawn at random.
     """
     width = sum(sizes)
+    if width > block.MOST_BITS:
+        raise ModelError(f"{width} bits are more than the {block.MOST_BITS} the seeded cases can hold")
     draw = np.random.default_rng(seed)
     limit = 1 << width
-    a = list(draw.integers(0, limit, samples, dtype=np.int64))
-    b = list(draw.integers(0, limit, samples, dtype=np.int64))
+    # uint64 holds a 64-bit operand, and draws the same values as int64 for narrower ones
+    a = list(draw.integers(0, limit, samples, dtype=np.uint64))
+    b = list(draw.integers(0, limit, samples, dtype=np.uint64))
     ci = list(draw.integers(0, 2, samples, dtype=np.int64))
     first = sizes[0]
     for size in sizes[1:]:
@@ -390,7 +403,7 @@ def select_cases(sizes, samples, seed):
                     b.append(low_b | (block_b << first))
                     ci.append(0)
         first += size
-    return _split(np.array(a), np.array(b), np.array(ci), width)
+    return _split(np.array(a, dtype=np.uint64), np.array(b, dtype=np.uint64), np.array(ci, dtype=np.int64), width)
 
 
 # the command
@@ -435,6 +448,9 @@ def run_netlist(path, samples=SAMPLES, seed=SEED):
         return judge(model, every_vector(width), model.netlist.name)
     found, _ = blocks(model.netlist)
     sizes = [b.size for b in found]
+    if width > block.MOST_BITS or any(size > block.MOST_BLOCK_BITS for size in sizes):
+        raise ModelError(f"{path}: an adder of {width} bits with add-one blocks of {sizes} bits is past the model's bounds, "
+                         f"{block.MOST_BITS} bits and {block.MOST_BLOCK_BITS} bits a block")
     return judge(model, select_cases([width - sum(sizes)] + sizes, samples, seed), model.netlist.name)
 
 
@@ -446,6 +462,8 @@ def parse_widths(text):
             span = range(int(low), int(high or low) + 1)
         except ValueError:
             raise argparse.ArgumentTypeError(f"{text!r} is not a list of widths such as 1-10 or 3,5") from None
+        if not span:
+            raise argparse.ArgumentTypeError(f"the range {part!r} holds no width, as its low end is above its high end")
         widths += list(span)
     for width in widths:
         try:
@@ -455,13 +473,23 @@ def parse_widths(text):
     return widths
 
 
+def parse_seed(text):
+    try:
+        seed = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if seed < 0:
+        raise argparse.ArgumentTypeError(f"{seed} is below 0, and a seed is 0 or more")
+    return seed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unripple model",
                                      description="Check the add-one adder's netlists, cell by cell at switch level, against A + B + C and equations (1) to (11).")
     parser.add_argument("--widths", type=parse_widths, default=list(WIDTHS), help="add-one block widths run over every input (default: 1-10)")
     parser.add_argument("--sizes", type=block.parse_sizes, default=block.ADDER16, help="block sizes of the adder run over seeded cases (default: 2,2,3,4,5)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"seeded random vectors of the adder (default: {SAMPLES})")
-    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--seed", type=parse_seed, default=SEED, help=f"seed of the adder's random vectors, 0 or more (default: {SEED})")
     parser.add_argument("--netlist", help="judge this netlist file instead of generated ones")
     parser.add_argument("--out", default="build/model", help="folder of the generated netlists (default: build/model)")
     args = parser.parse_args(argv)
@@ -479,9 +507,12 @@ def main(argv=None):
                     break
             if not failed:
                 failed = run_adder(args.sizes, args.out, args.samples, args.seed)
-    except (ModelError, block.BlockError, cells.CellError) as error:
+    except (ModelError, block.BlockError, cells.CellError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr, flush=True)
         return 1
+    except KeyboardInterrupt:
+        print("model interrupted", file=sys.stderr, flush=True)
+        return 130
     if failed:
         print(f"model: MISMATCH after {time.time() - start:.1f} s", flush=True)
         return 1

@@ -1,10 +1,12 @@
 """Report of a placed and routed block"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from . import deffile
+from .. import cell as cells
 from .. import files
 from . import taps
 
@@ -110,6 +112,20 @@ def timing_section(path, run):
     return lines + [""]
 
 
+def keep_timing(path):
+    """Stop where path holds a report with a timing section, which a report without timing would replace."""
+    path = Path(path)
+    if not path.is_file():
+        return
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ReportError(f"{path}: cannot be read ({error.strerror or error})") from None
+    if re.search(r"^## Timing\s*$", text, re.M):
+        raise ReportError(f"{path}: its timing section would be lost, as this report has no --timing; "
+                          "give --timing, or another --out")
+
+
 def markdown(found, run, design="adder16", timing=None):
     layers = ", ".join(f"{layer} {length:.1f}" for layer, length in found["wire_by_layer_um"].items())
     lines = [
@@ -152,13 +168,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run = args.run or "the last run of `make block`"
     try:
+        if args.out and not args.timing:
+            keep_timing(args.out)
         timing = timing_section(args.timing, args.timing_run or "the last run of `make timing`") if args.timing else None
         text = markdown(figures(args.def_file, args.lef), run, timing=timing)
-    except (ReportError, taps.TapError) as error:
+        if args.out:
+            files.write_text(args.out, text)
+    except (ReportError, taps.TapError, cells.CellError, files.WriteError) as error:
         print(f"report failed: {error}", file=sys.stderr, flush=True)
         return 1
     if args.out:
-        files.write_text(args.out, text)
         print(f"wrote {args.out}", flush=True)
     else:
         print(text, flush=True)

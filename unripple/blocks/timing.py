@@ -684,11 +684,15 @@ def check(root=".", design="adder16", corners=None, out="build/block/timing", wo
     tolerance in every deck.
     """
     root, out = Path(root), Path(out)
+    if corners is not None and not corners:
+        raise TimingError("no corner chosen, so no path would be compared")
     netlist_path = root / "build/block" / f"{design}.v"
     netlist = model.read_verilog(netlist_path)
     found = [c for c in config.corners(root) if corners is None or c.name in corners]
-    if corners and len(found) != len(corners):
+    if corners and len(found) != len(set(corners)):
         raise TimingError(f"corners {', '.join(corners)} are not all in the configuration")
+    if not found:
+        raise TimingError("the configuration lists no corner, so no path would be compared")
     for corner in found:
         for path in (root / "build/block" / f"{design}_{RULES[corner.name]}.spef", root / "lib" / f"{corner.lib_name}.lib"):
             if not path.is_file():
@@ -745,7 +749,7 @@ def write_json(path, compared, balance, slowest):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unripple timing", description="Check STA of the routed block against ngspice.")
     parser.add_argument("--design", default="adder16")
-    parser.add_argument("--corners", nargs="*", default=None, help="corners to run (default: every corner)")
+    parser.add_argument("--corners", nargs="+", default=None, help="corners to run (default: every corner)")
     parser.add_argument("--out", default="build/block/timing", help="run folder (default: build/block/timing)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     parser.add_argument("--whole-block", action="store_true",
@@ -762,6 +766,9 @@ def main(argv=None):
     try:
         compared, balance, slowest = check(design=args.design, corners=args.corners, out=args.out, workers=args.workers,
                                            whole=args.whole_block, reltol=args.reltol)
+        # a result of no path would pass every check, so it never replaces an earlier one
+        if not compared:
+            raise TimingError(f"no path was compared; {Path(args.out) / 'timing.json'} is left as it was")
         write_json(Path(args.out) / "timing.json", compared, balance, slowest)
     except KeyboardInterrupt:
         print("timing interrupted: every ngspice run that it started was stopped", file=sys.stderr, flush=True)

@@ -116,6 +116,92 @@ def result_key(layout, corner, point, driver):
                   corner.temp, model_digest(corner.process))
 
 
+# the JSON files of a candidate's folder
+
+NUMBER = (int, float)
+
+
+def read_json(path, what, check):
+    """A JSON file of a run folder, held to its shape by check(data), which returns what is wrong or None.
+
+    Stops, naming the file, where it cannot be read, is not UTF-8 JSON or has another shape.
+    """
+    path = Path(path)
+    try:
+        data = json.loads(path.read_bytes().decode("utf-8"))
+        problem = check(data)
+    except UnicodeDecodeError as error:
+        problem = f"not UTF-8 text ({error.reason} at byte {error.start})"
+    except ValueError as error:
+        problem = f"not JSON ({error})"
+    except OSError as error:
+        problem = f"cannot be read ({error.strerror or error})"
+    if problem:
+        raise SizeError(f"{path}: unreadable {what}, {problem}; remove {path.parent} to compute it again")
+    return data
+
+
+def shape(data, fields):
+    """What is wrong with an object against {field: type or tuple of types}, or None."""
+    if not isinstance(data, dict):
+        return f"holds a JSON {type(data).__name__}, not an object"
+    for field, kinds in fields.items():
+        if field not in data:
+            return f"has no field {field!r}"
+        kinds = kinds if isinstance(kinds, tuple) else (kinds,)
+        value = data[field]
+        # JSON true and false are Python ints as well
+        if not isinstance(value, kinds) or (isinstance(value, bool) and bool not in kinds):
+            return f"its field {field!r} is a JSON {type(value).__name__}, not a {' or '.join(k.__name__ for k in kinds)}"
+    return None
+
+
+def entries(data, field, check):
+    """What is wrong with the entries of an object's field, each given to check(name, value), or None."""
+    for name, value in data[field].items():
+        problem = check(name, value)
+        if problem:
+            return f"its {field} entry {name!r} {problem}"
+    return None
+
+
+def _sizes(data):
+    return entries(data, "sizes", lambda name, value: None if isinstance(value, NUMBER) and not isinstance(value, bool)
+                   else "is not a number")
+
+
+def _pair(kinds):
+    return lambda name, value: None if (isinstance(value, list) and len(value) == 2
+                                        and all(isinstance(v, kinds) and not isinstance(v, bool) for v in value)) \
+        else "is not a pair"
+
+
+def read_marker(path):
+    return read_json(path, "layout marker", lambda data: shape(data, {"key": str}))
+
+
+def read_failed(path):
+    return read_json(path, "record of a candidate that did not draw", lambda data: shape(data, {"key": str, "reason": str}))
+
+
+def read_result(path):
+    def check(data):
+        return (shape(data, {"key": str, "sizes": dict, "files": dict}) or _sizes(data)
+                or entries(data, "files", _pair(str)))
+    return read_json(path, "result", check)
+
+
+def read_job(path):
+    def check(data):
+        return (shape(data, {"cell": str, "sizes": dict, "kit": bool, "layout": str, "keys": dict, "points": dict,
+                             "pins": list, "settle_ns": NUMBER, "driver": str, "corners": list})
+                or _sizes(data) or entries(data, "points", _pair(NUMBER))
+                or entries(data, "keys", lambda name, value: None if isinstance(value, str) else "is not a string")
+                or next((f"lists {v!r} among its corners, not a name" for v in data["corners"] if not isinstance(v, str)), None)
+                or next((f"lists {v!r} among its pins, not a name" for v in data["pins"] if not isinstance(v, str)), None))
+    return read_json(path, "job", check)
+
+
 # the search
 
 def bounds(cell, name):
@@ -265,12 +351,8 @@ def stored(job, corner):
     path = job.result(corner.name)
     if not path.is_file():
         return None
-    try:
-        data = json.loads(path.read_text())
-        key, recorded = data["key"], data["files"]
-        recorded = {name: (str(entry[0]), str(entry[1])) for name, entry in recorded.items()}
-    except (ValueError, KeyError, TypeError, IndexError) as error:
-        raise SizeError(f"{path}: unreadable result ({error})") from None
+    data = read_result(path)
+    key, recorded = data["key"], {name: tuple(entry) for name, entry in data["files"].items()}
     if key != job.keys[corner.name]:
         return None
     if set(recorded) != {"netlist", "measurement"}:
@@ -365,7 +447,7 @@ def evaluate(job, corners, root="."):
     """Compute what a job lacks: its drawing and netlist where they are missing or stale, and each corner's result."""
     job.folder.mkdir(parents=True, exist_ok=True)
     marker = job.folder / "layout.json"
-    current = marker.is_file() and json.loads(marker.read_text()).get("key") == job.layout
+    current = marker.is_file() and read_marker(marker)["key"] == job.layout
     if not (current and job.netlist.is_file()):
         (job.folder / "failed.json").unlink(missing_ok=True)
         if job.kit:
@@ -397,7 +479,12 @@ def save_job(job, corners):
 
 
 def load_job(folder, root="."):
-    data = json.loads((Path(folder) / "job.json").read_text())
+    path = Path(folder) / "job.json"
+    data = read_job(path)
+    found = {c.name: c for c in config.corners(root)}
+    unknown = [name for name in data["corners"] if name not in found]
+    if unknown:
+        raise SizeError(f"{path}: names corner {', '.join(unknown)}, which {config.CONFIG} does not have")
     if data["kit"]:
         cell = compare.kit_cell(data["cell"], next(c for c in config.corners(root) if c.name == config.TYPICAL).kit_lib())[0]
     else:
@@ -405,7 +492,6 @@ def load_job(folder, root="."):
         cell.check()
     job = Job(Path(folder), cell, data["sizes"], data["kit"], data["layout"], data["keys"],
               {k: tuple(v) for k, v in data["points"].items()}, data["pins"], data["settle_ns"], Path(data["driver"]))
-    found = {c.name: c for c in config.corners(root)}
     return job, [found[name] for name in data["corners"]]
 
 
@@ -467,8 +553,7 @@ class Loop:
         """{corner: figures} and the area of each job, running side by side whatever is missing or stale."""
         futures = {}
         for index, job in enumerate(jobs):
-            failed = job.folder / "failed.json"
-            if failed.is_file() and json.loads(failed.read_text()).get("key") == job.layout:
+            if self.failure(job) is not None:
                 continue
             lacking = [c for c in self.corners if stored(job, c) is None]
             if lacking:
@@ -483,9 +568,9 @@ class Loop:
                                 f"{_last_line(jobs[index].folder / 'evaluate.log')}")
         found = []
         for job in jobs:
-            failed = job.folder / "failed.json"
-            if failed.is_file() and json.loads(failed.read_text()).get("key") == job.layout:
-                found.append((None, json.loads(failed.read_text())["reason"]))
+            reason = self.failure(job)
+            if reason is not None:
+                found.append((None, reason))
                 continue
             by_corner = {}
             for corner in self.corners:
@@ -497,6 +582,15 @@ class Loop:
             by_corner["area"] = self.kit_area if job.kit else compare.lef_area(lef, job.cell.name)
             found.append((by_corner, ""))
         return found
+
+    @staticmethod
+    def failure(job):
+        """Why a candidate did not draw at its current layout key, or None."""
+        path = job.folder / "failed.json"
+        if not path.is_file():
+            return None
+        data = read_failed(path)
+        return data["reason"] if data["key"] == job.layout else None
 
     def score_round(self, candidates):
         kit = self.figures([self.job(kit=True)])[0][0]
@@ -578,8 +672,55 @@ def report(cell, kit, accepted, used, count, run, failed=()):
     return "\n".join(lines + [""])
 
 
-def size(name, root=".", out=OUT, workers=None, count=CANDIDATES, run=None, write=True, first_step=FIRST_STEP):
+def recorded(path):
+    """(sizing rows, candidates evaluated) of a sizing report, or None where there is none."""
+    path = Path(path)
+    if path.is_dir():
+        raise SizeError(f"{path}: is a folder, not a sizing report")
+    if not path.exists():
+        return None
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SizeError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start}), so what it records cannot "
+                        f"be told; remove it or give --report another file") from None
+    except OSError as error:
+        raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
+    used = re.findall(r"The run evaluated (\d+) of at most \d+ candidates\.", text)
+    rows = re.findall(r"^\| (?:description|\d+) \|", text, re.M)
+    if len(used) != 1 or not rows:
+        raise SizeError(f"{path}: not a report of unripple size (no sizing rows or no count of candidates), so a run "
+                        f"would replace what it cannot read; remove it or give --report another file")
+    return len(rows), int(used[0])
+
+
+def check_record(path, count):
+    """Stop before any work where a run of count candidates cannot hold what the report at path records;
+    returns what it records, or None."""
+    path = Path(path)
+    found = recorded(path)
+    reason = files.writable(path.parent)
+    if reason:
+        raise SizeError(f"{path}: its folder {path.parent} {reason}")
+    if found and count < found[1]:
+        raise SizeError(f"{path}: records {found[0]} sizing rows from {found[1]} candidates, and a run of at most "
+                        f"{count} would replace it with fewer, so nothing was run; give --candidates {found[1]} or more, "
+                        f"or --report another file")
+    return found
+
+
+def check_outcome(path, found, rows, used, out):
+    """Stop before writing where a run's report would hold fewer rows or candidates than the report it replaces."""
+    if found and (rows < found[0] or used < found[1]):
+        raise SizeError(f"{path}: records {found[0]} sizing rows from {found[1]} candidates, and this run gave {rows} "
+                        f"from {used}, fewer, so neither the report nor the description was written; the results stay "
+                        f"in {out}, and --report writes the run to another file")
+
+
+def size(name, root=".", out=OUT, workers=None, count=CANDIDATES, run=None, write=True, first_step=FIRST_STEP, report_path=None):
     """The whole loop on one cell; returns (accepted scores, candidates evaluated)."""
+    path = Path(report_path) if report_path else Path(root) / REPORTS / f"{name}.md"
+    found = check_record(path, count) if write else None
     loop = Loop(name, root, out, workers)
     try:
         accepted, used = search(loop.cell, loop.score_round, loop.accept, count, first_step)
@@ -588,9 +729,9 @@ def size(name, root=".", out=OUT, workers=None, count=CANDIDATES, run=None, writ
         raise
     loop.close()
     if write:
+        check_outcome(path, found, len(accepted), used, loop.out)
         text = report(loop.cell, loop.kit.name, accepted, used, count, run or _run_label(name, count), loop.failed)
-        files.writable(Path(root) / REPORTS)
-        files.write_text(Path(root) / REPORTS / f"{name}.md", text + "\n")
+        files.write_text(path, text + "\n")
         if len(accepted) > 1:
             write_back(PACKAGE / "cells" / f"{name.removeprefix('unripple_')}.py", accepted[-1].sizes)
     return accepted, used
@@ -607,6 +748,7 @@ def main(argv=None):
     parser.add_argument("--candidates", type=int, default=CANDIDATES, help=f"candidates to evaluate at most (default {CANDIDATES})")
     parser.add_argument("--workers", type=int, default=None, help="candidates at once (default: the cores this process may use)")
     parser.add_argument("--out", default=OUT, help=f"run folder (default: {OUT})")
+    parser.add_argument("--report", default=None, help=f"the sizing report to write (default: {REPORTS}/CELL.md)")
     parser.add_argument("--evaluate", default=None, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.evaluate:
@@ -630,7 +772,7 @@ def main(argv=None):
     runner.terminate_as_interrupt()
     began = time.time()
     try:
-        accepted, used = size(args.cell, out=args.out, workers=args.workers, count=args.candidates)
+        accepted, used = size(args.cell, out=args.out, workers=args.workers, count=args.candidates, report_path=args.report)
     except KeyboardInterrupt:
         print("sizing interrupted: every process that it started was stopped, and no sizing was written", file=sys.stderr, flush=True)
         return 130

@@ -161,6 +161,8 @@ Each net carries the paper's quantity for bit j of block k:
 
 The routed block is the adder in a wrapper that drives it as the paper's testbench does. Every operand and carry-in bit comes through `unripple_buf_2`, and every output goes out through `unripple_inv_2` and then `unripple_inv_4`. The command stops with an error that names the cell when a row cell with devices in `signoff/unripple.toml` is missing from the wrapper, because the routed check needs every one. Use `--bare` for the adder alone and `--sizes` for other blocks.
 
+Each block holds 1 to 32 bits and an adder 64 bits at most, and a name of the form `adder` with a number (`--name adder16`) must give the adder's width. Where `--out` already holds a routed block of the same name (`NAME.def` or `NAME.odb` beside `NAME.v`), the command writes the same netlist again but refuses a different one and names the routed files, because the timing step would read a netlist that was never routed. `make netlist` removes the routed files of the earlier netlist before it writes a new one. `unripple model --out` keeps to the same rule.
+
 | adder | full adders | muxes | NAND2 | slices | inverters | tie cells | transistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | 16 bits, blocks 2, 2, 3, 4, 5 | 16 | 18 | 18 | 10 | 10 | 8 | 850 |
@@ -169,6 +171,8 @@ The routed block is the adder in a wrapper that drives it as the paper's testben
 The paper counts 2,535 transistors for its 64-bit adder (Table III). This library's adder holds 3,434, because its full adder (32 devices) restores S and CO with inverters and drives SN from the sum node through an inverter pair of its own, its mux puts an inverter on each data pin and has its own select inverter (10 devices), and every block has tie cells in place of rail connections. The counts come from the generator (`tests/test_block.py`).
 
 `unripple model` checks the generated netlists. It reads the Verilog back and evaluates every cell by the switch-level solve of its own transistors (`unripple/switch.py`), so a fault in a cell's topology shows as well as one in the wiring. It runs one add-one block of each width from 1 to 10 over every input (2<sup>2n+1</sup> vectors), and then the wrapped 16-bit adder over 20,000 seeded vectors and every carry-select case of each block (C = 0 and C = 1, with S0 all ones or all ones but one bit). It judges the sum and carry-out against a + b + ci, and equations (1) to (11) of the paper on the named nets and on the slices' inner nodes, bit by bit, so that a fault is reported by the equation that it breaks. A cell output or a net between cells that floats or is driven both ways in any vector stops it, as do a net with two drivers or none, a loop, a garbled netlist and a missing cell description. Nodes inside a cell may float, and a tie cell starts from its stated power-up value. It prints a line for each width and equation and exits non-zero after the first width with a mismatch. Widths 1 to 10 and the 16-bit adder took 9.3 s and 10.3 s in two runs of `unripple model` pinned to 2 cores with `taskset`, at commit b1f4f5a on 2026-12-20, against a budget of 2 minutes.
+
+The model adds the 64-bit adder's operands bit by bit, so a carry out of bit 63 is judged exactly. `--widths` takes widths and ranges (`1-10`), and a range whose low end is above its high end is a usage error, as are a seed below 0 and block sizes past the bounds above. Ctrl-C stops it with `model interrupted` and exit 130.
 
 Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose command is the model. Each is a patch under `tests/faults/` that `signoff run` applies to a copy.
 
@@ -181,7 +185,7 @@ Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose comm
 
 `make block` writes the 16-bit adder in its wrapper (`build/block/adder16.v`), places and routes it in OpenROAD with `flow/block.tcl`, merges the cells' GDS under the routing with `flow/merge_gds.py`, and measures the taps. The flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), the site and the library's LEFs. It makes the sky130hd routing tracks, rows of `unripple12t` at 40% utilisation, pins on met2 and met3, taps, met1 follow-pin rails on the cells' rails with met4 and met5 straps, global and detailed placement, fillers, global routing and detailed routing. It stops when detailed routing leaves a violation. The merge reads the DEF through the layer map of the sky130hd platform's KLayout technology file, which must be at `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt`. The `[routed]` section of `signoff/unripple.toml` points `signoff run` at `build/block/adder16.odb` and `adder16.gds`, and the routed check runs DRC with the kit's KLayout deck and with Magic, and LVS against the block's netlist.
 
-The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `unripple taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run.
+The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `unripple taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run. `unripple report` refuses to write over a report that has a timing section unless `--timing` is given, so a report never loses its timing figures. The DEF reader of `taps` and `report` stops on a DEF cut short: a missing `END DESIGN`, a section without its `END`, or a section whose count disagrees with the entries that follow, each named with its file and line.
 
 The N-well of every cell runs 0.19 um past both sides rather than stopping at the side, and the flow places no end caps. The kit's cells are drawn the same way, so a row needs no extra cell at either end, and the rule holds at every row end whatever cell the placer puts there.
 
@@ -276,7 +280,7 @@ J = w_d ln(d / d_kit) + w_e ln(e / e_kit) + w_a ln(a / a_kit)
 
 where d is the slowest driven delay at ss, e the mean driven energy of a rising and a falling input edge at tt (the supplies of the cell and of its `inv_2` drivers), and a the drawn area, each from the comparison's driven bench at the kit cell's reference point. The kit cell is measured by the same bench. The weights are the description's `weights` (1 by default). An energy at or below zero stops the loop.
 
-The search is a pattern search from the description's own sizes. Each round tries every variable a step down and a step up, on the 0.01 um grid, between 0.42 um and the height of its device zone (1.00 um for NMOS, 1.15 um for PMOS), so that every device keeps one finger. The first step is 0.16 um, and it is halved, down to the grid, after a round that finds no better J. The candidates of a round run side by side (`--workers`), and the run stops after `--candidates` candidates (36 by default, the starting point included) or when a round at the grid's step finds nothing better. Only the least J of a round is accepted (the lower index wins a tie), and only if it lowers J and `signoff run --only drc,lvs` passes on it. A candidate that does not draw counts and is not accepted. Every accepted sizing goes into `reports/sizing/CELL.md` with its variables and its three terms, and the last one is written back into the description.
+The search is a pattern search from the description's own sizes. Each round tries every variable a step down and a step up, on the 0.01 um grid, between 0.42 um and the height of its device zone (1.00 um for NMOS, 1.15 um for PMOS), so that every device keeps one finger. The first step is 0.16 um, and it is halved, down to the grid, after a round that finds no better J. The candidates of a round run side by side (`--workers`), and the run stops after `--candidates` candidates (36 by default, the starting point included) or when a round at the grid's step finds nothing better. Only the least J of a round is accepted (the lower index wins a tie), and only if it lowers J and `signoff run --only drc,lvs` passes on it. A candidate that does not draw counts and is not accepted. Every accepted sizing goes into `reports/sizing/CELL.md` with its variables and its three terms, and the last one is written back into the description. A run never replaces a report with a smaller record. Before any simulation it stops where `--candidates` is less than the candidates that the report records, and after the search it writes neither the report nor the description where it found fewer accepted rows or fewer candidates than the report holds. `--report FILE` writes elsewhere. A record in a candidate's run folder that is not UTF-8, is cut short or has the wrong shape stops the run with its file named, and removing that folder makes the run compute it again.
 
 Each candidate works in its own run folder, `build/size/CELL/c-KEY`. It is drawn there, and extracted by `signoff extract -j 1` on a configuration with a name of its own that the loop writes into the folder, with `--to` and `--out` in the folder, so that no two candidates share the default report folder, which every call empties first. `signoff run --out` for the checks goes there too. The kit cell and the driver are extracted once a run, each with a configuration that lists it with the kit's GDS and SPICE netlist.
 
@@ -385,7 +389,7 @@ On a fresh clone, `make check` alone first builds what it reads, as `make librar
 | package floors | `tests/test_package.py`: no import from a higher part and no import circle in the package, with one case a rule just past it, a lazy circle inside a function, and a garbled module failing |
 | the command | `tests/test_cli.py`: every verb's help under its own name, the command alone and an unknown verb as usage errors, and a verb's own exit codes |
 | planted faults | `tests/test_faults.py`: each fault's patch applies to a copy without offset or fuzz, and its command fails there with the fault's message while a clean copy passes; `signoff run` plants them again |
-| bad input and interruption | every entry point (build, characteriser, yield deck) on the cases under `tests/cases/`: each ends in an error that names the cell or file, a run on some cells keeps the others in the Liberty files, and one Ctrl-C stops every ngspice process that the characteriser started |
+| bad input and interruption | every entry point (build, characteriser, yield deck, block, model, timing, report, taps, size) on the cases under `tests/cases/` and in its tests: each ends in an error that names the cell, file or value, with exit 1 (2 for a usage error), a run on some cells keeps the others in the Liberty files, one Ctrl-C stops every ngspice process that the characteriser started, and one Ctrl-C stops the model with exit 130. The block commands' cases: a different netlist beside a routed block, sizes past their bounds, a name that gives another width, an empty range of widths, a negative seed, `--corners` with no name, a report that would lose its timing section, a DEF cut short, an output path that is a folder or under a file, a sizing run smaller than its report's record, and a garbled record in a candidate's folder |
 
 ### Listed misses
 
