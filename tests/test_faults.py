@@ -52,7 +52,8 @@ def test_each_fault_patch_applies_and_is_caught(tmp_path, fault):
                              cwd=folder, capture_output=True, text=True)
     print(applied.stdout.strip())
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, "the patch no longer matches its lines"
+    # patch -p1, as signoff applies it, takes a hunk at an offset, but fuzz would mean that its lines changed
+    assert "fuzz" not in applied.stdout, "the patch no longer matches its lines"
     result = run_command(fault, folder)
     assert result.returncode != 0
     assert fault["says"] in result.stdout + result.stderr

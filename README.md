@@ -288,7 +288,7 @@ Each candidate works in its own run folder, `build/size/CELL/c-KEY`. It is drawn
 | --- | --- |
 | the description with the candidate's variables | as a canonical text, so that writing an accepted sizing back into the file leaves its results current |
 | the generator source | the files that draw a cell and write its views |
-| the bench and measurement source | `compare.py`, `characterise.py`, `logic.py`, `netlist.py` and `size.py` |
+| the bench and measurement source | `study/compare.py`, `characterise/arcs.py`, `config.py`, `logic.py`, `characterise/netlist.py` and `study/size.py` |
 | the reference point, the driver and the corner | slew, load, the extracted `inv_2` netlist, and the corner's process, voltage and temperature |
 | the model files and the extraction tools | the kit's model files for the corner, and the versions that `signoff` and Magic print |
 
@@ -341,7 +341,7 @@ One command, `unripple`, is the user's entry, with a verb a stage. `unripple VER
 | `padsearch` | searches gate contact places that let a cell route | |
 | `yield` | checks cells against the margin and double-contact rules | `yield` |
 
-`python3 -m unripple VERB` runs the same code from a checkout. The Makefile uses that form (its `UNRIPPLE` variable), and so do the planted faults of `signoff/unripple.toml`, because `signoff run` applies a fault's patch to a copy of the project and runs the fault's command in that copy, where the installed console script would run the unpatched package. `tests/test_faults.py` applies each fault's patch to a copy, checks that it applies without offset or fuzz, and runs its command there, which must fail and print the fault's message, while a clean copy passes. Runs made before the package was split are named in this README and in `reports/` with the command of today that runs the same stage.
+`python3 -m unripple VERB` runs the same code from a checkout. The Makefile uses that form (its `UNRIPPLE` variable), and so do the planted faults of `signoff/unripple.toml`, because `signoff run` applies a fault's patch to a copy of the project and runs the fault's command in that copy, where the installed console script would run the unpatched package. `tests/test_faults.py` applies each fault's patch to a copy, checks that it applies without fuzz, and runs its command there, which must fail and print the fault's message, while a clean copy passes. Runs made before the package was split are named in this README and in `reports/` with the command of today that runs the same stage.
 
 ## Using it
 
@@ -388,7 +388,7 @@ On a fresh clone, `make check` alone first builds what it reads, as `make librar
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
 | package floors | `tests/test_package.py`: no import from a higher part and no import circle in the package, with one case a rule just past it, a lazy circle inside a function, and a garbled module failing |
 | the command | `tests/test_cli.py`: every verb's help under its own name, the command alone and an unknown verb as usage errors, and a verb's own exit codes |
-| planted faults | `tests/test_faults.py`: each fault's patch applies to a copy without offset or fuzz, and its command fails there with the fault's message while a clean copy passes; `signoff run` plants them again |
+| planted faults | `tests/test_faults.py`: each fault's patch applies to a copy without fuzz, and its command fails there with the fault's message while a clean copy passes; `signoff run` plants them again |
 | bad input and interruption | every entry point (build, characteriser, yield deck, block, model, timing, report, taps, size) on the cases under `tests/cases/` and in its tests: each ends in an error that names the cell, file or value, with exit 1 (2 for a usage error), a run on some cells keeps the others in the Liberty files, one Ctrl-C stops every ngspice process that the characteriser started, and one Ctrl-C stops the model with exit 130. The block commands' cases: a different netlist beside a routed block, sizes past their bounds, a name that gives another width, an empty range of widths, a negative seed, `--corners` with no name, a report that would lose its timing section, a DEF cut short, an output path that is a folder or under a file, a sizing run smaller than its report's record, and a garbled record in a candidate's folder |
 
 ### Listed misses
