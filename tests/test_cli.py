@@ -46,6 +46,6 @@ def test_an_unknown_verb_is_a_usage_error():
 
 def test_a_verb_keeps_its_exit_code_on_bad_options():
     result = run("model", "--samples", "-1")
-    assert result.returncode == 2 and "--samples must be 0 or more" in result.stderr
+    assert result.returncode == 2 and "--samples must be 0 to 1,000,000" in result.stderr
     result = run("taps", str(ROOT / "tests/cases/absent.def"))
     assert result.returncode == 1 and "absent.def" in result.stderr

@@ -254,3 +254,13 @@ def test_ctrl_c_stops_the_model_with_one_line(tmp_path):
     assert child.returncode == 130
     assert err == "model interrupted\n"
     assert "every check holds" not in out
+
+
+@pytest.mark.parametrize("samples,code", [("-1", 2), ("1000001", 2)])
+def test_samples_past_a_bound_are_a_usage_error(capsys, tmp_path, samples, code):
+    with pytest.raises(SystemExit) as stopped:
+        model.main(["--widths", "1", "--samples", samples, "--out", str(tmp_path)])
+    err = capsys.readouterr().err
+    print(samples, err.strip().splitlines()[-1])
+    assert stopped.value.code == code and "--samples must be 0 to 1,000,000" in err
+    assert not any(tmp_path.iterdir())

@@ -19,6 +19,8 @@ STATE = {2: "floats", 3: "is driven both ways"}
 WIDTHS = range(1, 11)
 CHUNK = 1 << 18
 SAMPLES = 20000
+# the model holds every sample's operands and nets at once
+MOST_SAMPLES = 1_000_000
 SEED = 1
 
 
@@ -488,13 +490,13 @@ def main(argv=None):
                                      description="Check the add-one adder's netlists, cell by cell at switch level, against A + B + C and equations (1) to (11).")
     parser.add_argument("--widths", type=parse_widths, default=list(WIDTHS), help="add-one block widths run over every input (default: 1-10)")
     parser.add_argument("--sizes", type=block.parse_sizes, default=block.ADDER16, help="block sizes of the adder run over seeded cases (default: 2,2,3,4,5)")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"seeded random vectors of the adder (default: {SAMPLES})")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"seeded random vectors of the adder, at most {MOST_SAMPLES:,} (default: {SAMPLES})")
     parser.add_argument("--seed", type=parse_seed, default=SEED, help=f"seed of the adder's random vectors, 0 or more (default: {SEED})")
     parser.add_argument("--netlist", help="judge this netlist file instead of generated ones")
     parser.add_argument("--out", default="build/model", help="folder of the generated netlists (default: build/model)")
     args = parser.parse_args(argv)
-    if args.samples < 0:
-        parser.error("--samples must be 0 or more")
+    if not 0 <= args.samples <= MOST_SAMPLES:
+        parser.error(f"--samples must be 0 to {MOST_SAMPLES:,}")
     start = time.time()
     try:
         if args.netlist:
