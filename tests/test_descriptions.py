@@ -59,7 +59,7 @@ def test_width_at_the_limit_loads_and_draws(described, case):
 def test_every_library_description_passes_its_checks():
     found = cells.all_cells()
     print([c.name for c in found])
-    assert len(found) == 16
+    assert len(found) == 17
     for description in found:
         description.check()
 

@@ -4,7 +4,8 @@ from unripple import cell as cells
 from unripple import logic
 from unripple import switch
 
-LOGIC = [c for c in cells.all_cells() if c.outputs]
+# the flip-flop has tests of its own, over a clock sequence
+LOGIC = [c for c in cells.all_cells() if c.outputs and not c.sequential]
 
 
 def legal_vectors(description):

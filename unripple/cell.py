@@ -60,6 +60,13 @@ class Cell:
     pads: list = None  # (y, x) in um of each gate group's contact, left to right, where the search is not left to the router
     together: list = dataclasses.field(default_factory=list)  # groups of outputs whose delays ignore each other's loads
     kit_pins: dict = dataclasses.field(default_factory=dict)  # pin -> the nearest kit cell's pin, where its name differs
+    state: str = ""  # a sequential cell's stored bit, which its output functions name
+    next_state: str = ""  # the stored bit after a rising edge of clocked_on, a function of the other inputs
+    clocked_on: str = ""  # the input whose rising edge loads the stored bit
+
+    @property
+    def sequential(self):
+        return bool(self.next_state or self.clocked_on or self.state)
 
     def group_of(self, output):
         """The outputs that one transient measures together with output, each at the grid's load."""
@@ -100,7 +107,11 @@ class Cell:
         self._check_together()
         if self.devices:
             self.fingers()
-            self._check_switching()
+            if self.sequential:
+                self._check_loops()
+                self._check_sequence()
+            else:
+                self._check_switching()
 
     def _check_ports(self):
         if self.role not in ROLES:
@@ -192,16 +203,18 @@ class Cell:
         close = difflib.get_close_matches(net, [k for k in known if k != net], n=1, cutoff=0.6)
         return f" (is it a misspelt {close[0]}?)" if close else ""
 
-    def _parse(self, text, what):
+    def _parse(self, text, what, known=None):
         if not isinstance(text, str):
             raise CellError(f"{self.name}: the {what} is {text!r}, not a function")
         try:
             tree = logic.parse(text)
         except logic.LogicError as error:
             raise CellError(f"{self.name}: the {what} cannot be read: {error}") from None
-        others = sorted(logic.pins(tree) - set(self.inputs))
+        known = self.inputs if known is None else known
+        others = sorted(logic.pins(tree) - set(known))
         if others:
-            raise CellError(f"{self.name}: the {what} {text!r} names {', '.join(others)}, which is not an input")
+            what_is = "an input" if known is self.inputs else f"an input or the state {self.state}"
+            raise CellError(f"{self.name}: the {what} {text!r} names {', '.join(others)}, which is not {what_is}")
         return tree
 
     def _check_together(self):
@@ -217,8 +230,11 @@ class Cell:
                 seen.add(output)
 
     def _check_functions(self):
+        if self.sequential:
+            self._check_state()
+        known = [*self.inputs, self.state] if self.sequential else None
         for pin, function in self.outputs.items():
-            self._parse(function, f"function of {pin}")
+            self._parse(function, f"function of {pin}", known)
         if self.legal:
             legal = self._parse(self.legal, "legal condition")
             if not any(logic.evaluate(legal, vector) for vector in logic.vectors(self.inputs)):
@@ -245,6 +261,136 @@ class Cell:
                     found = states.get(values[pin], values[pin])
                     raise CellError(f"{self.name}: with {where}, output {pin} is {found}, where its function "
                                     f"{self.outputs[pin]!r} gives {wanted}")
+
+    def _check_state(self):
+        """Stop on a sequential description whose state, next state or clock cannot be read."""
+        fields = {"state": self.state, "next_state": self.next_state, "clocked_on": self.clocked_on}
+        missing = [field for field, value in fields.items() if not value]
+        if missing:
+            raise CellError(f"{self.name}: a sequential cell gives state, next_state and clocked_on together, "
+                            f"and {', '.join(missing)} is missing")
+        if not isinstance(self.state, str) or not NET.fullmatch(self.state):
+            raise CellError(f"{self.name}: state {self.state!r} is not a name")
+        nets = {n for d in self.devices for n in (d.d, d.g, d.s)}
+        if self.state in self.ports or self.state in nets:
+            raise CellError(f"{self.name}: state {self.state} is also a pin or net of the cell")
+        if self.clocked_on not in self.inputs:
+            raise CellError(f"{self.name}: clocked_on {self.clocked_on!r} is not one of the inputs {', '.join(self.inputs)}")
+        tree = self._parse(self.next_state, "next state")
+        if self.clocked_on in logic.pins(tree):
+            raise CellError(f"{self.name}: the next state {self.next_state!r} names the clock {self.clocked_on}")
+        if self.legal:
+            raise CellError(f"{self.name}: a sequential cell takes no legal condition, because its check drives every input vector")
+
+    def _check_loops(self):
+        """Stop where an output lies on a loop through a gate, because an outside load would then sit on a latch node."""
+        driven = set(self.inputs) | set(SUPPLIES)
+        edges = {}  # net -> [(next net, device, through its gate)]
+        for device in self.devices:
+            for net, following, gate in ((device.d, device.s, False), (device.s, device.d, False),
+                                         (device.g, device.d, True), (device.g, device.s, True)):
+                if net not in driven and following not in driven:
+                    edges.setdefault(net, []).append((following, device.name, gate))
+
+        def reach(start):
+            seen, waiting = {start}, [start]
+            while waiting:
+                for following, _, _ in edges.get(waiting.pop(), []):
+                    if following not in seen:
+                        seen.add(following)
+                        waiting.append(following)
+            return seen
+
+        def path(start, end):
+            before, waiting = {start: None}, [start]
+            while waiting and end not in before:
+                net = waiting.pop(0)
+                for following, _, _ in edges.get(net, []):
+                    if following not in before:
+                        before[following] = net
+                        waiting.append(following)
+            found = [end]
+            while before[found[-1]] is not None:
+                found.append(before[found[-1]])
+            return found[::-1]
+
+        for pin in self.outputs:
+            loop = {net for net in reach(pin) if pin in reach(net)}
+            for net in sorted(loop):
+                for following, name, gate in edges.get(net, []):
+                    if gate and following in loop:
+                        nets = path(pin, net) + path(following, pin)
+                        raise CellError(f"{self.name}: output {pin} is a latch node: it lies on the loop {' -> '.join(nets)} "
+                                        f"through the gate of {name}, so a load outside the cell would sit on the loop")
+
+    def _check_sequence(self):
+        """Solve the devices as switches over the clock sequence, each vector from the state that the one before left.
+
+        Before the first rising edge of the clock an output may be anything but driven both ways. After it,
+        every output must follow its function of the stored bit at both clock levels, and every net that
+        reaches a gate or an output must be driven, so the cell holds its state without stored charge.
+        """
+        from . import switch
+
+        clock = self.clocked_on
+        functions = {pin: logic.parse(function) for pin, function in self.outputs.items()}
+        following = logic.parse(self.next_state)
+        reaching = {d.g for d in self.devices} | set(self.outputs)
+        states = {switch.FLOAT: "floating", switch.CLASH: "driven both ways"}
+        stored, edge, values, previous = None, None, None, None
+        for step, vector in enumerate(clock_sequence(self), 1):
+            try:
+                values = switch.solve(self, vector, values)
+            except switch.SwitchError as error:
+                raise CellError(str(error)) from None
+            if previous is not None and previous[clock] == 0 and vector[clock] == 1:
+                stored, edge = logic.evaluate(following, vector), (step, vector)
+            previous = vector
+            where = f"at step {step} of the clock sequence ({' '.join(f'{k}={v}' for k, v in vector.items())})"
+            clashing = sorted(net for net, value in values.items() if value == switch.CLASH)
+            if clashing:
+                raise CellError(f"{self.name}: {where}, {_nets_are(clashing)} driven both ways")
+            if stored is None:
+                continue
+            sampled = " ".join(f"{k}={v}" for k, v in edge[1].items() if k != clock)
+            held = f"the state {self.state} holds {stored} from the rising edge of {clock} at step {edge[0]} ({sampled})"
+            for pin, tree in functions.items():
+                wanted = logic.evaluate(tree, {**vector, self.state: stored})
+                if values[pin] != wanted:
+                    found = states.get(values[pin], values[pin])
+                    raise CellError(f"{self.name}: {where}, output {pin} is {found}, where its function "
+                                    f"{self.outputs[pin]!r} gives {wanted}, because {held}")
+            floating = [net for net in switch.held(self, vector, values) if net in reaching]
+            if floating:
+                raise CellError(f"{self.name}: {where}, {_nets_are(floating)} floating and {'keeps its' if len(floating) == 1 else 'keep their'} "
+                                f"last value, where a static cell drives every gate after the first rising edge of {clock}")
+
+
+def _nets_are(nets):
+    return f"net {nets[0]} is" if len(nets) == 1 else f"nets {', '.join(nets)} are"
+
+
+def clock_sequence(cell):
+    """The input vectors that check a sequential cell, in order.
+
+    Every ordered pair of data vectors is loaded by two rising edges in turn, so each data vector is
+    sampled after each one. While the clock is high the data runs through every other vector before
+    the clock falls, and while it is low it changes at least once before the next vector is set up.
+    """
+    clock = cell.clocked_on
+    data = [pin for pin in cell.inputs if pin != clock]
+    choices = list(logic.vectors(data))
+    samples = [vector for first in choices for second in choices for vector in (first, second)]
+    found = [{clock: 1, **samples[0]}, {clock: 0, **samples[0]}]
+    for index, sample in enumerate(samples):
+        following = samples[(index + 1) % len(samples)]
+        found.append({clock: 1, **sample})
+        high = [vector for vector in choices if vector != sample] or [sample]
+        found += [{clock: 1, **vector} for vector in high]
+        found.append({clock: 0, **high[-1]})
+        low = [vector for vector in choices if vector != following and (vector != high[-1] or following == high[-1])]
+        found += [{clock: 0, **vector} for vector in low + [following]]
+    return [{pin: vector[pin] for pin in cell.inputs} for vector in found]
 
 
 @dataclasses.dataclass

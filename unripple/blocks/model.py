@@ -100,6 +100,8 @@ class Table:
 
     @classmethod
     def of(cls, cell):
+        if cell.sequential:
+            raise ModelError(f"{cell.name} is sequential, and the model does not evaluate registers yet")
         count = len(cell.inputs)
         nets = sorted({n for d in cell.devices for n in (d.d, d.g, d.s)} | set(cell.outputs))
         values = {net: np.zeros(1 << count, dtype=np.uint8) for net in nets}

@@ -604,6 +604,9 @@ def prepare(names, root, out, extracted, runs_folder, config):
     for cell in chosen:
         if cell.role != "logic" or not cell.outputs:
             raise CharacteriseError(f"{cell.name} is a {cell.role} cell and has no logic to characterise")
+        if cell.sequential:
+            raise CharacteriseError(f"{cell.name} is sequential (next_state {cell.next_state!r} on {cell.clocked_on}), "
+                                    f"and sequential characterisation is not built yet")
     try:
         found = corners(root, config)
         library, _, cell_tables = configuration(root, config)
@@ -744,7 +747,7 @@ def characterise(names, root=".", out=None, workers=None, extracted="build/extra
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unripple characterise",
                                      description="Characterise the cells at every corner of the sign-off configuration.")
-    parser.add_argument("cells", nargs="*", help="cell names (default: every cell with logic)")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every combinational cell with logic)")
     parser.add_argument("--views", default=".", help="folder that receives lib/ and verilog/ (default: the project's committed views)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--config", default=CONFIG, help=f"sign-off configuration that gives the corners (default: {CONFIG})")
@@ -757,7 +760,8 @@ def main(argv=None):
     runner.terminate_as_interrupt()
     start = time.time()
     try:
-        names = args.cells or [c.name for c in cells.all_cells() if c.role == "logic" and c.outputs]
+        # sequential cells are left out until their characterisation is built
+        names = args.cells or [c.name for c in cells.all_cells() if c.role == "logic" and c.outputs and not c.sequential]
         characterise(names, out=args.views, workers=args.workers, runs_folder=args.runs, config=args.config)
     except KeyboardInterrupt:
         print("characterisation interrupted: every ngspice run that it started was stopped, and no view is left half-written", file=sys.stderr, flush=True)

@@ -180,3 +180,83 @@ def merged(path, corner, blocks, described):
     """
     kept = check_merge(path, corner, list(blocks))
     return library(corner, {**kept, **blocks}), sorted(name for name in kept if name not in described)
+
+
+# flip-flops
+
+def sequential_templates():
+    """The templates that a flip-flop's block needs beyond the header's, as lines of the library group."""
+    lines = ['    lu_table_template ("constraint_3x3") {', '        variable_1 : "related_pin_transition";',
+             '        variable_2 : "constrained_pin_transition";', '        index_1("1, 2, 3");', '        index_2("1, 2, 3");', "    }",
+             '    lu_table_template ("width_3") {', '        variable_1 : "related_pin_transition";', '        index_1("1, 2, 3");', "    }",
+             '    power_lut_template ("energy_7") {', '        variable_1 : "input_transition_time";',
+             '        index_1("1, 2, 3, 4, 5, 6, 7");', "    }"]
+    return "\n".join(lines) + "\n"
+
+
+def _vector(name, template, index, values, indent):
+    pad = " " * indent
+    return [f'{pad}{name} ("{template}") {{', f'{pad}    index_1("{_row(index)}");', f'{pad}    values("{_row(values)}");', f"{pad}}}"]
+
+
+def sequential_cell_block(cell, area, grid, constraint_grid, figures, vdd):
+    return "\n".join(_sequential_cell(cell, area, grid, constraint_grid, figures, vdd)) + "\n"
+
+
+def _sequential_cell(cell, area, grid, constraint_grid, figures, vdd):
+    clock, data, output = cell.clocked_on, cell.next_state, next(iter(cell.outputs))
+    leak = figures["leakage"]
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.4f};",
+             f"        cell_leakage_power : {sum(v for _, v in leak.values()) / len(leak) * 1e9:.7f};"]
+    for state, value in leak.values():
+        lines += ["        leakage_power () {", f'            when : "{logic.when(state)}";', f"            value : {value * 1e9:.7f};",
+                  '            related_pg_pin : "VPWR";', "        }"]
+    lines += [f'        ff ("{cell.state}","{cell.state}_N") {{', f'            clocked_on : "{clock}";', f'            next_state : "{data}";', "        }"]
+    for pin, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
+        lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
+        if kind in ("pwell", "nwell"):
+            lines.append('            physical_connection : "device_layer";')
+        lines.append("        }")
+
+    def input_pin(pin, largest, extra):
+        rise, fall = figures["capacitance"][pin]
+        return [f'        pin ("{pin}") {{', '            direction : "input";', *extra, f"            capacitance : {(rise + fall) / 2:.7f};",
+                f"            rise_capacitance : {rise:.7f};", f"            fall_capacitance : {fall:.7f};",
+                f"            max_transition : {largest:.7f};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+
+    # the clock: hidden energy and pulse widths
+    lines += input_pin(clock, grid[0][-1], ['            clock : "true";'])
+    lines.append("            internal_power () {")
+    for edge in ("rise", "fall"):
+        lines += _vector(f"{edge}_power", "energy_7", grid[0], figures["clock_power"][edge], 16)
+    lines += ["            }", "            timing () {", f'                related_pin : "{clock}";', '                timing_type : "min_pulse_width";']
+    for key, kind in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        lines += _vector(key, "width_3", constraint_grid, figures["pulse"][kind], 16)
+    lines += ["            }", "        }"]
+
+    # the data pin: energy at the clock level where it is larger, setup and hold
+    lines += input_pin(data, constraint_grid[-1], [])
+    lines.append("            internal_power () {")
+    for edge in ("rise", "fall"):
+        lines += _vector(f"{edge}_power", "energy_7", grid[0], figures["data_power"][edge], 16)
+    lines.append("            }")
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        lines += ["            timing () {", f'                related_pin : "{clock}";', f'                timing_type : "{timing_type}";']
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", "constraint_3x3", (constraint_grid, constraint_grid), figures[kind][edge], 16)
+        lines.append("            }")
+    lines.append("        }")
+
+    # the output: CLK to Q
+    table = figures["clock_to_q"]
+    lines += [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{cell.outputs[output]}";',
+              f"            max_capacitance : {grid[1][-1]:.7f};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              "            timing () {", f'                related_pin : "{clock}";', '                timing_sense : "non_unate";',
+              '                timing_type : "rising_edge";']
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += _table(key, "delay_7x7", grid, table[key], 16)
+    lines += ["            }", "            internal_power () {", f'                related_pin : "{clock}";']
+    for key in ("rise_power", "fall_power"):
+        lines += _table(key, "energy_7x7", grid, table[key], 16)
+    lines += ["            }", "        }", "    }"]
+    return lines

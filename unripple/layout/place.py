@@ -124,9 +124,13 @@ def needs_contact(cell, columns, column, kind):
     net = column.nets[kind]
     if net in cells.RAILS.values() or net in cell.inputs or net in cell.outputs:
         return True
-    uses = sum(1 for c in columns if c.j % 2 == 0 for k in ("nfet", "pfet") if c.nets.get(k) == net)
+    places = [(c.j, k) for c in columns if c.j % 2 == 0 for k in ("nfet", "pfet") if c.nets.get(k) == net]
     gates = sum(1 for d in cell.devices if d.g == net)
-    return uses > 1 or gates > 0 or column.ends[kind]
+    # a stack node that a widened diffusion carries over a gate slot is one diffusion, so it needs no wire
+    bridged = len({k for _, k in places}) == 1 and all(
+        columns[j + 1].nets.get(kind) == cells.BRIDGE for j, _ in sorted(places)[:-1]) and all(
+        b - a == 2 for (a, _), (b, _) in zip(sorted(places), sorted(places)[1:]))
+    return (len(places) > 1 and not bridged) or gates > 0 or column.ends[kind]
 
 
 def draw_devices(drawing, cell, columns):

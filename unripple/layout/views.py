@@ -32,6 +32,8 @@ def verilog(cell, delays=None):
     lines = [header(cell, "//"), "`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} ({', '.join(signals)});"]
     lines += [f"  output {port};" for port in cell.outputs] + [f"  input {port};" for port in cell.inputs]
     lines += ["`ifdef USE_POWER_PINS", "  supply1 VPWR;", "  supply0 VGND;", "  supply1 VPB;", "  supply0 VNB;", "`endif"]
+    if cell.sequential:
+        lines += [f"  reg {cell.state};", f"  always @(posedge {cell.clocked_on}) {cell.state} <= {logic.verilog(cell.next_state)};"]
     lines += [f"  assign {port} = {logic.verilog(function)};" for port, function in cell.outputs.items()]
     if delays:
         lines += ["  specify"] + [f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});" for pin, output, rise, fall in delays] + ["  endspecify"]

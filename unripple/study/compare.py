@@ -442,6 +442,9 @@ def prepare(names, root, corners):
         ours = cells.load(name)
         if not ours.kit or ours.role != "logic":
             raise CompareError(f"{name}: no nearest kit cell to compare with")
+        if ours.sequential:
+            raise CompareError(f"{name} is sequential (next_state {ours.next_state!r} on {ours.clocked_on}), "
+                               f"and the comparison of a sequential cell is not built yet")
         for corner in corners:
             kit, _ = kit_cell(ours.kit, corner.kit_lib())
             found = pair(ours, kit)

@@ -506,6 +506,8 @@ class Loop:
         self.cell = cells.load(name)
         if not self.cell.devices or not self.cell.sizes:
             raise SizeError(f"{name}: no size variables to search")
+        if self.cell.sequential:
+            raise SizeError(f"{name} is sequential, and the driven bench that sizing measures with is not built for a sequential cell yet")
         everything = {c.name: c for c in config.corners(self.root)}
         missing = [c for c in CORNERS if c not in everything]
         if missing:

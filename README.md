@@ -17,6 +17,7 @@ unripple is a Python package that sizes, draws and characterises SKY130 standard
 | `unripple_addoneh_1` | X = A ? CI : 1 inside, Y = !X | 5 | 7 | `sky130_fd_sc_hd__and2b_1`, CI on A_N, A on B, Y on X |
 | `unripple_tielo_1` | LO = 0 through an NMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
 | `unripple_tiehi_1` | HI = 1 through a PMOS | 2 | 3 | `sky130_fd_sc_hd__conb_1` |
+| `unripple_dff_1` | Q = D at each rising edge of CLK | 22 | 24 | `sky130_fd_sc_hd__dfxtp_1` |
 | `unripple_tap_1` | well and substrate ties | 0 | 2 | `sky130_fd_sc_hd__tapvpwrvgnd_1` |
 | `unripple_fill_1`, `_2`, `_4`, `_8` | rails and well | 0 | 1, 2, 4, 8 | `sky130_fd_sc_hd__fill_1` |
 
@@ -25,6 +26,8 @@ The add-one slices take the sum bit on A and its complement on AN, which the sig
 Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 73.73 ps against 73.80 ps (tt, RC netlist, sized cells, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
 The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less (tt, RC netlist, sized cells). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `unripple padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
+
+The flip-flop is a static master-slave pair. CLK drives only the gates of a local inverter, whose output clkn drives a second inverter onto clkp, and the two phases open each latch's transmission gate and close its clocked inverter. The master is open while CLK is low and the slave while it is high, and Q comes from s1 through an inverter of its own, so a load on Q never sits on a latch node. The clock device of each clocked inverter is at the rail. The PMOS row runs each latch in the opposite direction to the NMOS row, so every gate column carries one net in both rows and no column is split between the two phases. The price is that D, m1, m2 and s1 leave the NMOS row and enter the PMOS row at different columns and must cross the channel. Each crossing needs a column of the channel free of gate contacts, so the cell widens the diffusion of xp, m2 and clkn by a gate slot beside each of their columns (the stack node xp needs no wire across its slot, because the diffusion carries it), and the router wires it at 24 sites against a target of 17. The places of its ten gate contacts are part of its description, as `unripple padsearch unripple_dff_1 --sites 24 --seed 102` finds them. Its schematic takes 0.20 ns from CLK to Q at a 5 fF load (tt, `tests/cases/dff_1_sanity.sp`).
 
 The first stage of `unripple_buf_2` is as wide as a finger of the second, so the two share a diffusion. Fingers of unequal width never share one, because at a 0.46 um gate pitch the width step would sit closer than 0.25 um to the wider gate or 0.085 um to the narrower one.
 
@@ -61,7 +64,11 @@ Each cell is described once in `unripple/cells/`, as ports, devices with their w
 | nets | a net inside the cell joins at least two device terminals, one of them a source or drain, and every gate is an input, a supply or driven by a source or drain |
 | widths | on the 0.01 um grid and at least the least width of the kit's model bins at L = 0.15 um (0.42 um for both devices) |
 | function | the devices, solved as switches for every legal input, drive every output to its function's value |
+| sequence | a sequential cell (one with `state`, `next_state` and `clocked_on`) is solved over a clock sequence instead, each vector from the state that the one before left, and after the first rising edge every output follows its function of the state at both clock levels, every net that reaches a gate is driven, and no net is driven both ways |
+| latch nodes | no output of a sequential cell lies on a loop through a gate |
 | kit pins | `kit_pins` maps a signal pin to the nearest kit cell's pin name, where the two differ |
+
+A sequential cell names its stored bit and gives it as the function of its output, as Liberty does (`outputs={"Q": "IQ"}`, `state="IQ"`, `next_state="D"`, `clocked_on="CLK"`). A combinational check of the flip-flop would see Q floating at CLK = 0, because the slave loop is then driven by nothing but itself. The clock sequence loads every ordered pair of data values at two rising edges in turn, and moves the data while CLK is high and again while it is low. Before the first rising edge an output may take any value, floating included. In the switch-level solve, a group of nets that is driven both ways keeps its values while other nets still move, because a clock phase lags its complement by one pass and joins a latch to its feedback for that pass; a fight that outlasts every other change is a clash. A supply or an input drives the nets it reaches but does not join them, so two nets that only share a rail never fight. Planted faults in `tests/cases/descriptions/dff_*_1.py` (a master open on the wrong clock level, a slave without its feedback, a feedback that never turns off, and Q wired to the slave's latch node) are each refused with the step and the cause. The characteriser, the comparison with the kit, the sizing loop and the model stop with an error that names a sequential cell, because none of them is built for one yet, and `unripple characterise` without cell names leaves sequential cells out.
 
 From that description:
 
@@ -137,6 +144,12 @@ Before the first simulation, the run reads the whole configuration and checks ev
 - a Liberty file already in the view folder cannot be merged (see below).
 
 The netlist's ports are joined to the bench by name, in the order of its `.subckt` line. A cell's area is read from the boundary of its drawn GDS, the same drawing that the netlist was extracted from. A failed simulation (with the ngspice log's first error line), a missing or garbled measurement, or an output that does not settle within its window stops the run and every other simulation. One Ctrl-C (or SIGTERM) stops every ngspice process that the run started and exits with 130.
+
+### The flip-flop
+
+`unripple/characterise/sequential.py` characterises `unripple_dff_1`, but it is not yet called by `unripple characterise`, so the flip-flop is in no Liberty file. A corner takes one ngspice process for the CLK to Q tables, the pin energies, the pin capacitances and the leakage, and ten more for the constraints. The CLK to Q tables are 7 by 7 on the kit's `dfxtp_1` index, each point a transient in which a first edge leaves Q at the opposite value and D settles long before the measured edge. The energy of a CLK edge with D equal to Q is the CLK pin's own, and so is the energy of a D edge with CLK held low, which draws more than with CLK high. Each leakage state is reached by a clock sequence and measured as the mean supply power over 2 us after 2 us of settling, because the nodes inside the off stacks settle through leakage alone.
+
+Setup, hold and the least CLK pulse widths come from a bisection of the offset or width with a fixed count of 10 halvings, each round one ngspice process that runs the current offset of every open bisection. An offset passes when Q ends within 10% of the rail that it must take and its CLK to Q delay is at most 10% over the delay with D settled long before. Q keeping its old value, not settling or never crossing is a failed offset, while an ngspice error, a cut or garbled result line, or a bracket whose ends do not fail and pass stops the run. `tests/test_characterise_sequential.py` bisects one setup and one hold value at the reference point again in decks written by hand, and times one CLK to Q point against a hand-written deck, on the schematic netlist at tt.
 
 The Liberty and Verilog files are written only when every corner is complete, each whole or not at all. A run on some cells keeps every other cell of a Liberty file that is already there, so `unripple characterise unripple_inv_1` updates that cell in the committed files and leaves the rest as they were. A file written for other conditions (or by another version of the characteriser) is merged only when the run characterises every cell that it holds.
 
@@ -398,6 +411,7 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 | test | what it shows |
 | --- | --- |
 | `tests/test_characterise.py::test_bench_on_the_kit_inverter_matches_the_kit_liberty[rising]`, `tests/test_compare.py::test_kit_inverter_matches_the_kit_liberty[rise]` and `tests/test_adders.py::test_sta_of_two_kit_inverters_matches_the_deck` (`plan:miss:kit_inverter_rise`) | With the kit's current models, the extracted `sky130_fd_sc_hd__inv_1` rises 24% slower and its rising output slews 31% slower at the reference point than the kit's tt Liberty states. Its falling delay and slew agree within 4%, and `signoff run` finds this library's own tables within 5% of its simulations, so the difference lies between the kit's `pfet_01v8_hvt` model and the kit's Liberty, not in the bench. Extracted with its wire resistance, as the comparison with the kit extracts it, the same inverter rises 32% slower and slews 41% slower (`tests/test_compare.py`). Comparisons with the kit's cells are therefore made from simulations of the extracted kit cells, never from the kit's Liberty. The adders' test shows the same on a path: STA of two kit inverters with the kit's Liberty is 12% optimistic against ngspice of the same deck. |
+| `tests/test_sequential.py::test_flip_flop_reaches_its_target_width` (`plan:miss:dff_1_width`) | The router wires `unripple_dff_1` at 24 sites against its target of 17 (the kit's `dfxtp_1` has 16). D, m1, m2 and s1 must cross the channel, and at 19 to 22 sites the router left one or two of them unrouted in every placement that it tried, while a 23-site pad search found nothing in 47 tries. |
 | `tests/test_characterise.py::test_slice_a_arc_with_a_driven_ci[addonel-fall]` and `[addoneh-rise]` (`plan:miss:slice_a_arc_driven`) | The A to Y arcs of the slices are measured with CI on an ideal source, as `signoff run` measures them too. In the block, CI is held by the previous slice's output inverter, which must charge the pass node when A opens the gate onto a high CI, or discharge it onto a low one. With CI held through `unripple_inv_1`, A rising to Y falling of `unripple_addonel_1` takes 0.141 ns against the table's 0.113 ns, and A rising to Y rising of `unripple_addoneh_1` 0.148 ns against 0.132 ns, at the reference point (tt, sized cells). The other two edges, where a device of the cell pulls the pass node to a rail, agree within 0.9%. In the routed adder, the slowest true path into each block's P crosses this edge of its top slice, and `make timing` finds STA within -1.8% to +8.9% of ngspice on those paths, because the slice's arc is under a tenth of the path. The cause would go only with slices whose CI drives gates alone, which the paper's transmission-gate chain does not have. |
 
 ## CI
