@@ -402,20 +402,21 @@ These test cases fail and stay in the suite as expected failures. They do not fa
 
 ## CI
 
-`.ci/run` installs what it uses, draws every cell, writes every view from source, places and routes the 16-bit adder, checks its STA against ngspice (`make timing`), runs `make check` and prints `signoff/pending`. It prints the wall time of each step.
+`.ci/run` checks that the tools it calls are there, installs `make` and `patch` where they are missing, and then runs the README's two commands: `make library` (install, draw, extract and characterise every cell, then write, place, route and time the 16-bit adder) and `make check` (the tests, the yield deck and `signoff run`). It prints the wall time of each step and then `signoff/pending`.
 
 | step | budget on 2 cores | measured |
 | --- | --- | --- |
-| install and draw every cell | 1 min | 41 s |
-| extract every cell | 1 min | 15 s |
-| characterise at tt, ss and ff from RC netlists | 9 min | 8 min 47 s |
-| block netlist, place and route, GDS | 1 min | 34 s |
-| block timing, STA against ngspice at tt, ss and ff, in path decks | 5 min | 3 min 41 s |
-| tests and yield deck, the test files spread over 2 workers | 9 min | 6 min 38 s |
-| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 9 min | 7 min 41 s |
-| whole run | 35 min | 28 min 17 s |
+| install and draw every cell | 1 min | 46 s |
+| extract every cell | 1 min | 16 s |
+| characterise at tt, ss and ff from RC netlists | 9 min | 8 min 3 s |
+| block netlist, place and route, GDS, taps and wires | 1 min | 31 s |
+| block timing, STA against ngspice at tt, ss and ff, in path decks | 5 min | 3 min 6 s |
+| tests, the test files spread over 2 workers | 9 min | 5 min 31 s |
+| yield deck | 1 min | 1 s |
+| `signoff run`, with the add-one block bench at every corner and in 10 mismatch samples | 9 min | 6 min 47 s |
+| whole run | 36 min | 25 min 2 s |
 
-The measured column is from `.ci/run` on a fresh clone of main at commit 5fa48be, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-20, while nothing else ran on the machine (615 tests passed with 5 listed misses, SIGNOFF PASS). The same run at commit 7c45f3e, before the last test changes, took 26 min 51 s, with 8 min 23 s of characterisation while other test runs used four of the machine's other cores. Characterisation misses its aim of 8 minutes by under a minute in both runs. In CI each process of the full adder took about 100 s for its 196 transients, where the 2-core run of the Characterisation section took 5 min 45 s for the whole step, and the cause of that difference was not found. The run at 17cf100, before the path decks and the cheaper characterisation, took 54 min 41 s, of which 24 min 49 s went to `make timing` and 12 min 26 s to characterisation. The budgets add up to the 35 minutes of the whole run, which leaves 25 minutes of the 60-minute limit for the flip-flop, the new adder cells and the larger test block.
+The measured column is from `.ci/run` on a fresh clone of main at commit 39383fe, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME, on 2026-12-21, while helpers' test runs used other cores of the machine (746 tests passed, 3 skipped and 5 listed misses, SIGNOFF PASS). The three skipped cases write into a read-only folder, which a run as root can still write into; each prints that reason, and a path under a file stands in for it. The run at commit 5fa48be, before the package was split, took 28 min 17 s with 8 min 47 s of characterisation. Characterisation varies by about a minute between runs with what else the machine runs. The run at 17cf100, before the path decks and the cheaper characterisation, took 54 min 41 s, of which 24 min 49 s went to `make timing` and 12 min 26 s to characterisation. The budgets add up to 36 minutes, which leaves 24 minutes of the 60-minute limit for the flip-flop, the new adder cells and the larger test block.
 
 `make compare` and `make size` are not CI steps. The comparison's ORFS flows and whole-block ngspice runs took 652 s with 6 workers on commit 1f6c3d8 (421 s of it in ngspice) and 801 s with 4 on commit 47ef0df, and the six sizing runs took 29 min with 6 workers on commit 4e2ba59. CI runs their tests instead.
 
