@@ -26,6 +26,9 @@ TIMED_BLOCK := $(BLOCK)/timing/timing.json
 # each step prints its wall time, under its name or its target's
 TIMED = start=$$(date +%s); trap 'echo "--- $(or $(1),$@): $$(( $$(date +%s) - start )) s"' EXIT;
 
+# the commit and date of a run, for the reports that name it
+RUN_LABEL = echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date +%Y-%m-%d)"
+
 # a step that fails or is stopped leaves no target behind
 .DELETE_ON_ERROR:
 
@@ -80,18 +83,23 @@ $(ROUTED): $(BLOCK)/adder16.v $(STAMPS)/drawn flow/block.tcl flow/merge_gds.py f
 	@$(call TIMED,parasitics) for rules in min nom max; do \
 		BLOCK_DESIGN=adder16 BLOCK_OUT=$(BLOCK) RCX_RULES=$$rules openroad -exit -no_init flow/parasitics.tcl || exit 1; \
 	done
+	@$(RUN_LABEL) > $(BLOCK)/adder16.run
 	@touch $@
 
 # STA of the routed block at every corner against ngspice of the same paths
 $(TIMED_BLOCK): $(ROUTED) $(STAMPS)/extracted $(wildcard lib/*.lib)
 	@$(call TIMED,timing) $(UNRIPPLE) timing --out $(BLOCK)/timing --workers $(JOBS)
+	@$(RUN_LABEL) > $(BLOCK)/timing/timing.run
 
 # write reports/adder16.md again from the last block and timing runs
 report: $(ROUTED) $(TIMED_BLOCK)
+	@for run in $(BLOCK)/adder16.run $(BLOCK)/timing/timing.run; do \
+		test -s $$run || { echo "make report: $$run is missing, so the run is unknown; remove $(ROUTED) and make timing again"; exit 1; }; \
+	done
 	$(UNRIPPLE) report $(BLOCK)/adder16.def --out reports/adder16.md \
-		--run "\`make block\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)" \
+		--run "\`make block\` on $$(cat $(BLOCK)/adder16.run)" \
 		--timing $(TIMED_BLOCK) \
-		--timing-run "\`make timing\` on commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)"
+		--timing-run "\`make timing\` on $$(cat $(BLOCK)/timing/timing.run)"
 
 # the central cells and the 16-bit adder beside the kit's, into reports/kit_comparison.md and reports/adder16_vs_kit.md
 compare: $(STAMPS)/drawn $(ROUTED)

@@ -185,7 +185,7 @@ Two planted faults are `[[fault]]` entries of `signoff/unripple.toml` whose comm
 
 `make block` writes the 16-bit adder in its wrapper (`build/block/adder16.v`), places and routes it in OpenROAD with `flow/block.tcl`, merges the cells' GDS under the routing with `flow/merge_gds.py`, and measures the taps. The flow reads the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), the site and the library's LEFs. It makes the sky130hd routing tracks, rows of `unripple12t` at 40% utilisation, pins on met2 and met3, taps, met1 follow-pin rails on the cells' rails with met4 and met5 straps, global and detailed placement, fillers, global routing and detailed routing. It stops when detailed routing leaves a violation. The merge reads the DEF through the layer map of the sky130hd platform's KLayout technology file, which must be at `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt`. The `[routed]` section of `signoff/unripple.toml` points `signoff run` at `build/block/adder16.odb` and `adder16.gds`, and the routed check runs DRC with the kit's KLayout deck and with Magic, and LVS against the block's netlist.
 
-The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `unripple taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block run. `unripple report` refuses to write over a report that has a timing section unless `--timing` is given, so a report never loses its timing figures. The DEF reader of `taps` and `report` stops on a DEF cut short: a missing `END DESIGN`, a section without its `END`, or a section whose count disagrees with the entries that follow, each named with its file and line.
+The kit's latch-up rule allows 15 um from any diffusion to a tap of its well. Rows are flipped alternately, so each well is shared by two rows, and a tap of the neighbouring row that shares the well counts. `tapcell -distance 14` places `unripple_tap_1` 28 um apart in each row, staggered by 14 um between neighbouring rows. `unripple taps DEF` measures, from the DEF, the worst distance from any point of a cell's diffusion zone (0.05 um grid) to the nearest tie of the same well, and fails beyond 15 um. `reports/adder16.md` gives the areas, utilisation, wire length, via count and worst tap distance of the block, with the run that made them, and `make report` writes it again from the last block and timing runs, each named by the commit and date that `make block` and `make timing` recorded beside their results (`build/block/adder16.run` and `build/block/timing/timing.run`). `unripple report` refuses to write over a report that has a timing section unless `--timing` is given, so a report never loses its timing figures. The DEF reader of `taps` and `report` stops on a DEF cut short: a missing `END DESIGN`, a section without its `END`, or a section whose count disagrees with the entries that follow, each named with its file and line.
 
 The N-well of every cell runs 0.19 um past both sides rather than stopping at the side, and the flow places no end caps. The kit's cells are drawn the same way, so a row needs no extra cell at either end, and the rule holds at every row end whatever cell the placer puts there.
 
