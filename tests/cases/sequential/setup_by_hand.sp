@@ -57,11 +57,12 @@ while $round < 12
   let start = (12 - $tau - 0.4166667) * 1e-9
   let end = (12 - $tau + 0.4166667) * 1e-9
   alter @vdtry[pwl] = [ 0 1.8 $&start 1.8 $&end 0 ]
-  tran 2p 16n 0 20p
+  tran 2p 16.01n 0 20p
   meas tran ref trig v(clk) val=0.9 rise=1 td=11n targ v(qref) val=0.9 fall=1 td=11n
   * a Q that never falls keeps the -1
   let try = -1
   meas tran try trig v(clk) val=0.9 rise=1 td=11n targ v(qtry) val=0.9 fall=1 td=11n
+  * the run ends 10 ps past the point that it reads, so that the last step never stops short of it
   meas tran last find v(qtry) at=16n
   let passes = (try gt 0) * (try le 1.1 * ref) * (last le 0.18)
   echo "TRY $round tau=$tau ref=$&ref try=$&try last=$&last passes=$&passes"
