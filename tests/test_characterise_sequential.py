@@ -163,7 +163,7 @@ def test_a_main_log_without_a_measurement_stops():
 def test_an_ngspice_error_stops(tmp_path):
     deck = "* a deck that cannot run\n.include /nonexistent/models.spice\n.control\nquit\n.endc\n.end\n"
     with pytest.raises(arcs.CharacteriseError, match=r"bad.sp: ngspice exited with 1; .*bad.out:\d+: Error: Could not find include file"):
-        sq._ngspice(tmp_path, "bad", deck, None)
+        arcs.run_deck(tmp_path, "bad", deck, None)
 
 
 # the worst of several values

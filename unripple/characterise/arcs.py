@@ -372,6 +372,26 @@ def ngspice_error(log):
     return f"{log}: no error line; its last line reads {last!r}"
 
 
+def run_deck(folder, name, text, pool=None):
+    """Write a deck as NAME.sp in folder and run ngspice on it there; returns its log, and stops on a failed run."""
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    log = folder / f"{name}.out"
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    command = ["ngspice", "-b", deck_path.name]
+    try:
+        if pool is None:
+            with open(log, "w") as out:
+                code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
+        else:
+            code = pool.run(command, folder, log, environment)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    if code != 0:
+        raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {ngspice_error(log)}")
+    return log
+
+
 def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=None):
     """Run one cell at one corner, or a part of its runs, in its own folder; returns the parsed results."""
     netlist = Path(netlist).resolve()
@@ -385,21 +405,7 @@ def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=No
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    deck_path = folder / "char.sp"
-    deck_path.write_text(deck(cell, corner, netlist, grid, ports, part))
-    log = folder / "char.out"
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    command = ["ngspice", "-b", deck_path.name]
-    try:
-        if pool is None:
-            with open(log, "w") as out:
-                code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
-        else:
-            code = pool.run(command, folder, log, environment)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH") from None
-    if code != 0:
-        raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {ngspice_error(log)}")
+    log = run_deck(folder, "char", deck(cell, corner, netlist, grid, ports, part), pool)
     expected = [r[0] for r in (runs(cell, corner, grid) if part is None else part.runs)]
     leakage_states = [str(k) for k, _ in enumerate(states(cell))] if part is None or part.leakage else []
     return parse(log, expected, leakage_states, measured(cell))

@@ -1,8 +1,6 @@
 """Flip-flop characterisation"""
 
 import dataclasses
-import os
-import subprocess
 import threading
 import time
 from pathlib import Path
@@ -561,26 +559,6 @@ def constraint_figures(found, index=CONSTRAINT_INDEX):
 
 # run
 
-def _ngspice(folder, name, text, pool):
-    """Run one deck in folder; returns its log, and stops on a failed run."""
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    log = folder / f"{name}.out"
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    command = ["ngspice", "-b", deck_path.name]
-    try:
-        if pool is None:
-            with open(log, "w") as out:
-                code = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
-        else:
-            code = pool.run(command, folder, log, environment)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH") from None
-    if code != 0:
-        raise CharacteriseError(f"{deck_path}: ngspice exited with {code}; {arcs.ngspice_error(log)}")
-    return log
-
-
 def constraint_load(grid):
     """The Q load of every constraint try: the grid's load at the reference point."""
     return grid[1][liberty.reference_point(*grid)[1]]
@@ -623,7 +601,7 @@ def run_main(cell, corner, netlist, folder, pool, ports, grid):
     """CLK to Q tables, pin energies, pin capacitances and leakage from one ngspice process."""
     netlist, ports, folder = prepare(cell, netlist, folder, ports)
     text, plan = main_deck(cell, corner, netlist, ports, grid)
-    results, leaks = read_main(_ngspice(folder, "main", text, pool), plan)
+    results, leaks = read_main(arcs.run_deck(folder, "main", text, pool), plan)
     return main_figures(cell, corner, grid, plan, results, leaks)
 
 
@@ -633,7 +611,7 @@ def run_constraints(cell, corner, netlist, folder, pool, ports, load, references
 
     def simulate(k, tries):
         text, moments = round_deck(cell, corner, netlist, ports, tries, load, f"round {k} of the constraints of {cell.name} at {corner.name}")
-        return read_round(_ngspice(folder, f"round{k:02d}", text, pool), moments)
+        return read_round(arcs.run_deck(folder, f"round{k:02d}", text, pool), moments)
 
     return search(references, bisections, simulate, corner.vdd, steps, report=report)
 
