@@ -12,6 +12,7 @@ from unripple import cell as cells
 from unripple import config
 from unripple.characterise import arcs
 from unripple.characterise import liberty
+from unripple.characterise import netlist as netlists
 from unripple.characterise import sequential as sq
 from unripple.layout import views
 
@@ -219,7 +220,7 @@ def schematic(tmp_path_factory):
 
 def hand_deck(case, netlist, folder):
     """A deck of tests/cases/sequential with the kit and the netlist filled in, and the ports it writes checked."""
-    ports = sq.netlists.read(netlist, NAME).ports
+    ports = netlists.read(netlist, NAME).ports
     assert ports == SCHEMATIC_PORTS, f"the hand decks write the ports as {SCHEMATIC_PORTS}, the netlist has {ports}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(arcs.SPICEINIT)

@@ -392,8 +392,8 @@ def run_deck(folder, name, text, pool=None):
     return log
 
 
-def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=None):
-    """Run one cell at one corner, or a part of its runs, in its own folder; returns the parsed results."""
+def run_folder(cell, netlist, folder, ports=None):
+    """The netlist's full path, its port order and the run folder with its .spiceinit, checked and made ready."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: extracted netlist is missing (run signoff extract first)")
@@ -405,6 +405,12 @@ def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=No
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    return netlist, ports, folder
+
+
+def simulate(cell, corner, netlist, grid, folder, pool=None, ports=None, part=None):
+    """Run one cell at one corner, or a part of its runs, in its own folder; returns the parsed results."""
+    netlist, ports, folder = run_folder(cell, netlist, folder, ports)
     log = run_deck(folder, "char", deck(cell, corner, netlist, grid, ports, part), pool)
     expected = [r[0] for r in (runs(cell, corner, grid) if part is None else part.runs)]
     leakage_states = [str(k) for k, _ in enumerate(states(cell))] if part is None or part.leakage else []

@@ -3,13 +3,11 @@
 import dataclasses
 import threading
 import time
-from pathlib import Path
 
 from .. import logic
 from ..layout import views
 from . import arcs
 from . import liberty
-from . import netlist as netlists
 from .arcs import CharacteriseError
 
 CONSTRAINT_INDEX = [0.01, 0.5, 1.5]  # ns, the kit's dfxtp_1 setup, hold and pulse width index
@@ -583,18 +581,7 @@ def read_main(log, plan):
 def prepare(cell, netlist, folder, ports):
     """The netlist's full path, its port order and the run folder, checked and made ready."""
     pins(cell)
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise CharacteriseError(f"{netlist}: extracted netlist is missing (run signoff extract first)")
-    if ports is None:
-        try:
-            ports = netlists.read(netlist, cell.name).ports
-        except netlists.NetlistError as error:
-            raise CharacteriseError(str(error)) from None
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(arcs.SPICEINIT)
-    return netlist, ports, folder
+    return arcs.run_folder(cell, netlist, folder, ports)
 
 
 def run_main(cell, corner, netlist, folder, pool, ports, grid):
