@@ -163,11 +163,14 @@ shortest simulation that would show it.
      - SN was first restored from S by an inverter of its own, which kept a load on SN from the
        sum node but let a load on S slow SN (A rising to SN rising took 0.41 ns with 0.5 fF on S
        and 1.17 ns with 156.6 fF, tt, RC netlist). SN now follows the sum node through an
-       inverter pair of its own (32 devices, 26 sites), and with each output in turn at the
-       grid's least and largest load the delays of the other two move by 1.4% or less (sized cells).
-     - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
-       for every pair of outputs, ``::test_full_adder_sum_delay_ignores_the_load_on_sn``, and the
-       ``signoff run`` arcs of ``fa_1``.
+       inverter pair of its own (32 devices, 26 sites). With each output in turn at the grid's
+       least and largest load, the delays of the other two move by 1.4% or less for A rising with
+       B low and CI high (sized cells). An edge that makes a carry with CI low is slower on S and
+       SN when CO is heavily loaded, because CO's wire couples to the sum nodes in the layout.
+     - Fixed for a load on S or SN. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+       for every pair of outputs with A rising, B low and CI high,
+       ``::test_full_adder_sum_delay_ignores_the_load_on_sn``, and the ``signoff run`` arcs of
+       ``fa_1``. No test runs the other side states.
    * - 3
      - Select arcs of ``mux2i_1`` are measured with ideal sources on the static pass-gate data
        pins, so the data driver's resistance is missing from the S to Y arc.
@@ -233,10 +236,15 @@ routed block, the comparison with the kit and the sizing loop. They keep the num
        slice's A) moved SN by 9 to 14% of the arc, and no table can index another output's load.
      - SN follows the sum node through an inverter pair of its own (32 devices). With each output
        in turn at the grid's least and largest load, the delays of the other two move by 1.4% or
-       less (tt, RC netlist, sized cells). The full adder is the library's only cell with more than one output.
-     - Fixed. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
-       on every ordered pair of outputs, at the grid's least and largest load within 2%, and the
-       ``signoff run`` arcs of ``fa_1``.
+       less for A rising with B low and CI high (tt, RC netlist, sized cells). An edge that makes
+       a carry with CI low is slower on S and SN when CO is heavily loaded, because CO's wire
+       couples to the sum nodes in the layout, so the S and SN tables read fast where CO carries
+       much more load than they do. The full adder is the library's only cell with more than one
+       output.
+     - Fixed for a load on S. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+       on every ordered pair of outputs with A rising, B low and CI high, at the grid's least and
+       largest load within 2%, and the ``signoff run`` arcs of ``fa_1``. No test runs the other
+       side states.
    * - 14
      - Parallel sizing candidates call ``signoff extract`` with configurations of one name, so they
        share the default report folder ``build/signoff/NAME``, which every call empties first.
@@ -326,3 +334,20 @@ no router violation and matched in LVS, but failed DRC on two causes that lie in
        VPB moves.
      - Fixed. ``tests/test_cells.py::test_nwell_encloses_every_pmos_diffusion_at_a_row_end`` on
        every cell, and the ``signoff run`` drc and routed checks.
+
+Claims narrowed
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - What was done
+     - Status and check
+   * - 1
+     - Three claims held under fewer conditions than stated: full-adder output independence, slice
+       pin capacitance, the corners as a range.
+     - Narrowed in the README, cases 2 and 13, and the characteriser's ``transients``.
+     - Documents only; the cells and Liberty files stay.

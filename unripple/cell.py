@@ -58,7 +58,7 @@ class Cell:
     wide: list = dataclasses.field(default_factory=list)  # nets whose shared diffusion is widened to let li1 cross
     settle_ns: float = 3.0  # time an output is given to settle after an edge, beyond its load's share
     pads: list = None  # (y, x) in um of each gate group's contact, left to right, where the search is not left to the router
-    together: list = dataclasses.field(default_factory=list)  # groups of outputs whose delays ignore each other's loads
+    together: list = dataclasses.field(default_factory=list)  # groups of outputs measured in one transient, each at the grid's load
     kit_pins: dict = dataclasses.field(default_factory=dict)  # pin -> the nearest kit cell's pin, where its name differs
     state: str = ""  # a sequential cell's stored bit, which its output functions name
     next_state: str = ""  # the stored bit after a rising edge of clocked_on, a function of the other inputs

@@ -47,8 +47,9 @@ CELL = Cell(
     wide=["cn", "sm"],
     # SN follows A through the mirror stage and two inverters, which takes over 3 ns at ss
     settle_ns=8.0,
-    # CO, S and SN are measured in one transient: no output's delay moves by more than 1% with another's load,
-    # because SN has an inverter pair of its own on sm.
+    # CO, S and SN are measured in one transient, each at the grid's load. SN has an inverter pair of its own
+    # on sm, so a load on S does not slow SN; a heavy load on CO slows S and SN where an edge makes a carry
+    # with CI low, as the README's full adder paragraph gives.
     together=[["CO", "S", "SN"]],
     # The contacts of the fifteen gate groups, as `unripple padsearch unripple_fa_1
     # --sites 26 --seed 2` finds them; the router wires the nets from there.

@@ -182,9 +182,10 @@ class Transient:
 def transients(cell, corner, grid):
     """Every transient of a cell at a corner, one for each input pin, side state, group of outputs and grid point.
 
-    Arcs of one pin and side state share a transient where the description puts their outputs together,
-    because each one's delay ignores the others' loads. The outputs of the group carry the grid's load and
-    every other output the grid's least load.
+    Arcs of one pin and side state share a transient where the description puts their outputs together.
+    The outputs of the group carry the grid's load and every other output the grid's least load. Where one
+    output's delay moves with another's load, its table holds only while both carry about the same load: the
+    S and SN tables of unripple_fa_1 read fast where CO carries much more load than they do.
     """
     index_1, index_2 = grid
     served = {}

@@ -25,7 +25,7 @@ The add-one slices take the sum bit on A and its complement on AN, which the sig
 
 Each data pin of the mux drives only the gates of its own inverter, whose output reaches Y through a transmission gate that the select opens, so a select edge never draws charge from the cell that holds a data pin: with A1 held through `unripple_inv_1` rather than an ideal source, S rising to Y falling takes 73.73 ps against 73.80 ps (tt, RC netlist, sized cells, `tests/test_characterise.py`). Every inner node is driven at all times, so no arc depends on what an earlier edge left behind: each select arc takes the same time, within 0.1% of its table at the reference point, 4 ns after the opposite select edge (as the characteriser runs it), as the first edge after the operating point, and after the deselected data pin has pulsed (`tests/cases/mux2i_1_select_history.sp`). Two earlier muxes did not hold their tables in use. One passed the data pins through transmission gates onto an inner node and an output inverter, and the held pin's driver added a third to the select arc (0.145 ns against 0.109 ns). The next put the data pins on two clocked inverters, with the data devices at the rails; the node between the two devices of the inverter that is off floats, and the select arc read 9% slower than its table (247 ps against 228 ps at 0.1225 ns and 13.3 fF) when that node started discharged, as it does after the operating point. (The block-level timing of these two muxes is not quoted here: the first ngspice deck of `make timing` counted every coupling capacitor twice, since SPEF lists it under both nets.) With the select devices at the rails instead, no node floats against Y, but its four select arcs were 22% to 85% slower than this mux's at the reference point (S falling to Y rising 160 ps against 115 ps). The two transmission gates share the two middle gate columns, each column split between the select phases, with a widened diffusion on a0n, Y and a1n to give the crossing room; the router needs 13 sites for it. The tie cells hold a node through a diode-connected device (low in `tiehi_1`, high in `tielo_1`), and the sign-off configuration states that node's power-up value (`start`).
 
-The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices), so no output's delay depends on another output's load: with each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less (tt, RC netlist, sized cells). Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `unripple padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
+The full adder is the 28-device mirror adder with its carry node cn and sum node sm, restored onto CO and S by inverters. SN follows sm through an inverter pair of its own (32 devices). With each output in turn at the grid's least and largest load, the delays of the other two move by 1.4% or less for A rising with B low and CI high (tt, RC netlist, sized cells). An edge that makes a carry with CI low is slower on S and SN when CO is heavily loaded, because CO's wire couples to the sum nodes in the layout. Its two inner nodes that cross the channel have a widened diffusion, a gate slot without a gate beside their contact, where li1 crosses 0.46 um from the gates on either side. The places of its fifteen gate contacts are part of its description, as `unripple padsearch unripple_fa_1 --sites 26 --seed 2` finds them, and the router wires the nets from there.
 
 The flip-flop is a static master-slave pair. CLK drives only the gates of a local inverter, whose output clkn drives a second inverter onto clkp, and the two phases open each latch's transmission gate and close its clocked inverter. The master is open while CLK is low and the slave while it is high, and Q comes from s1 through an inverter of its own, so a load on Q never sits on a latch node. The clock device of each clocked inverter is at the rail. The PMOS row runs each latch in the opposite direction to the NMOS row, so every gate column carries one net in both rows and no column is split between the two phases. The price is that D, m1, m2 and s1 leave the NMOS row and enter the PMOS row at different columns and must cross the channel. Each crossing needs a column of the channel free of gate contacts, so the cell widens the diffusion of xp, m2 and clkn by a gate slot beside each of their columns (the stack node xp needs no wire across its slot, because the diffusion carries it), and the router wires it at 24 sites against a target of 17. The places of its ten gate contacts are part of its description, as `unripple padsearch unripple_dff_1 --sites 24 --seed 102` finds them. Its schematic takes 0.20 ns from CLK to Q at a 5 fF load (tt, `tests/cases/dff_1_sanity.sp`).
 
@@ -101,9 +101,11 @@ A diffusion contact's landing is its source or drain region, because the li1 ove
 | ss | ss | 1.60 V | 100 C | `lib/unripple__ss_100C_1v60.lib` |
 | ff | ff | 1.95 V | -40 C | `lib/unripple__ff_n40C_1v95.lib` |
 
+The Liberty files hold at these three conditions alone. At ss and 1.60 V the cells are slower at -40 C than at 100 C, so the ss file does not bound a die that runs cold.
+
 The ff corner is a `[[corner]]` of `signoff/unripple.toml` with its process, voltage and temperature, because the locked limits file holds tt and ss only.
 
-Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, whose delays move by 1.4% or less with each other's load). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less VDD times the charge that the load of every output that rises on that edge takes. Each load hangs on a zero-volt source of its own, so its charge is summed over the same time points as the supplies' charge, and the error of the sum cancels where the load takes most of it. With the CV<sup>2</sup> of the load in its place, the rising energy of `unripple_inv_1` and `unripple_inv_2` at their largest loads was off by up to 9.4% of its table's largest entry with the settings of commit 58bab3b, and by up to 26% with the settings below (tt and ss, against a run with `reltol=1e-5`, `chgtol=1e-18` and a largest step of a 400th of the window). With the load's own charge and the settings below, the rising energy of `unripple_inv_1`, `unripple_inv_2`, `unripple_inv_4`, `unripple_buf_2` and `unripple_nand2_1` lies within 0.8% of that run.
+Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, so its S and SN tables read fast where CO carries much more load than they do). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point, the largest over the side states of the pin's arcs. The slices' A (`unripple_addonel_1`) and AN (`unripple_addoneh_1`) draw more than that where CI holds Y still, because their pass gate then opens onto a rail. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less VDD times the charge that the load of every output that rises on that edge takes. Each load hangs on a zero-volt source of its own, so its charge is summed over the same time points as the supplies' charge, and the error of the sum cancels where the load takes most of it. With the CV<sup>2</sup> of the load in its place, the rising energy of `unripple_inv_1` and `unripple_inv_2` at their largest loads was off by up to 9.4% of its table's largest entry with the settings of commit 58bab3b, and by up to 26% with the settings below (tt and ss, against a run with `reltol=1e-5`, `chgtol=1e-18` and a largest step of a 400th of the window). With the load's own charge and the settings below, the rising energy of `unripple_inv_1`, `unripple_inv_2`, `unripple_inv_4`, `unripple_buf_2` and `unripple_nand2_1` lies within 0.8% of that run.
 
 Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
 
