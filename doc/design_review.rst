@@ -165,9 +165,9 @@ shortest simulation that would show it.
        and 1.17 ns with 156.6 fF, tt, RC netlist). SN now follows the sum node through an
        inverter pair of its own (32 devices, 26 sites). With each output in turn at the grid's
        least and largest load, the delays of the other two move by 1.4% or less for A rising with
-       B low and CI high (sized cells). An edge that makes a carry with CI low is slower on S and
-       SN when CO is heavily loaded, because CO's wire couples to the sum nodes in the layout.
-     - Fixed for a load on S or SN. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+       B low and CI high (sized cells). A heavy load on CO is case 13 of the RC review.
+     - Fixed for a load on S or SN in the side state that the tests run.
+       ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
        for every pair of outputs with A rising, B low and CI high,
        ``::test_full_adder_sum_delay_ignores_the_load_on_sn``, and the ``signoff run`` arcs of
        ``fa_1``. No test runs the other side states.
@@ -241,7 +241,8 @@ routed block, the comparison with the kit and the sizing loop. They keep the num
        couples to the sum nodes in the layout, so the S and SN tables read fast where CO carries
        much more load than they do. The full adder is the library's only cell with more than one
        output.
-     - Fixed for a load on S. ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
+     - Fixed for a load on S in the side state that the test runs.
+       ``tests/test_characterise.py::test_full_adder_output_delay_ignores_another_output_load``
        on every ordered pair of outputs with A rising, B low and CI high, at the grid's least and
        largest load within 2%, and the ``signoff run`` arcs of ``fa_1``. No test runs the other
        side states.

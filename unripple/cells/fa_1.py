@@ -48,7 +48,7 @@ CELL = Cell(
     # SN follows A through the mirror stage and two inverters, which takes over 3 ns at ss
     settle_ns=8.0,
     # CO, S and SN are measured in one transient, each at the grid's load. SN has an inverter pair of its own
-    # on sm, so a load on S does not slow SN; a heavy load on CO slows S and SN where an edge makes a carry
+    # on sm, so a load on S barely moves SN; a heavy load on CO slows S and SN where an edge makes a carry
     # with CI low, as the README's full adder paragraph gives.
     together=[["CO", "S", "SN"]],
     # The contacts of the fifteen gate groups, as `unripple padsearch unripple_fa_1
