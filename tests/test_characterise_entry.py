@@ -56,7 +56,7 @@ def test_subset_run_keeps_every_other_cell_of_a_committed_liberty(tmp_path, caps
         shutil.copy(ROOT / "lib" / name, tmp_path / "lib" / name)
     before = {name: cells_of(tmp_path / "lib" / name) for name in LIBS}
     assert len(before[LIBS[0]]) > 1
-    ch.characterise(["unripple_inv_1"], root=ROOT, out=tmp_path, workers=2, runs_folder=tmp_path / "runs", progress_seconds=1)
+    ch.characterise(["unripple_inv_1"], root=ROOT, out=tmp_path, workers=2, runs_folder=tmp_path / "runs")
     out = capsys.readouterr().out
     print(out)
     for name in LIBS:
@@ -67,7 +67,11 @@ def test_subset_run_keeps_every_other_cell_of_a_committed_liberty(tmp_path, caps
             if cell != "unripple_inv_1":
                 assert merged[cell] == committed[cell], cell
     assert sorted(p.name for p in (tmp_path / "verilog").iterdir()) == ["unripple_inv_1.v"]
-    assert re.search(r"^progress: \d+ of \d+ arc points", out, re.M)
+    # a progress line follows each finished ngspice process but the last, however fast they run
+    lines = out.splitlines()
+    finished = [k for k, line in enumerate(lines) if line.startswith("characterised unripple_inv_1 at ")]
+    assert [lines[k].endswith(f"({n + 1} of 3)") for n, k in enumerate(finished)] == [True] * 3
+    assert [re.match(r"progress: \d+ of 147 arc points", lines[k + 1]) is not None for k in finished] == [True, True, False]
     assert "characterising 1 cells at tt, ss" in out
 
 
@@ -364,6 +368,39 @@ def test_progress_counts_runs_and_estimates_the_time_left(tmp_path):
     assert line.startswith("progress: 10 of 100 arc points (10%), 0 of 2 ngspice processes done, about 2 min left")
     assert "unripple_inv_1 at tt, part 1 of 2 10/40" in line
     assert "no estimate yet" in ch.progress([jobs[1]], time.time())
+
+
+def fake_jobs(count):
+    inv = cells.load("unripple_inv_1")
+    return [ch.Job(inv, dataclasses.replace(TT, name=f"tt{k}"), None, None, None, None,
+                   ch.Part(0, 1, [ch.Transient("A", {}, 0, 0, [None], ("Y",))], True)) for k in range(count)]
+
+
+def test_a_progress_line_comes_between_finished_processes_and_while_one_runs_long(monkeypatch, capsys):
+    printed = []
+    monkeypatch.setattr(ch, "progress", lambda jobs, began: printed.append(len(printed)) or f"progress: line {len(printed)}")
+
+    def run(job, pool, polls=1200):
+        # the first job runs until a progress line has come while it ran; the second finishes at once
+        for _ in range(polls if job.corner.name == "tt0" else 0):
+            if printed:
+                break
+            time.sleep(0.05)
+        assert job.corner.name != "tt0" or printed, "no progress line came while the first job ran"
+        job.finished = True
+        return {}, {}, 0.0
+
+    monkeypatch.setattr(ch, "_job", run)
+    ch.simulate_all(fake_jobs(2), 1, progress_seconds=0.01)
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    # both may finish before the loop wakes, and then they are counted in either order
+    first = next(k for k, line in enumerate(lines) if line.startswith("characterised "))
+    assert first > 0 and all(line.startswith("progress: line ") for line in lines[:first])
+    assert lines[first].endswith(" 1 transients in 0.0 s (1 of 2)")
+    assert lines[first + 1].startswith("progress: line ")
+    assert len(lines) == first + 3 and lines[-1].endswith(" 1 transients in 0.0 s (2 of 2)")
+    assert {line.split(":")[0] for line in (lines[first], lines[-1])} == {f"characterised unripple_inv_1 at tt{k}" for k in (0, 1)}
 
 
 def ngspice_children(runs):

@@ -677,7 +677,10 @@ def progress(jobs, began):
 
 
 def simulate_all(jobs, workers, progress_seconds=PROGRESS_SECONDS):
-    """Every job on a pool; stops every child at the first failure or on Ctrl-C."""
+    """Every job on a pool; stops every child at the first failure or on Ctrl-C.
+
+    A progress line follows each finished job while others are left, and comes every progress_seconds
+    between them, so that a long ngspice process is not silent."""
     # start the cells with the most runs first, so that the pool ends together
     order = sorted(jobs, key=lambda job: -job.planned)
     pool = runner.Pool(workers)
@@ -696,6 +699,9 @@ def simulate_all(jobs, workers, progress_seconds=PROGRESS_SECONDS):
                 merged[1].update(leaks)
                 count += 1
                 print(f"characterised {job.label}: {len(job.part.transients)} transients in {seconds:.1f} s ({count} of {len(jobs)})", flush=True)
+                if count < len(jobs):
+                    print(progress(jobs, began), flush=True)
+                    last = time.time()
             if waiting and time.time() - last >= progress_seconds:
                 print(progress(jobs, began), flush=True)
                 last = time.time()

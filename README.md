@@ -107,7 +107,7 @@ The ff corner is a `[[corner]]` of `signoff/unripple.toml` with its process, vol
 
 Delays are taken at 50% and slews between 20% and 80% of the supply, from a straight input ramp, as in the kit's Liberty. Each table is 7 by 7 on the nearest kit cell's own index_1 and index_2 at that corner, so every entry can be set beside the kit's. Where an arc has several side states, each entry is the slowest of them, with the slew of that state. While one output is measured, every other output of the cell carries the grid's least load, except that outputs which the description puts `together` are measured in one transient, each at the grid's load (CO, S and SN of `unripple_fa_1`, so its S and SN tables read fast where CO carries much more load than they do). A pin that is not unate gets an arc for each sense, as the kit's Liberty has, and the pins of a legal pair switch together. Leakage is given for every input state, as the power that every source delivers. Pin capacitance is the charge that the input's source delivers over an edge, divided by the swing, at the reference point, the largest over the side states of the pin's arcs. The slices' A (`unripple_addonel_1`) and AN (`unripple_addoneh_1`) draw more than that where CI holds Y still, because their pass gate then opens onto a rail. Internal energy is the energy drawn from VPWR and VPB over an edge, less leakage over the same time, and less VDD times the charge that the load of every output that rises on that edge takes. Each load hangs on a zero-volt source of its own, so its charge is summed over the same time points as the supplies' charge, and the error of the sum cancels where the load takes most of it. With the CV<sup>2</sup> of the load in its place, the rising energy of `unripple_inv_1` and `unripple_inv_2` at their largest loads was off by up to 9.4% of its table's largest entry with the settings of commit 58bab3b, and by up to 26% with the settings below (tt and ss, against a run with `reltol=1e-5`, `chgtol=1e-18` and a largest step of a 400th of the window). With the load's own charge and the settings below, the rising energy of `unripple_inv_1`, `unripple_inv_2`, `unripple_inv_4`, `unripple_buf_2` and `unripple_nand2_1` lies within 0.8% of that run.
 
-Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). Every 30 s the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
+Each ngspice process has one thread and the kit's HSPICE compatibility mode (a `.spiceinit` with `set num_threads=1` and `set ngbehavior=hsa` in its run folder, `build/char/CORNER/CELL`), as the kit's own ngspice set-up and `signoff run` select. Without that mode, A rising to X rising of `unripple_buf_2` at ff with 417.5 fF read 5% slower (1,334 ps against 1,272 ps). Its deck steps through the leakage states and then every pin, side state and grid point in one `.control` block. A cell whose sweep holds more than 200 transients (`unripple_fa_1` and `unripple_mux2i_1`) is split into parts of at most 200, each a process of its own in `build/char/CORNER/CELL/partN`, so that the pool ends together, and the first part holds the leakage states. A pool runs as many processes at once as `--workers` gives (default: the cores that the process may use). After each process that ends while others are left, and every 30 s between them, the run prints the arc points done of those planned, the processes at work and an estimate of the time left.
 
 Every transient ends each edge's window after the input ramp plus a settling time (3 ns, or 8 ns for `unripple_fa_1`) plus 60 ns a pF of load, and its largest time step is a 25th of that window. Breakpoints at the ramp's corners and ngspice's truncation error (`reltol=1e-4`, `chgtol=1e-16`) set the step on the edges themselves.
 
