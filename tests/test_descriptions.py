@@ -1,4 +1,7 @@
 import dataclasses
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +9,8 @@ from tests.cases.description_variants import VARIANTS
 from unripple import cell as cells
 from unripple import devices
 from unripple.layout import place as layout
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def least(kind):
@@ -105,3 +110,20 @@ def test_faulty_variant_of_a_library_cell_is_refused(case):
     print(case, caught.value)
     assert str(caught.value).startswith(f"{base}: ")
     assert wanted in str(caught.value)
+
+
+def test_a_width_is_worked_out_from_sizes_and_numbers():
+    sizes = {"wn": 0.65, "wp": 1.0}
+    # hand calculation: 2 * 0.65 - 0.1 / 2 + 1.0 = 1.3 - 0.05 + 1.0 = 2.25; -(1.0 - 0.65) * 2 = -0.7
+    assert cells.arithmetic("2 * wn - 0.1 / 2 + (wp)", sizes) == pytest.approx(2.25)
+    assert cells.arithmetic("-(wp - wn) * 2", sizes) == pytest.approx(-0.7)
+    assert cells.arithmetic(" wn ", sizes) == 0.65
+    assert cells.load("unripple_buf_2").fingers()["MN2"] == (2, 0.65)
+
+
+def test_a_ctrl_c_while_a_width_is_worked_out_leaves_the_exit_status_under_python_m():
+    # CPython 3.11 ends a python -m process by SIGINT, whatever its exit status, once a Ctrl-C has landed inside an
+    # eval of a string; the width is worked out without one, so the caught Ctrl-C exits with 130
+    child = subprocess.run([sys.executable, "-m", "tests.cases.ctrl_c_in_width"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(child.returncode, child.stderr)
+    assert child.returncode == 130 and child.stderr == "interrupted\n"

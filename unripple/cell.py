@@ -1,10 +1,12 @@
 """Cell descriptions and column placement"""
 
+import ast
 import dataclasses
 import difflib
 import importlib
 import importlib.util
 import math
+import operator
 import pkgutil
 import re
 import traceback
@@ -23,10 +25,34 @@ TERMINALS = {"d": "drain", "g": "gate", "s": "source"}
 NAME = re.compile(r"unripple_[a-z][a-z0-9]*(?:_[a-z0-9]+)*")
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 PROJECT = Path(__file__).resolve().parents[1]
+# the operators of a device width such as "2 * wn"
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
 
 
 class CellError(ValueError):
     pass
+
+
+def arithmetic(text, sizes):
+    """The value of a width: numbers and names of sizes joined by + - * / and brackets.
+
+    The width is walked as a syntax tree, not run by eval. Under python -m, CPython 3.11 ends the process by SIGINT,
+    in place of its exit status, once a Ctrl-C has landed inside an eval of a string, even where the command caught it.
+    """
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return node.value
+        if isinstance(node, ast.Name):
+            if node.id not in sizes:
+                raise ValueError(f"no size is named {node.id}")
+            return sizes[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise ValueError(f"{ast.unparse(node)!r} is not a number, a size, or + - * / of them")
+    return value(ast.parse(text.strip(), mode="eval").body)
 
 
 @dataclasses.dataclass
@@ -78,8 +104,7 @@ class Cell:
 
     def width_of(self, device):
         try:
-            value = eval(str(device.w), {"__builtins__": {}}, dict(self.sizes))
-            return round(float(value), 3)
+            return round(float(arithmetic(str(device.w), self.sizes)), 3)
         except Exception as error:
             raise CellError(f"{self.name}: width {device.w!r} of {device.name} cannot be evaluated: {error}") from None
 

@@ -405,7 +405,7 @@ On a fresh clone, `make check` alone first builds what it reads, as `make librar
 | the command | `tests/test_cli.py`: every verb's help under its own name, the command alone and an unknown verb as usage errors, and a verb's own exit codes |
 | planted faults | `tests/test_faults.py`: each fault's patch applies to a copy without fuzz, and its command fails there with the fault's message while a clean copy passes; `signoff run` plants them again |
 | the flip-flop | `tests/test_sequential.py`: its sequential check, a hand-worked clock sequence through the switch-level solve, the four planted description faults, and the combinational check that finds Q floating; `tests/test_characterise_sequential.py`: the bisection on a fake simulator with a case a step inside and a step outside, a bracket that does not fail and pass, Q keeping its old value as a failed offset, cut and garbled logs, the worst constraint picked in either order, setup and hold within one step of decks written by hand, CLK to Q within 2% of a hand-written deck, and the Liberty and Verilog writers |
-| bad input and interruption | every entry point (build, characteriser, yield deck, block, model, timing, report, taps, size) on the cases under `tests/cases/` and in its tests: each ends in an error that names the cell, file or value, with exit 1 (2 for a usage error), a run on some cells keeps the others in the Liberty files, one Ctrl-C stops every ngspice process that the characteriser started, and one Ctrl-C stops the model with exit 130. The block commands' cases: a different netlist beside a routed block, sizes past their bounds, a name that gives another width, an empty range of widths, a negative seed, `--corners` with no name, a report that would lose its timing section, a DEF cut short, an output path that is a folder or under a file, a sizing run smaller than its report's record, and a garbled record in a candidate's folder |
+| bad input and interruption | every entry point (build, characteriser, yield deck, block, model, timing, report, taps, size) on the cases under `tests/cases/` and in its tests: each ends in an error that names the cell, file or value, with exit 1 (2 for a usage error), a run on some cells keeps the others in the Liberty files, one Ctrl-C stops every ngspice process that the characteriser started, and one Ctrl-C stops the model with exit 130. The block commands' cases: a different netlist beside a routed block, sizes past their bounds, a name that gives another width, an empty range of widths, a negative seed, `--corners` with no name, a report that would lose its timing section, a DEF cut short, an output path that is a folder or under a file, a sizing run smaller than its report's record, and a garbled record in a candidate's folder. A device's width is numbers and sizes joined by + - * / and brackets; `tests/test_descriptions.py` refuses one that names no size, raises to a power, calls a function, cannot be read or divides by zero, naming the device, and runs a Ctrl-C that lands while a width is worked out under `python -m`, which must exit with 130 |
 
 ### Listed misses
 
