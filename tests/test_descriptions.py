@@ -115,8 +115,8 @@ def test_faulty_variant_of_a_library_cell_is_refused(case):
 def test_a_width_is_worked_out_from_sizes_and_numbers():
     sizes = {"wn": 0.65, "wp": 1.0}
     # hand calculation: 2 * 0.65 - 0.1 / 2 + 1.0 = 1.3 - 0.05 + 1.0 = 2.25; -(1.0 - 0.65) * 2 = -0.7
-    assert cells.arithmetic("2 * wn - 0.1 / 2 + (wp)", sizes) == pytest.approx(2.25)
-    assert cells.arithmetic("-(wp - wn) * 2", sizes) == pytest.approx(-0.7)
+    assert cells.arithmetic("2 * wn - 0.1 / 2 + (wp)", sizes) == pytest.approx(2.25, rel=1e-9)
+    assert cells.arithmetic("-(wp - wn) * 2", sizes) == pytest.approx(-0.7, rel=1e-9)
     assert cells.arithmetic(" wn ", sizes) == 0.65
     assert cells.load("unripple_buf_2").fingers()["MN2"] == (2, 0.65)
 
