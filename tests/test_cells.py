@@ -146,6 +146,47 @@ def test_nwell_encloses_every_pmos_diffusion_at_a_row_end(description, drawn):
     assert well[0].x0 < 0 < drawing.width < well[0].x1
 
 
+def within(inner, outer):
+    return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
+
+
+def poly_contacts(drawing):
+    return [cut for cut in drawing.of("licon") if any(within(cut, p) for p in drawing.of("poly"))]
+
+
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
+def test_npc_encloses_every_poly_contact(description, drawn):
+    from unripple import template as t
+    drawing = drawn(description)
+    enclosure = t.nm(t.ENCLOSURE["npc_licon"])
+    contacts = poly_contacts(drawing)
+    npc = drawing.of("npc")
+    # the kit's licon.15, on the cell alone: npc reaches 0.1 um past each poly contact on every side;
+    # and licon.18: an npc shape holds a poly contact
+    for cut in contacts:
+        assert any(n.x0 <= cut.x0 - enclosure and n.y0 <= cut.y0 - enclosure and
+                   cut.x1 + enclosure <= n.x1 and cut.y1 + enclosure <= n.y1 for n in npc), (description.name, cut)
+    for shape in npc:
+        assert any(shape.contains(cut.x0, cut.y0) and shape.contains(cut.x1, cut.y1) for cut in contacts), description.name
+
+
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)
+def test_npc_clears_gates_and_diffusion_contacts(description, drawn):
+    from unripple.geometry import Rect
+    drawing = drawn(description)
+    # the kit's npc.4 and licon.13: 0.09 um from npc to a gate and to a diffusion contact
+    clearance = 90
+    diffusion = drawing.of("diff") + drawing.of("tap")
+    gates = [Rect(max(p.x0, d.x0), max(p.y0, d.y0), min(p.x1, d.x1), min(p.y1, d.y1))
+             for p in drawing.of("poly") for d in drawing.of("diff")
+             if max(p.x0, d.x0) < min(p.x1, d.x1) and max(p.y0, d.y0) < min(p.y1, d.y1)]
+    cuts = [cut for cut in drawing.of("licon") if any(within(cut, d) for d in diffusion)]
+    assert (gates and cuts) or not description.devices
+    for shape in drawing.of("npc"):
+        for other in gates + cuts:
+            assert shape.gap(other) >= clearance, (description.name, shape, other)
+
+
 def test_cells_without_devices_keep_the_capacitance_extraction():
     import tomllib
     from pathlib import Path
