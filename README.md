@@ -401,7 +401,7 @@ On a fresh clone, `make check` alone first builds what it reads, as `make librar
 | slices | the pass node within 10% of each rail at ss in every legal state, and the CI to Y energy of each edge within 3% of a deck that integrates the supplies and the CI source apart, with the CI source's energy against the pin's rising capacitance times VDD<sup>2</sup> |
 | adder logic | `unripple model` over every input of widths 1 to 10 and seeded cases of the 16-bit adder, with one width-3 vector worked by hand from equations (4) to (11) and compared net by net (`tests/test_model.py`), and the two planted faults in `signoff run` |
 | the routed block | `signoff run` routed (DRC with the kit's KLayout deck and Magic, LVS), `unripple taps` on its DEF in `make block`, and `tests/test_taps.py` and `tests/test_blockreport.py` (a hand calculation of the distance, area and wiring on small cases, and the block's wire length within 1% of OpenROAD's) |
-| LEF cut obstructions, N-well edge and npc | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour, and its npc reaches 0.1 um past every poly contact, holds one, and stays 0.09 um from every gate and diffusion contact (the kit's licon.15, licon.18, npc.4 and licon.13). These npc tests stand in for the sign-off DRC on those rules: `signoff run` at commit 76f0b05 passed cells whose poly contacts stood 0.015 um inside npc |
+| LEF cut obstructions, N-well edge and npc | `tests/test_cells.py`: every mcon of each cell lies under a LEF shape, each cell's N-well encloses its PMOS and N-tap diffusion by 0.18 um without a neighbour, and its npc reaches 0.1 um past every poly contact, holds one, and stays 0.09 um from every gate and diffusion contact (the kit's licon.15, licon.18, npc.4 and licon.13). These npc tests stand in for the sign-off DRC on those rules: `signoff run` at commit 76f0b05 passed cells in which npc enclosed a poly contact by only 0.015 um |
 | every cell's function | a switch-level solve of the description (`unripple/switch.py`) against the logic function over every legal input, when the description is loaded and in `pytest` |
 | package floors | `tests/test_package.py`: no import from a higher part and no import circle in the package, with one case a rule just past it, a lazy circle inside a function, and a garbled module failing |
 | the command | `tests/test_cli.py`: every verb's help under its own name, the command alone and an unknown verb as usage errors, and a verb's own exit codes |
