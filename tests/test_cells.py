@@ -167,7 +167,7 @@ def test_npc_encloses_every_poly_contact(description, drawn):
         assert any(n.x0 <= cut.x0 - enclosure and n.y0 <= cut.y0 - enclosure and
                    cut.x1 + enclosure <= n.x1 and cut.y1 + enclosure <= n.y1 for n in npc), (description.name, cut)
     for shape in npc:
-        assert any(shape.contains(cut.x0, cut.y0) and shape.contains(cut.x1, cut.y1) for cut in contacts), description.name
+        assert any(within(cut, shape) for cut in contacts), description.name
 
 
 @pytest.mark.parametrize("description", DESCRIPTIONS, ids=lambda c: c.name)

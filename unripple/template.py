@@ -37,6 +37,8 @@ CHANNEL_LI1_PITCH_MIN = 0.36
 # A split gate column contacts its NMOS half below and its PMOS half above, far enough apart
 # that the two poly pads keep the poly margin between them at the column.
 SPLIT_ROWS = (1.715, 2.28)
+# every row that a poly contact may sit on, low to high
+CONTACT_ROWS = tuple(sorted({*CHANNEL_ROWS, *SPLIT_ROWS}))
 
 # met1 routing tracks inside the cell
 MET1_TRACK_Y0 = 0.51

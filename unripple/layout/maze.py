@@ -16,7 +16,7 @@ RETRIES = 24
 
 def levels():
     """li1 levels: every half track, with the two channel rows in place of the levels beside them."""
-    rows = sorted({t.nm(y) for y in (*t.CHANNEL_ROWS, *t.SPLIT_ROWS)})
+    rows = [t.nm(y) for y in t.CONTACT_ROWS]
     found = set(rows)
     for k in range(20):
         y = t.nm(t.MET1_TRACK_Y0) + k * t.nm(t.TRACK_PITCH) // 2

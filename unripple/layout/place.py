@@ -111,10 +111,9 @@ def frame(drawing, implants=True, npc=True):
         drawing.add("nsdm", Rect(0, -over, width, t.nm(t.NWELL[0])))
         drawing.add("psdm", Rect(0, t.nm(t.NWELL[0]), width, height + over))
     if npc:
-        # one band over every row that a poly contact may sit on, split columns' rows too
-        rows = [t.nm(y) for y in (*t.CHANNEL_ROWS, *t.SPLIT_ROWS)]
-        low = min(rows) - HALF_LICON - t.nm(t.ENCLOSURE["npc_licon"])
-        high = max(rows) + HALF_LICON + t.nm(t.ENCLOSURE["npc_licon"])
+        # one band over every row that a poly contact may sit on
+        low = t.nm(t.CONTACT_ROWS[0]) - HALF_LICON - t.nm(t.ENCLOSURE["npc_licon"])
+        high = t.nm(t.CONTACT_ROWS[-1]) + HALF_LICON + t.nm(t.ENCLOSURE["npc_licon"])
         drawing.add("npc", Rect(0, low, width, high))
     drawing.add("boundary", Rect(0, 0, width, height))
     drawing.labels.append(("VPB", "nwell_label", width // 2, t.nm(t.NWELL[0]) + 200))
