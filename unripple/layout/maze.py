@@ -15,7 +15,7 @@ RETRIES = 24
 
 
 def levels():
-    """li1 levels: every half track, with the two channel rows in place of the levels beside them."""
+    """li1 levels: every half track, with the rows of poly contacts in place of the levels beside them."""
     rows = [t.nm(y) for y in t.CONTACT_ROWS]
     found = set(rows)
     for k in range(20):
